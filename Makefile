@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 POWER_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt
 
-.PHONY: all venv rtl tables procedure power loadline pytest signoff test clean
+.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic pytest signoff test clean
 
 all: rtl tables
 
@@ -33,14 +33,14 @@ procedure: tables
 	$(PYTHON) -m jiatrimpa.procedure --iv build/tables/iv_nfet_g5v0d10v5.csv --tables build/tables
 
 # main job: the typical-corner drive sweep and its table
-power: venv rtl
+power: venv rtl layout
 	signoff sim signoff/jiatrimpa.toml power --corner tt
 	cat $(POWER_DIR)/post.log
 	$(PYTHON) -m jiatrimpa.powersweep $(POWER_DIR)/power_schedule.txt $(POWER_DIR)/power_sweep.txt --png doc/power_sweep.png
 
 # load-lines at saturation, from the same run
 # The window is the last three cycles of the -7 dBm level (level 27 of the
-# deck's schedule), where the typical corner reaches 3 dB compression.
+# deck's schedule, 60 cycles a level), near 3 dB compression at tt.
 build/loadline/loadline_y.dat: benches/loadline_y.spice
 	mkdir -p build/loadline
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/loadline/.spiceinit
@@ -49,15 +49,45 @@ build/loadline/loadline_y.dat: benches/loadline_y.spice
 loadline: power tables build/loadline/loadline_y.dat
 	$(PYTHON) -m jiatrimpa.loadline --tran $(POWER_DIR)/power_device.txt \
 	  --yparams build/loadline/loadline_y.dat --iv build/tables/iv_nfet_g5v0d10v5.csv \
-	  --fingers 128 --png doc/loadline.png \
+	  --fingers 160 --png doc/loadline.png \
 	  --gate 'v(xboard.xcore.gate)' --drain 'v(xboard.core_drain)' \
 	  --source 'v(xboard.chip_src)' --current 'i(v.xboard.vdrain)' \
-	  --start 1.45529e-6 --stop 1.45882e-6
+	  --start 2.11412e-6 --stop 2.11765e-6
+
+# the drawn output array and its picture
+layout: venv
+	mkdir -p build/gds
+	$(PYTHON) layout/jtp_out.py --gds build/gds/jtp_out.gds --png doc/jtp_out.png
+
+# crossings of the ranges outside the sign-off corners, once, outside CI
+CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
+
+crossings: venv rtl layout
+	rm -rf build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P 8 -I{} sh -c \
+	  'signoff sim benches/crossings.toml power trim startup sparam --corner {} --samples 0 -j 1 \
+	   --out build/crossings/{} > build/crossings.{}.log 2>&1'
+	$(PYTHON) -m jiatrimpa.crossings benches/crossings.toml build/crossings \
+	  --notes benches/crossings_notes.txt --out doc/crossings.md
+
+# drive sweeps against the trim target at tt, ss_hot and ss_cold
+DRIVE_TARGETS = 5m,6m,7m,8m,9m
+
+drive-sweep: venv rtl layout
+	-signoff sim signoff/jiatrimpa.toml power --corner tt,ss_hot,ss_cold --at iq_target=$(DRIVE_TARGETS) \
+	  -j 8 --out build/drive_sweep
+	cat build/drive_sweep/spec/values.csv
+
+# the power and sparam benches on the schematic array, for the results table
+schematic: venv rtl
+	signoff sim benches/schematic.toml power sparam --corner tt,ss_hot,ss_cold,ff_cold \
+	  -j 4 --out build/schematic
+	cat build/schematic/spec/values.csv
 
 pytest: venv rtl
 	$(PYTHON) -m pytest -q
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -14,13 +14,8 @@ rloss a b {rp}
 
 * application circuit around the core
 * Core pins chip_vdd18 and chip_vss are exposed for the on-chip trim register.
-* The network presents about 250 ohm to the array's channel at 850 MHz. The
-* shunt capacitance was first set against the core's small-signal output
-* capacitance (0.55 pF), which made the channel's load inductive and left the
-* internal load-line an open loop. The array's own C_gd, C_db and wiring
-* (0.31 pF) are the right part to absorb, so cshunt is 1.19 pF.
 .subckt jtp_board vdd vdd18 gnd en t0 t1 t2 t3 t4 rfin out drain chip_vdd18 chip_vss
-+ params: lchoke=100n cshunt=1.19p lseries=21.3n cblock=100p
++ params: lchoke=100n cshunt=0.29p lseries=21.6n cblock=100p ltrap=18n ctrap=0.49p
 
 xcore chip_vdd18 chip_vss en t0 t1 t2 t3 t4 chip_rfin core_drain chip_src jtp_core
 
@@ -43,10 +38,26 @@ rbss bss chip_vss 0.1
 lsrc chip_src gnd 0.5n
 
 * tuned network
+* The channel must see about 250 ohm, real, at 850 MHz. The shunt capacitance
+* is set against the extracted array's C_gd, C_db and wiring (0.51 pF at Iq,
+* AC run of the extracted jtp_out at tt) and against the trap, which below its
+* resonance looks like 4/3 of ctrap (0.65 pF). Taking the channel current as
+* the terminal current less the C_gd and C_db currents, the power bench gives
+* 256 ohm with under 3.5 ohm of reactance at tt and ff_cold, over levels 20 to 30.
 xchoke vdd drain jtp_coil l={lchoke}
 cshunt drain gnd {cshunt}
 xseries drain mid jtp_coil l={lseries}
 cblock mid out {cblock}
+
+* second-harmonic trap, 18 nH and 0.49 pF at 1.7 GHz
+* The coil's Q = 10 is set at 1.7 GHz, where the trap works, because its loss
+* there (19 ohm) is what the drain sees at 2 f0 in place of about 78 ohm.
+* Near 850 MHz the same coil's Q is close to 15 and the trap costs about 2 %
+* of the output. A smaller coil shorts 2 f0 better but needs more capacitance
+* than the match leaves, and with 15 nH the trap and the shunt capacitance
+* resonate at 2.4 GHz, close to 3 f0 (ff_cold drain peak 6.89 V against 6.81 V).
+xtrap drain trap jtp_coil l={ltrap} f0=1.7e9
+ctrap trap gnd {ctrap}
 
 .ends jtp_board
 

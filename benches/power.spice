@@ -3,6 +3,7 @@
 .include cells/jtp_core.spice
 .include benches/board.spice
 .include benches/trim_drive.spice
+.include benches/trim_target.spice
 
 * trim point and drive schedule, set from the control section
 .param trimming=1 sweep=1 code=16 tstep=250n
@@ -38,12 +39,14 @@ option method=gear
 op
 let tc = v(tn)
 set tcs = "$&tc"
+let iq_op = v(iq_target)
+set iq_target = "$&iq_op"
 
 * trim at 27 C, every code
 option temp=27
 save i(vvdd) 
 tran 2n 9.2u
-let iq_target = 4m
+let iq_target = $iq_target
 let best = -1
 let best_err = 1e9
 let k = 0
@@ -68,16 +71,17 @@ print trim_code
 echo "trim code $code, error $&best_err"
 
 * drive sweep at the corner
-* From 20 dB below the 1 dB point to past 3 dB compression. A level lasts
-* 40 cycles, so that two 10-cycle windows 16 cycles (one feed time constant)
-* apart can be compared.
+* From 20 dB below the 1 dB point to past 3 dB compression. The gate bias
+* recovers from each drive step with about 20 ns at tt and 30 ns at ss_cold
+* (26 cycles), so the two 10-cycle windows sit 30 cycles apart in a 60-cycle
+* level.
 set f0 = 850e6
 set start_dbm = -34
 set step_db = 1
 set levels = 31
-set level_cycles = 40
+set level_cycles = 60
 set lead_cycles = 120
-set tau_cycles = 16
+set tau_cycles = 30
 alterparam trimming=0
 alterparam sweep=0
 alterparam code=$code
@@ -92,7 +96,9 @@ option temp = $tcs
 
 save v(load) v(drain) i(vvdd) i(vvdd18) v(rfin) i(vrf) v(vdd) v(vdd18)
 save v(xboard.xcore.gate) v(xboard.core_drain) v(xboard.chip_src) i(v.xboard.vdrain)
-let stop = ($lead_cycles + $levels*$level_cycles)/$f0
+* The stop time passes through a string of six digits, so it gets 10 ps more
+* to keep the last window inside the run.
+let stop = ($lead_cycles + $levels*$level_cycles)/$f0 + 10p
 let tmax = 1/($f0*40)
 set stop = "$&stop"
 set tmax = "$&tmax"

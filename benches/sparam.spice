@@ -3,6 +3,7 @@
 .include cells/jtp_core.spice
 .include benches/board.spice
 .include benches/trim_drive.spice
+.include benches/trim_target.spice
 
 * trim point
 .param trimming=1 sweep=1 code=16 tstep=250n
@@ -36,12 +37,14 @@ option method=gear
 op
 let tc = v(tn)
 set tcs = "$&tc"
+let iq_op = v(iq_target)
+set iq_target = "$&iq_op"
 
 * trim at 27 C, every code
 option temp=27
 save i(vvdd)
 tran 2n 9.2u
-let iq_target = 4m
+let iq_target = $iq_target
 let best = -1
 let best_err = 1e9
 let k = 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stability factor and gain from the sparam bench's Touchstone file."""
+"""Stability factor, gain and input match from the sparam bench's Touchstone file."""
 
 import os
 import sys
@@ -29,10 +29,11 @@ def main():
         return 1
 
     print(f"sparam: mu over {BAND_LOW_HZ / 1e9:g} GHz to {BAND_HIGH_HZ / 1e9:g} GHz, "
-          f"gain at {CARRIER_HZ / 1e9:g} GHz")
+          f"gain and S11 at {CARRIER_HZ / 1e9:g} GHz")
     print(f"mu_min = {summary.mu_min:.6g}")
     print(f"mu_min_freq_ghz = {summary.mu_frequency / 1e9:.6g}")
     print(f"gain_db = {summary.gain_db:.6g}")
+    print(f"s11_db = {summary.s11_db:.6g}")
     return 0
 
 

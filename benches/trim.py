@@ -78,6 +78,7 @@ def main():
         if temp == trim.TRIM_TEMP:
             trim.check_agreement(iq, grid, code)
         worst_pct, worst = trim.grid_error(grid)
+        vdd18_pct, vdd_pct = trim.rail_shares(grid)
     except trim.TrimError as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
@@ -99,6 +100,8 @@ def main():
     figure("iq_trimmed_ma", grid[nominal] * 1e3)
     figure("iq_min_ma", grid.min() * 1e3)
     figure("iq_max_ma", grid.max() * 1e3)
+    figure("iq_vdd18_pct", vdd18_pct)
+    figure("iq_vdd_pct", vdd_pct)
     return 0
 
 

@@ -39,6 +39,7 @@ def main():
     print(f"idd_driven_ma = {result.idd_driven_ma:.6g}")
     print(f"idd_disable_peak_ma = {result.idd_disable_peak_ma:.6g}")
     print(f"idd_off_ma = {result.idd_off_ma:.6g}")
+    print(f"iref_drive_pct = {result.iref_drive_pct:.6g}")
     return 0
 
 

@@ -1,25 +1,52 @@
-* jtp_rep: replica feed to the output gate
+* jtp_rep: replica feed to the output gate, with drain-supply compensation
 
-.subckt jtp_rep vdd18 vss rep gate en
+.subckt jtp_rep vdd18 vss rep gate en drain
 
 * enable inverter
 xenp enb en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* feed resistor, about 1.5 kohm
-* With the 10 pF coupling capacitor and the gate this is a 17 ns time constant,
-* 14 RF cycles. Much more and the bias lags the drive in the power sweep, much
-* less and it loads the driver.
-xfeed rep gate vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+* feed resistor, about 0.9 kohm
+* The driver's drain drops a few mV at each rise of the drive, and the
+* coupling capacitor copies the step onto the gate, so the bias must recover
+* within a power level. With the coupling capacitor, the gate and the replica
+* bypass the gate recovers with about 20 ns at tt and 30 ns at ss_cold
+* (fits to v(rep) after a drive step). At 1.6 kohm the ss_cold sweep was still
+* moving 0.056 dB after 40 cycles. Much less than 0.9 kohm and the feed loads
+* the driver, whose load is 95 ohm.
+xfeed rep gate vss sky130_fd_pr__res_high_po w=1.41 l=2.8
 
-* RF bypass of the replica node, 5 pF
+* RF bypass of the replica node, 10 pF
 * Keeps the gate's RF out of the replica diode, where it would be rectified.
-xbyp rep vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xbyp rep vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * gate pull-down
 * Sits at the gate node itself, so the coupling capacitor can't lift the
 * array when the driver collapses on disable.
 xpdg gate enb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpdr rep enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drain-supply compensation
+* The replica sits near 1 V of VDS and can't see the drain rail, which pulls
+* the array up by 6 % from 3.0 to 3.6 V at L = 0.6. About 130 kohm from the
+* drain pin gives 17 uA that is mirrored 1:1 out of the gate node, so the gate
+* sits lower by I_c (R_feed + 1/gm_rep), about 13 mV per volt of drain supply.
+* Operating points of the core at code 16 leave -1.1 % to +1.1 % from 3.0 to
+* 3.6 V over tt, ss and ff at -40, 27 and 85 C. A replica held at the drain
+* voltage would need a 3.3 V bias supply on the core, and fingers of L = 1 um
+* cost 3 dB of gain and 1 dB of P1dB at ss_hot.
+* The kit draws res_high_po only at its fixed widths, so the 64 kohm halves use
+* the narrowest, 0.35 um.
+xrc1 drain ncm vss sky130_fd_pr__res_high_po w=0.35 l=63.5
+xcm ncm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrc2 ncm ncx vss sky130_fd_pr__res_high_po w=0.35 l=63.5
+
+* compensation mirror, thick oxide
+* ncx rises to the drain supply when en is low, so the mirror is thick oxide
+* and the enable switches sit in both source legs, matched to keep the ratio.
+xcd ncx ncx ncsd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcsink gate ncx ncss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcswd ncsd en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcsws ncss en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 .ends jtp_rep

@@ -59,8 +59,8 @@ Serious findings
      - The search ends on the nearest code. Code 0 or 31 with more than half
        a step left fails, and so does a dead reference.
      - trim bench at every sample; ``tests/test_trim.py`` covers both
-       failures on synthetic sweeps. The planted start-up fault is not built
-       yet and is listed in ``signoff/pending``.
+       failures on synthetic sweeps. The planted start-up fault
+       (``tests/faults/ref_startup_dead.patch``) must fail startup_current.
    * - R6
      - Start-up under real enable sequences (en high through the ramp, en
        low for 1 us or 50 us).
@@ -98,8 +98,7 @@ Minor findings
    * - M4
      - Reference line sensitivity of 2.5 to 5 % over the 1.8 V rail.
      - Long channels or a cascoded core.
-     - trim bench's supply grid. Open: the first cut moves about 4 %
-       (``doc/failures.md``).
+     - trim bench's supply grid (``iq_vdd18_pct``). Closed with F1 below.
    * - M5
      - Register read-back of the shift stages and unreset flops.
      - One clock, every flop reset, the shift register holds the latched
@@ -140,3 +139,103 @@ Minor findings
      - CPU time of 20 samples of power-up transients.
      - One transient steps all 32 codes, a second the nine supply pairs.
      - CI time printed by ``.ci/run``.
+
+Review of the first cut
+-----------------------
+
+The first cut at the typical corner was read and run through CI once more.
+Each finding is closed by the run named beside it, which is
+``signoff run signoff/jiatrimpa.toml`` with the drawn array at the close of
+the corner work unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - iq_trim missed, 7.3 to 9.1 % over 60 samples. At a fixed code Iq
+       moved 8.6 % over the 1.8 V rail and 7.1 % over the drain rail.
+     - serious
+     - Cascoded beta multiplier with LVT PMOS, DAC units copied off the
+       reference's mirror with a cascode each, drain-supply compensation in
+       jtp_rep.
+     - trim bench, 60 samples: worst 1.99 % (ff_cold sample 18),
+       ``iq_vdd18_pct`` at most 0.80 %, ``iq_vdd_pct`` at most 0.55 %.
+   * - F2
+     - P1dB 5.48 dBm at ss_hot and 0.47 dB of margin at tt.
+     - serious
+     - 160 fingers at 7 mA, from the drive sweep against Iq
+       (``doc/failures.md``).
+     - power bench: 7.21 dBm at ss_cold (worst), 8.28 dBm at tt;
+       ``make drive-sweep``.
+   * - F3
+     - The ss_cold power sweep did not settle and gave no figure.
+     - serious
+     - Feed 0.9 kohm with a 10 pF replica bypass; windows one ss_cold time
+       constant (30 cycles) apart (C1).
+     - power bench at ss_cold: every level settles, P1dB 7.21 dBm.
+   * - F4
+     - 64 mV of carrier on the chip's 1.8 V rail, reference current up
+       about 2 % under rated drive.
+     - minor
+     - 160 pF and 3 ohm damping branch in jtp_drv, 50 ohm and 50 pF filter
+       on the supply of jtp_ref and jtp_dac.
+     - whole bench (``iref_drive_pct``): -0.0002 % at ss_cold, at most
+       0.0002 % in size at every corner.
+   * - F5
+     - H2 30.2 dBc at tt, 29.2 at ss_hot; drain peak 7.21 V at ff_cold.
+     - minor
+     - 18 nH (Q = 10 at 1.7 GHz) and 0.49 pF trap at the drain, shunt and
+       series parts retuned for the drawn array, board frozen.
+     - power bench: H2 at least 39.9 dB, drain peak 6.81 V at ff_cold;
+       sparam bench: mu at least 1.104 from 100 MHz to 3 GHz.
+   * - F6
+     - S11 about -7 dB at 850 MHz, not printed.
+     - minor
+     - The sparam bench prints ``s11_db``.
+     - sparam bench: -8.8 dB at ff_cold (worst) to -13.0 dB.
+
+Review of the corner work
+-------------------------
+
+The changes of the corner work (160 fingers at 7 mA, the drain-supply
+compensation, the faster feed and the drawn array) were reviewed in the same
+way, with short ngspice runs on copies of the cells. No serious fault was
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - The gate bias recovers with about 30 ns at ss_cold (26 cycles), but
+       the power bench compared windows 16 cycles apart.
+     - Windows 30 cycles apart in 60-cycle levels, comments corrected.
+     - power bench at every corner, settling test unchanged.
+   * - C2
+     - The power sweep takes about 6 CPU minutes a corner and the whole
+       bench up to 17 with the drawn array.
+     - The whole bench is listed first so that it starts first, and the
+       trim grid holds each supply pair 2.5 us rather than 4 us.
+     - CI time printed by ``.ci/run``.
+   * - C3
+     - The layout script sized its buses for 25 mA, against a 36.5 mA peak
+       at ff_cold.
+     - Buses sized for 40 mA (row buses 3 um, riser and source strap
+       6 um).
+     - ``signoff run signoff/jtp_out.toml``: drc, lvs and the replica ratio
+       pass.
+   * - C4
+     - The compensation resistors used res_high_po at w = 0.5 um, a width
+       that the PDK does not draw.
+     - w = 0.35 um at l = 63.5 um, 64.1 kohm each as before.
+     - trim bench (``iq_vdd_pct`` at most 0.55 % over 60 samples).

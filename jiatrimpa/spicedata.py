@@ -181,7 +181,9 @@ def read_touchstone(path):
     return network
 
 
-def run_ngspice(deck, workdir, timeout=300):
+# Runs have no wall-clock limit of their own, because a limit in seconds voids
+# runs on a loaded machine. signoff's bench time-out still ends a hung run.
+def run_ngspice(deck, workdir, timeout=None):
     """Run one deck in batch mode with `workdir` as the current directory.
 
     Returns the log text. Relative .include paths in the deck resolve from the

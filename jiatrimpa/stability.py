@@ -6,7 +6,9 @@ import numpy as np
 
 from jiatrimpa.spicedata import SpiceDataError, read_touchstone
 
-StabilitySummary = namedtuple("StabilitySummary", "mu_min mu_frequency gain_db gain_frequency")
+StabilitySummary = namedtuple(
+    "StabilitySummary", "mu_min mu_frequency gain_db gain_frequency s11_db"
+)
 
 
 def edwards_sinsky_mu(s):
@@ -41,10 +43,11 @@ def worst_mu(frequency, s, f_low, f_high):
     return float(mu[worst]), float(frequency[worst])
 
 
-def gain_db(frequency, s, f):
-    """|S21| in dB at f, interpolated linearly in dB between the two neighbouring points.
+def magnitude_db(frequency, s, f, row, column):
+    """|S[row, column]| in dB at f, interpolated linearly in dB between the two neighbouring points.
 
-    A frequency outside the data is an error rather than an extrapolation.
+    A frequency outside the data is an error rather than an extrapolation, and
+    so is a magnitude of exactly zero, which no simulated port gives.
     """
     frequency = np.asarray(frequency, dtype=float)
     s = np.asarray(s, dtype=complex)
@@ -57,8 +60,21 @@ def gain_db(frequency, s, f):
 
     order = np.argsort(frequency)
     with np.errstate(divide="ignore"):
-        s21_db = 20 * np.log10(np.abs(s[order, 1, 0]))
-    return float(np.interp(f, frequency[order], s21_db))
+        value_db = 20 * np.log10(np.abs(s[order, row, column]))
+    result = float(np.interp(f, frequency[order], value_db))
+    if not np.isfinite(result):
+        raise ValueError(f"S{row + 1}{column + 1} is zero or not finite near {f} Hz")
+    return result
+
+
+def gain_db(frequency, s, f):
+    """|S21| in dB at f."""
+    return magnitude_db(frequency, s, f, 1, 0)
+
+
+def s11_db(frequency, s, f):
+    """|S11| in dB at f."""
+    return magnitude_db(frequency, s, f, 0, 0)
 
 
 def check_band(frequency, f_low, f_high, tolerance=1e-6):
@@ -72,7 +88,7 @@ def check_band(frequency, f_low, f_high, tolerance=1e-6):
 
 
 def stability_summary(path, f_low, f_high, f_gain):
-    """Worst mu over a band and |S21| (dB) at f_gain from a Touchstone file.
+    """Worst mu over a band, and |S21| and |S11| (dB) at f_gain, from a Touchstone file.
 
     The file must reach both band edges, because a worst case outside the
     data would otherwise go unseen.
@@ -82,6 +98,7 @@ def stability_summary(path, f_low, f_high, f_gain):
         check_band(network.f, f_low, f_high)
         mu_min, mu_frequency = worst_mu(network.f, network.s, f_low, f_high)
         gain = gain_db(network.f, network.s, f_gain)
+        reflection = s11_db(network.f, network.s, f_gain)
     except ValueError as error:
         raise SpiceDataError(f"{path}: {error}") from None
-    return StabilitySummary(mu_min, mu_frequency, gain, float(f_gain))
+    return StabilitySummary(mu_min, mu_frequency, gain, float(f_gain), reflection)

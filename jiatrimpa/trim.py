@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SEARCH_TEMPLATE = ROOT / "benches" / "trim_search.spice"
 GRID_TEMPLATE = ROOT / "benches" / "trim_grid.spice"
 
-TARGET = 4e-3
+TARGET_DECK = ROOT / "benches" / "trim_target.spice"
 CODES = 32
 UNTRIMMED_CODE = 16
 TRIM_TEMP = 27.0
@@ -25,7 +25,9 @@ MEASURED_SHARE = 0.4
 
 # grid schedule
 GRID_LEAD = 4e-6
-PAIR_HOLD = 4e-6
+# Iq settles to 0.001 % within 1 us of a supply step (ss_hot sample runs of
+# the trim bench), so 2.5 us a pair leaves the early window a full 1 us after it.
+PAIR_HOLD = 2.5e-6
 PAIR_RAMP = 100e-9
 PAIR_WINDOW = 0.5e-6
 PAIR_EARLY = 1.5e-6
@@ -45,6 +47,28 @@ TOKEN = re.compile(r"\{\{(\w+)\}\}")
 
 class TrimError(Exception):
     """A trim run failed, or its output can't be trusted."""
+
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6}
+
+
+def read_target(path=TARGET_DECK):
+    """The trim target in A, from the .param line that the decks include."""
+    found = re.findall(r"^\.param\s+iq_target\s*=\s*([0-9.eE+-]+)([mu]?)\s*$",
+                       Path(path).read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise TrimError(f"{path}: expected one '.param iq_target=' line, found {len(found)}")
+    number, unit = found[0]
+    try:
+        value = float(number) * SCALE[unit]
+    except ValueError:
+        raise TrimError(f"{path}: iq_target '{number}{unit}' is not a number") from None
+    if not value > 0:
+        raise TrimError(f"{path}: iq_target must be positive, got {value:g}")
+    return value
+
+
+TARGET = read_target()
 
 
 # decks
@@ -249,6 +273,24 @@ def grid_error(iq):
     return float(errors[worst]), worst
 
 
+def rail_shares(iq):
+    """Worst span of Iq over vdd18, then over vdd, in % of Iq at the trim supplies."""
+    iq = np.asarray(iq, dtype=float)
+    if iq.shape != (len(SUPPLY_PAIRS),) or not np.all(np.isfinite(iq)):
+        raise TrimError(f"expected {len(SUPPLY_PAIRS)} finite Iq values, one per supply pair")
+    nominal = iq[SUPPLY_PAIRS.index(TRIM_SUPPLIES)]
+    if not nominal > 0:
+        raise TrimError(f"Iq at the trim supplies is {nominal:g} A, so no share can be given")
+    shares = []
+    for fixed in (0, 1):
+        spans = []
+        for level in sorted({pair[fixed] for pair in SUPPLY_PAIRS}):
+            values = [value for pair, value in zip(SUPPLY_PAIRS, iq) if pair[fixed] == level]
+            spans.append(max(values) - min(values))
+        shares.append(max(spans) / nominal * 100)
+    return tuple(shares)
+
+
 # runs
 
 def _simulate(text, name, workdir, timeout):
@@ -269,14 +311,14 @@ def _simulate(text, name, workdir, timeout):
     return output
 
 
-def search_code(header, netlist, workdir, timeout=120):
+def search_code(header, netlist, workdir, timeout=None):
     """Run the code sweep and return the nearest code and Iq (A) at every code."""
     output = _simulate(search_deck(header, netlist), "trim_search", workdir, timeout)
     iq = read_search(output)
     return choose_code(iq), iq
 
 
-def grid_iq(header, netlist, code, workdir, temp=TRIM_TEMP, timeout=120):
+def grid_iq(header, netlist, code, workdir, temp=TRIM_TEMP, timeout=None):
     """Iq (A) at the given code for every supply pair, in SUPPLY_PAIRS order."""
     output = _simulate(grid_deck(header, netlist, code, temp), "trim_grid", workdir, timeout)
     return read_grid(output, temp)

@@ -21,16 +21,20 @@ TAU_CYCLES = 16
 SETTLE_DB = 0.05
 
 # Schedule of benches/whole.spice: the host starts the enabling word at 1.4 us
-# and the disabling word at 3.4 us, so the code is read at 1.35 us (complement
-# loaded) and 3.35 us (trimmed code, en high), and the drive is judged on the
-# cycles that end at 3.4 us.
+# and the disabling word at 4.7 us, so the code is read at 1.35 us (complement
+# loaded) and 4.65 us (trimmed code, en high), and the drive is judged on the
+# cycles that end at 4.7 us. The drive starts at 3.9 us, a whole number of
+# cycles.
 PRELOAD_READ = 1.35e-6
-ENABLED_READ = 3.35e-6
-MEASURE_END = 3.4e-6
+ENABLED_READ = 4.65e-6
+MEASURE_END = 4.7e-6
 DISABLE_SEARCH = 0.8e-6
+QUIET_END = 3.9e-6
+REFERENCE_SETTLE = 1e-3
+REFERENCE = "v(xboard.xcore.xref.nres)"
 
 VECTORS = ["time", "v(load)", "i(vvdd)", "v(en)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)",
-           "v(chip_vdd18)", "v(chip_vss)"]
+           "v(chip_vdd18)", "v(chip_vss)", REFERENCE]
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 CODE_LINE = re.compile(r"^\.param code=\d+\s*$", re.M)
 
@@ -50,6 +54,7 @@ class WholeResult:
     idd_driven_ma: float
     idd_disable_peak_ma: float
     idd_off_ma: float
+    iref_drive_pct: float
 
 
 def inline(path, root=ROOT, depth=0):
@@ -114,6 +119,49 @@ def load_power_dbm(time, v_load, stop):
     return 10 * math.log10(watts / 1e-3)
 
 
+def window_mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop], with the edges interpolated.
+
+    ngspice takes long steps while the input is quiet, so this needs no
+    minimum number of points a cycle.
+    """
+    if start < time[0] or stop > time[-1]:
+        raise WholeError(f"the run does not cover {start * 1e6:.4f} us to {stop * 1e6:.4f} us")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+def reference_shift_pct(time, drop, driven_stop):
+    """Change of the mean drop on the reference resistor under drive, in percent.
+
+    Both means are taken over whole carrier cycles: WINDOW_CYCLES ending at
+    driven_stop, and as many ending one cycle before the drive starts.
+    """
+    if not np.all(np.isfinite(drop)):
+        raise WholeError("reference current: the resistor drop is not finite")
+    span = WINDOW_CYCLES / F0
+    quiet_stop = (math.floor(QUIET_END * F0 + 1e-6) - 1) / F0
+    quiet = window_mean(time, drop, quiet_stop - span, quiet_stop)
+    earlier = window_mean(time, drop, quiet_stop - span - TAU_CYCLES / F0,
+                          quiet_stop - TAU_CYCLES / F0)
+    driven = window_mean(time, drop, driven_stop - span, driven_stop)
+    if quiet <= 1e-3:
+        raise WholeError(
+            f"reference current: the resistor drop before the drive is {quiet * 1e3:.3f} mV, "
+            "so the reference is not running"
+        )
+
+    # A reference still settling from enable would pass for a drive effect.
+    if abs(quiet / earlier - 1) > REFERENCE_SETTLE:
+        raise WholeError(
+            f"reference current: still moves by {100 * (quiet / earlier - 1):+.3f} % over "
+            f"{TAU_CYCLES} cycles before the drive"
+        )
+    return 100 * (driven - quiet) / quiet
+
+
 def analyse(waves):
     for name in VECTORS:
         if name not in waves:
@@ -154,6 +202,10 @@ def analyse(waves):
     driven = (time > stop - WINDOW_CYCLES / F0) & (time <= stop)
     edge = (time >= en_fall) & (time <= en_fall + DISABLE_SEARCH)
     tail = time >= time[-1] - 50e-9
+
+    # reference current, from the drop on xr1 against the chip ground
+    drop = waves[REFERENCE] - waves["v(chip_vss)"]
+    iref_shift = reference_shift_pct(time, drop, stop)
     return WholeResult(
         pout_dbm=pout,
         settle_db=settle,
@@ -164,10 +216,11 @@ def analyse(waves):
         idd_driven_ma=float(np.mean(supply[driven]) * 1e3),
         idd_disable_peak_ma=float(np.max(supply[edge]) * 1e3),
         idd_off_ma=float(np.mean(supply[tail]) * 1e3),
+        iref_drive_pct=float(iref_shift),
     )
 
 
-def run_whole(header, netlist, code, workdir, timeout=170):
+def run_whole(header, netlist, code, workdir, timeout=None):
     if not VVP.is_file():
         raise WholeError(f"{VVP}: the register is not built (make rtl)")
     workdir = Path(workdir)

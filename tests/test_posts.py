@@ -45,16 +45,16 @@ def amplifier(frequency):
     tank = 1 / (1 / 1e3 + 1 / (1j * omega * 10e-9) + 1j * omega * 3.5e-12)
     z22 = 50 + tank
     mu = np.abs((z22 + 50) / (z22 - 50))
-    s21 = -0.1 * z22 * 50 / (z22 + 50)
+    s21 = -0.12 * z22 * 50 / (z22 + 50)
     return mu, 20 * np.log10(np.abs(s21))
 
 
-def touchstone(path, frequency, mu, s21=4.0):
-    # matched attenuator-like two-port with S12 = 1 / (mu S21), so mu is exact
+def touchstone(path, frequency, mu, s21=4.0, s11=0.25):
+    # two-port with S22 = 0 and S12 = (1 - S11) / (mu S21), so mu is exact
     lines = ["# Hz S RI R 50"]
     for point, value in zip(frequency, mu):
-        s12 = 1 / (value * s21)
-        lines.append(f"{point:.6e} 0 0 {s21:.6e} 0 {s12:.6e} 0 0 0")
+        s12 = (1 - s11) / (value * s21)
+        lines.append(f"{point:.6e} {s11:.6e} 0 {s21:.6e} 0 {s12:.6e} 0 0 0")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -64,7 +64,8 @@ def test_sparam_from_ngspice(tmp_path):
     result = run_post("sparam_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert list(found) == ["mu_min", "mu_min_freq_ghz", "gain_db"]
+    assert list(found) == ["mu_min", "mu_min_freq_ghz", "gain_db", "s11_db"]
+    assert found["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
 
     grid = np.linspace(1e8, 3e9, 30)
     mu, _ = amplifier(grid)
@@ -91,6 +92,7 @@ def test_sparam_worst_at_either_edge(tmp_path, worst, frequency_ghz):
     assert found["mu_min"] == pytest.approx(1.2, rel=1e-6)
     assert found["mu_min_freq_ghz"] == pytest.approx(frequency_ghz)
     assert found["gain_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-6)
+    assert found["s11_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-6)
 
 
 @pytest.mark.parametrize(

@@ -7,7 +7,7 @@ import pytest
 import skrf
 
 from jiatrimpa.spicedata import SpiceDataError, run_ngspice
-from jiatrimpa.stability import edwards_sinsky_mu, gain_db, stability_summary, worst_mu
+from jiatrimpa.stability import edwards_sinsky_mu, gain_db, s11_db, stability_summary, worst_mu
 
 CASES = Path(__file__).parent / "cases"
 
@@ -122,6 +122,21 @@ def test_gain_outside_data():
         gain_db(FREQUENCY, s, 3e9)
 
 
+# input match
+
+def test_s11_reads_the_input_not_the_output_or_the_gain():
+    s = np.array([two_port(s11=-0.1j * k, s21=4.0, s22=0.8) for k in (1.0, 2.0, 4.0, 8.0, 9.0)])
+    assert s11_db(FREQUENCY, s, 8.5e8) == pytest.approx(20 * math.log10(0.4))
+    halfway = (FREQUENCY[0] + FREQUENCY[1]) / 2
+    assert s11_db(FREQUENCY, s, halfway) == pytest.approx(20 * math.log10(0.1 * math.sqrt(2)))
+
+
+def test_s11_of_exactly_zero_raises():
+    s = np.array([two_port(s21=2.0)] * 5)
+    with pytest.raises(ValueError, match="S11 is zero"):
+        s11_db(FREQUENCY, s, 8.5e8)
+
+
 # Touchstone from ngspice
 
 def amplifier(frequency):
@@ -130,7 +145,7 @@ def amplifier(frequency):
     tank = 1 / (1 / 1e3 + 1 / (1j * omega * 10e-9) + 1j * omega * 3.5e-12)
     z22 = 50 + tank
     mu = np.abs((z22 + 50) / (z22 - 50))
-    s21 = -0.1 * z22 * 50 / (z22 + 50)
+    s21 = -0.12 * z22 * 50 / (z22 + 50)
     return mu, 20 * np.log10(np.abs(s21))
 
 
@@ -149,6 +164,7 @@ def test_summary_from_touchstone(amplifier_file):
     assert summary.mu_frequency == pytest.approx(grid[np.argmin(mu)])
     assert summary.mu_min == pytest.approx(mu.min(), rel=1e-4)
     assert summary.gain_db == pytest.approx(gain[grid == 8.5e8][0], abs=1e-3)
+    assert summary.s11_db == pytest.approx(20 * math.log10(0.2), abs=1e-3)
 
 
 def test_summary_interpolates_gain(amplifier_file):

@@ -13,7 +13,8 @@ from synthetic import write_grid_run, write_search_run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-MA = 1e-3
+# Cases were written for a 4 mA target and scale with the real one.
+MA = trim.TARGET / 4
 
 
 def ramp(first_ma, step_ma):
@@ -145,6 +146,56 @@ def test_grid_error_needs_nine_pairs():
         trim.grid_error(np.full(8, trim.TARGET))
 
 
+def planar_grid(vdd18_slope, vdd_slope):
+    """Iq over the pairs, with fractional slopes per volt of each rail about 3.3 V and 1.8 V."""
+    pairs = np.array(trim.SUPPLY_PAIRS)
+    return trim.TARGET * (1 + vdd18_slope * (pairs[:, 1] - 1.8) + vdd_slope * (pairs[:, 0] - 3.3))
+
+
+def test_rail_shares_of_a_plane():
+    # 0.1 /V over 0.36 V of vdd18 is 3.6 %, -0.02 /V over 0.6 V of vdd is 1.2 %
+    vdd18_pct, vdd_pct = trim.rail_shares(planar_grid(0.1, -0.02))
+    assert vdd18_pct == pytest.approx(3.6)
+    assert vdd_pct == pytest.approx(1.2)
+    assert trim.rail_shares(planar_grid(0.0, 0.05)) == pytest.approx((0.0, 3.0))
+
+
+def test_rail_shares_take_the_worst_row_both_orders():
+    iq = np.full(len(trim.SUPPLY_PAIRS), trim.TARGET)
+    low, high = trim.SUPPLY_PAIRS.index((3.0, 1.98)), trim.SUPPLY_PAIRS.index((3.6, 1.62))
+    iq[low] = 1.02 * trim.TARGET
+    iq[high] = 0.95 * trim.TARGET
+    assert trim.rail_shares(iq) == pytest.approx((5.0, 5.0))
+    iq[low], iq[high] = 0.95 * trim.TARGET, 1.02 * trim.TARGET
+    assert trim.rail_shares(iq) == pytest.approx((5.0, 5.0))
+    iq[low] = 1.01 * trim.TARGET
+    assert trim.rail_shares(iq) == pytest.approx((2.0, 2.0))
+
+
+def test_rail_shares_keep_the_rails_apart():
+    pairs = np.array(trim.SUPPLY_PAIRS)
+    iq = np.where(pairs[:, 0] == 3.6, 1.02, 1.0) * trim.TARGET
+    assert trim.rail_shares(iq) == pytest.approx((0.0, 2.0))
+    iq = np.where(pairs[:, 1] == 1.98, 0.97, 1.0) * trim.TARGET
+    assert trim.rail_shares(iq) == pytest.approx((3.0, 0.0))
+
+
+def test_rail_shares_scale_with_the_current():
+    assert trim.rail_shares(2 * planar_grid(0.1, -0.02)) == pytest.approx((3.6, 1.2))
+
+
+@pytest.mark.parametrize("iq", [
+    np.full(8, 7e-3),
+    np.full(10, 7e-3),
+    np.array([7e-3] * 4 + [np.nan] + [7e-3] * 4),
+    np.array([7e-3] * 4 + [0.0] + [7e-3] * 4),
+    np.array([7e-3] * 4 + [-7e-3] + [7e-3] * 4),
+])
+def test_rail_shares_refuse_a_bad_grid(iq):
+    with pytest.raises(TrimError):
+        trim.rail_shares(iq)
+
+
 # simulator output
 
 def test_search_table_gives_known_currents(search_ramp):
@@ -159,6 +210,16 @@ def test_grid_table_gives_known_currents(grid_pairs):
     errors = [1.0, -2.0, 3.0, -7.0, 0.5, 2.0, -1.0, 4.0, 6.5]
     np.testing.assert_allclose(trim.error_pct(iq), errors, atol=1e-6)
     assert trim.grid_error(iq) == pytest.approx((7.0, 3))
+
+
+def test_grid_table_gives_known_rail_shares(tmp_path):
+    run = write_grid_run(tmp_path / "trim_grid.txt", planar_grid(0.05, 0.02))
+    assert trim.rail_shares(trim.read_grid(run)) == pytest.approx((1.8, 1.2), abs=1e-6)
+
+
+def test_garbled_grid_fails():
+    with pytest.raises(TrimError, match="not a number"):
+        trim.read_grid(CASES / "trim_grid_garbled.txt")
 
 
 def test_missing_output_fails(tmp_path):
@@ -312,3 +373,30 @@ def test_bench_refuses_a_garbled_grid_temperature(tmp_path):
     result = run_bench({"SIGNOFF_TEMP": "warm"}, "--grid-temp", "corner")
     assert result.returncode != 0
     assert "'warm' is not a number" in result.stderr
+
+
+# target line
+
+def test_target_is_read_with_its_unit(tmp_path):
+    deck = tmp_path / "target.spice"
+    deck.write_text("* target\n.param iq_target=7m\nviq iq 0 {iq_target}\n")
+    assert trim.read_target(deck) == pytest.approx(7e-3)
+    deck.write_text(".param iq_target=6500u\n")
+    assert trim.read_target(deck) == pytest.approx(6.5e-3)
+
+
+def test_target_deck_gives_the_module_target():
+    assert trim.TARGET == pytest.approx(trim.read_target(trim.TARGET_DECK))
+
+
+@pytest.mark.parametrize("text", [
+    "* no target here\n",
+    ".param iq_target=7m\n.param iq_target=6m\n",
+    ".param iq_target=seven\n",
+    ".param iq_target=-7m\n",
+])
+def test_missing_or_garbled_target_fails(tmp_path, text):
+    deck = tmp_path / "target.spice"
+    deck.write_text(text)
+    with pytest.raises(TrimError):
+        trim.read_target(deck)

@@ -13,13 +13,14 @@ CASES = Path(__file__).parent / "cases"
 
 F0 = whole.F0
 STEP = 1 / (40 * F0)
-RUN_END = 4.4e-6
-RF_START = 2.6e-6
+RUN_END = 5.7e-6
+RF_START = 3.9e-6
 EN_RISE = 2.0e-6
-EN_FALL = 4.0e-6
+EN_FALL = 5.3e-6
 DRIVEN_A = 0.030
 OFF_A = 50e-6
 BUMP_SIGMA = 5e-9
+REFERENCE_V = 0.070
 
 
 def pulse(time, start, stop):
@@ -31,8 +32,12 @@ def bump(time, at, height):
 
 
 def bench(code=21, preload=None, rail=1.8, vss=0.0, amplitude=1.0, growth_db=0.0,
-          bumps=((4.05e-6, 0.08), (4.2e-6, 0.12)), run_end=RUN_END):
-    """Waves as the whole deck writes them, with growth_db of output change per 16 cycles."""
+          bumps=((5.35e-6, 0.08), (5.5e-6, 0.12)), run_end=RUN_END, reference_shift=0.0):
+    """Waves as the whole deck writes them, with growth_db of output change per 16 cycles.
+
+    The reference resistor's drop moves by the fraction reference_shift once
+    the drive starts, and carries the carrier and its second harmonic.
+    """
     time = np.arange(int(round(run_end / STEP)) + 1) * STEP
     preload = 31 - code if preload is None else preload
     vdd18 = vss + rail * np.clip(time / 0.5e-6, 0, 1)
@@ -54,6 +59,11 @@ def bench(code=21, preload=None, rail=1.8, vss=0.0, amplitude=1.0, growth_db=0.0
     for at, height in bumps:
         supply = supply + bump(time, at, height)
     waves["i(vvdd)"] = -supply
+
+    # reference resistor
+    carrier = 0.02 * np.sin(2 * math.pi * F0 * time + 0.4) + 0.005 * np.cos(4 * math.pi * F0 * time)
+    drop = REFERENCE_V * np.where(driven, 1 + reference_shift, 1) + np.where(driven, carrier, 0)
+    waves[whole.REFERENCE] = vss + drop
     return waves
 
 
@@ -121,7 +131,7 @@ def test_pin_near_a_rail_reads_as_that_rail(level, code):
 def test_pin_between_rails_raises(level):
     waves = bench(code=21, rail=1.62, vss=0.25)
     read_level(waves, "v(t2)", whole.ENABLED_READ, level)
-    with pytest.raises(WholeError, match=f"t2 sits at {level:.2f} of the rail at 3.350 us"):
+    with pytest.raises(WholeError, match=f"t2 sits at {level:.2f} of the rail at 4.650 us"):
         whole.analyse(waves)
 
 
@@ -145,7 +155,7 @@ def test_en_low_at_the_read_time():
 def test_disable_edge_ignores_glitches_before_the_measurement_end():
     waves = bench(rail=1.62, vss=0.25)
     time = waves["time"]
-    glitches = pulse(time, 3.0e-6, 3.01e-6) + pulse(time, 3.37e-6, 3.39e-6)
+    glitches = pulse(time, 4.3e-6, 4.31e-6) + pulse(time, 4.67e-6, 4.69e-6)
     waves["v(en)"] = np.where(glitches > 0, waves["v(chip_vss)"], waves["v(en)"])
     result = whole.analyse(waves)
     assert result.en_high
@@ -163,16 +173,74 @@ def test_en_that_never_falls_raises():
 
 @pytest.mark.parametrize("first, second", [(0.08, 0.12), (0.12, 0.08)])
 def test_disable_peak_is_the_larger_bump(first, second):
-    bumps = ((3.0e-6, 0.3), (3.7e-6, 0.3), (4.05e-6, first), (4.2e-6, second))
+    bumps = ((4.3e-6, 0.3), (5.0e-6, 0.3), (5.35e-6, first), (5.5e-6, second))
     result = whole.analyse(bench(bumps=bumps))
     assert result.idd_disable_peak_ma == pytest.approx(120.05, abs=0.01)
     assert result.idd_driven_ma == pytest.approx(30.0, abs=0.05)
     assert result.idd_off_ma == pytest.approx(0.05, abs=1e-3)
 
 
+# reference current under drive
+
+def test_reference_shift_known_answer():
+    result = whole.analyse(bench(reference_shift=0.005))
+    assert result.iref_drive_pct == pytest.approx(0.5, abs=0.005)
+
+
+def test_reference_fall_is_negative():
+    result = whole.analyse(bench(reference_shift=-0.01))
+    assert result.iref_drive_pct == pytest.approx(-1.0, abs=0.005)
+
+
+def test_reference_carrier_alone_is_no_shift():
+    assert abs(whole.analyse(bench()).iref_drive_pct) < 0.005
+
+
+def test_reference_is_measured_against_the_chip_ground():
+    result = whole.analyse(bench(rail=1.62, vss=0.25, reference_shift=0.005))
+    assert result.iref_drive_pct == pytest.approx(0.5, abs=0.005)
+
+
+def test_reference_with_long_steps_before_the_drive():
+    waves = bench(reference_shift=0.005)
+    time = waves["time"]
+    # two points a cycle while quiet, as ngspice gives
+    keep = (time >= RF_START - 0.5 * STEP) | (np.arange(len(time)) % 20 == 0)
+    waves = {name: values[keep] for name, values in waves.items()}
+    result = whole.analyse(waves)
+    assert result.iref_drive_pct == pytest.approx(0.5, abs=0.005)
+
+
+@pytest.mark.parametrize("slope", [1e5, -1e5])
+def test_reference_still_settling_raises(slope):
+    waves = bench()
+    time = waves["time"]
+    # 1e5 per second is 0.19 % over 16 cycles
+    settling = np.where(time < RF_START, 1 + slope * (time - RF_START), 1)
+    waves[whole.REFERENCE] = waves[whole.REFERENCE] * settling
+    with pytest.raises(WholeError, match="still moves by .* before the drive"):
+        whole.analyse(waves)
+
+
+def test_dead_reference_raises():
+    waves = bench()
+    waves[whole.REFERENCE] = waves["v(chip_vss)"].copy()
+    with pytest.raises(WholeError, match="reference is not running"):
+        whole.analyse(waves)
+
+
+def test_garbled_reference_raises():
+    waves = bench()
+    waves[whole.REFERENCE] = waves[whole.REFERENCE].copy()
+    waves[whole.REFERENCE][np.abs(waves["time"] - 4.695e-6) < 2e-9] = np.nan
+    with pytest.raises(WholeError, match="reference current: .*not finite"):
+        whole.analyse(waves)
+
+
 # unusable runs
 
-@pytest.mark.parametrize("name", ["v(load)", "i(vvdd)", "v(t3)", "v(chip_vss)"])
+@pytest.mark.parametrize("name", ["v(load)", "i(vvdd)", "v(t3)", "v(chip_vss)",
+                                  "v(xboard.xcore.xref.nres)"])
 def test_missing_vector_raises(name):
     waves = bench()
     del waves[name]
@@ -181,8 +249,8 @@ def test_missing_vector_raises(name):
 
 
 def test_run_that_stops_early_raises():
-    with pytest.raises(WholeError, match="stops at 4.100 us, before the disable edge"):
-        whole.analyse(bench(run_end=4.1e-6))
+    with pytest.raises(WholeError, match="stops at 5.400 us, before the disable edge"):
+        whole.analyse(bench(run_end=5.4e-6))
 
 
 def test_short_vector_raises():

@@ -5,7 +5,7 @@
 vp1 in 0 dc 0 ac 1 portnum 1 z0 50
 vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 
-rin in 0 50
+rin in 0 75
 gm out 0 in 0 0.1
 rseries out tank 50
 rtank tank 0 1k

@@ -16,7 +16,7 @@ output array come next, then the model and the register's logic flow.
 ```
             vdd18 (1.62 to 1.98 V)                                 vdd (3.0 to 3.6 V)
                |                                                       |
- en ------> [jtp_ref] --iref--> [jtp_dac] --idac/rep--> [jtp_rep]     choke (board)
+ en ------> [jtp_ref] --pbias--> [jtp_dac] --idac/rep--> [jtp_rep]    choke (board)
  (1.8 V)    weak-inversion      5-bit, steered          feed R,         |
             beta multiplier,    trim[4:0]               RF bypass,      |
             start-up               ^                    gate pull-down  |
@@ -32,8 +32,8 @@ output array come next, then the model and the register's logic flow.
 
 | Cell | Function | Ports |
 |---|---|---|
-| jtp_ref | beta multiplier with its pair in weak inversion, start-up and enable | vdd18 vss en iref ibias |
-| jtp_dac | 5-bit binary DAC, I_dac = I_u (24 + code), units steered to the output or a dump | vdd18 vss iref t0 t1 t2 t3 t4 idac |
+| jtp_ref | cascoded beta multiplier with its pair in weak inversion, start-up and enable, PMOS gate lines for the DAC | vdd18 vss en pbias pcas ibias |
+| jtp_dac | 5-bit binary DAC, I_dac = I_u (24 + code), cascoded PMOS units copied off the reference's mirror and steered to the output or a dump | vdd18 vss pbias pcas t0 t1 t2 t3 t4 idac |
 | jtp_rep | replica feed resistor to the output gate, RF bypass, pull-downs at the gate and the replica | vdd18 vss rep gate en |
 | jtp_drv | class-A common-source driver, input coupling, 50 ohm termination, coupling to the output gate | vdd18 vss rfin gate ibias |
 | jtp_out | 128 output fingers, 4 replica fingers (N = 32), end dummies | drain gate rep src vss |

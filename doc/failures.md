@@ -35,12 +35,14 @@ code 16 the array drew 3.58 mA from 78.5 uA of replica current, a ratio of
 array at 3.3 V. The reference's sink to the DAC went from 16 to 18 fingers
 (11.5 uA), so code 16 gives 3.96 mA (trim search at tt).
 
-## Reference line sensitivity (open)
+## Reference line sensitivity
 
-The weak-inversion core moves about 4.5 % from 1.62 to 1.98 V (DC sweep of
-jtp_ref alone at tt), against the 1 % budget of the trim. The trim bench
-gives iq_err_pct = 8.47 % at tt (nominal part), with 3.0 V and 1.62 V the
-worst pair. Lengthening devices did not fix it:
+The weak-inversion core of the first cut moved about 4.5 % from 1.62 to
+1.98 V (DC sweep of jtp_ref alone at tt), and at a fixed code Iq moved 10.4 %
+over the 1.8 V rail at tt and 13.8 % at ss, -40 C (operating points of
+jtp_core at code 16 over the nine supply pairs). The trim bench gave
+iq_err_pct = 8.47 % at tt on the nominal part. Lengthening devices did not
+fix it:
 
 | Change (DC sweep at tt) | Current change, 1.62 to 1.98 V |
 |---|---|
@@ -49,11 +51,16 @@ worst pair. Lengthening devices did not fix it:
 | PMOS mirror L = 6 um | 10.3 % |
 | output sink L = 6 um | 6.6 % |
 
-The rest comes from the mirror's unequal V_DS and the DAC diode's load on the
-output sink. A cascoded core fits only with care at 1.62 V and -40 C, where
-the PMOS diode already needs 1.18 V (operating point at ss_cold). This is the
-first of the three recorded attempts that the row may need, and the iq_trim
-row stays in the pending list.
+The rest came from the mirror's unequal V_DS and the DAC diode's load on the
+output sink. The core is now cascoded on both sides, with LVT PMOS for
+headroom, and the DAC units are fingers of the reference's own PMOS mirror
+with a cascode each, so no sink and second diode sit between them. The first
+cascoded version still moved 5.1 % at tt, because its LVT 4/2 mirror fingers
+sat in triode (V_dsat 0.22 V with 0.15 V across them) and its 5/0.5 cascodes
+had a gain of about 20. Fingers of 8/1 with 0.21 V across them and 5/1
+cascodes bring the 1.8 V rail's share to 0.48 to 0.88 % over tt, ss and ff
+at -40, 27 and 85 C (the same operating points). The trim bench's
+iq_vdd18_pct is 0.60 % on the nominal part at tt.
 
 ## Supply bond resonates near the carrier
 
@@ -96,3 +103,134 @@ up to 0.3 V (Fourier of the gate, drain and load nodes per level of the power
 bench at tt). The array's transconductance flattens above Iq. P1dB is
 therefore only 0.47 dB inside its limit at tt and misses at ss_hot (5.26 dBm
 before the network change above). This is open for the corner work.
+
+## Array size and bias point
+
+The drive sweep against Iq and array size chose 160 fingers of 5/0.6 um at
+7 mA. The figures below are P1dB in dBm at tt and ss_hot from the power bench
+on scratch copies of the schematic with the array and the trim target edited,
+before the drain-supply compensation and the harmonic trap. Those copies were
+not kept. `make drive-sweep` repeats the Iq axis on the design as it stands.
+
+| Fingers, L | 3 mA | 4 mA | 5 mA | 6 mA | 7 mA |
+|---|---|---|---|---|---|
+| 128, 0.6 um | 6.05 / 4.62 | 6.47 / 5.48 | 7.29 / 6.35 | 8.03 / 7.01 | |
+| 160, 0.6 um | | 7.05 / 5.87 | 7.69 / 6.60 | 8.28 / 7.26 | 8.82 / 7.73 |
+| 192, 0.6 um | | | 7.83 / 6.74 | 8.45 / 7.32 | 8.93 / 7.77 |
+| 160, 0.8 um | | 6.42 / 5.44 | 7.26 / 6.27 | | |
+| 192, 0.8 um | | | | 8.00 / 6.93 | |
+
+`make drive-sweep` then ran the power bench on the finished design (drawn
+array, cascoded bias, harmonic trap) with the trim target at 5 to 9 mA, at
+tt, ss_hot and ss_cold. The 1 dB points in dBm, with drain efficiency at
+saturation and supply power at tt beside them:
+
+| Trim target | tt | ss_hot | ss_cold | Efficiency at ss_hot | Supply power at tt |
+|---|---|---|---|---|---|
+| 5 mA | 7.10 | 6.34 | 5.96 | 37.3 % | 49.5 mW |
+| 6 mA | 7.79 | 6.98 | 6.67 | 36.5 % | 51.6 mW |
+| 7 mA | 8.28 | 7.40 | 7.21 | 35.5 % | 53.4 mW |
+| 8 mA | 8.70 | 7.72 | 7.72 | 34.3 % | 55.2 mW |
+| 9 mA | 9.11 | 7.85 | 7.95 | 33.6 % | 57.4 mW |
+
+7 mA is the lowest target that keeps 7 dBm at every corner. At 8 mA the
+nominal ss part already trims to code 28, and at 9 mA to code 31, so the
+mismatch spread would run off the end of the DAC. The 5 mA row misses the
+specification's 6 dBm at ss_cold, and that run is kept in the record as it
+came out.
+
+More current helps more than more fingers, because the compression is the
+device's own gm3 past its zero and not the knee. 192 fingers gained 0.1 dB
+over 160 at the cost of gate load, and longer fingers lost about 0.8 dB at
+the same current. Fingers of L = 1 um (224 at 7 mA) gave 8.32 / 6.53 dBm and
+about 18 dB of gain, and several of their tt sweeps did not settle.
+
+## Cold corner loses P1dB
+
+The reference is PTAT, so a part trimmed at 27 C runs about 25 % below its
+target at -40 C. At a 6 mA target ss_cold gave 6.84 dBm, against 7.78 dBm
+when the same part was trimmed at -40 C (power bench at ss_cold, scratch
+copies). The target moved to 7 mA, which gave 7.42 dBm at ss_cold and keeps
+supply power at 53 mW at tt. With the drawn array and the harmonic trap, but
+still the first-cut reference, ss_cold fell to 6.61 dBm, and a heavier channel
+load (about 280 ohm) gave 6.62 dBm, so the board was not the lever. With the
+cascoded reference Iq at a fixed code falls about 20 % from 27 to -40 C
+(operating points of jtp_core at code 16, tt and ss), against about 25 %
+before, and the same run gives 7.21 dBm at ss_cold (`make drive-sweep`,
+7 mA).
+
+## ss_cold power sweep did not settle
+
+At ss_cold levels 22 to 24 still moved 0.052 to 0.055 dB between the two
+windows. The driver's drain drops about 15 mV of DC at each 1 dB rise of the
+drive, and the 10 pF coupling capacitor copies the step onto the output gate,
+which then recovers through the feed resistor. With 1.6 kohm the gate still
+lagged by 3 mV after 40 cycles. The feed went to 0.9 kohm with 10 pF of
+bypass at the replica node (12 ns, 10 cycles), and the sweep settles at
+every corner with the settling test unchanged.
+
+## Drain-supply compensation
+
+The replica fingers sit at V_DS = V_GS, so the array's DIBL moved Iq by 6 %
+from 3.0 to 3.6 V of drain supply at L = 0.6 um. Three ways of giving the
+gate a negative slope against the drain rail were tried on operating points
+of jtp_core at code 16 (scratch decks, not kept):
+
+| Attempt | Result |
+|---|---|
+| current from the drain pin steered through the enable switch into the replica | 1.6 mV/V at the gate, limited by the switch, about a quarter of what is needed |
+| the same current into the replica node | the feed and the replica diode divide it badly, -5 % (over-compensated) |
+| resistor from the drain pin into a thick-oxide 1:1 mirror that sinks out of the gate node | 13 mV/V, -1.1 % to +1.1 % over 3.0 to 3.6 V at tt, ss and ff, -40, 27 and 85 C |
+
+The last one is in jtp_rep. Its mirror and both enable switches are thick
+oxide because the diode node rises to the drain supply when en is low.
+
+## Whole bench outgrew its time limit
+
+With the drawn array the whole bench's transient took 8 min 20 s at tt
+(ngspice run by hand on the deck of a `signoff sim` run, with other runs on
+the machine), against under 170 s on the schematic, because extraction gives
+160 separate finger instances in place of one device with nf = 160. The run
+hit its own 170 s limit and gave no figure. Our ngspice calls now have no
+wall-clock limit, because one in seconds voids runs on a loaded machine, and
+signoff's limit of 30 minutes a run ends a hung run.
+
+## Channel load turned capacitive with the drawn array
+
+The extracted array has C_gd 292 fF and C_db 219 fF at Iq (AC run of the
+extracted jtp_out at tt, V_GS 1.01 V), against the 0.31 pF that the network
+was tuned for. With cshunt at 1.13 pF the channel saw 243 - j60 ohm and the
+internal load-line opened to 0.37 of the peak current (power bench at tt,
+channel current from the fundamental phasors with those capacitances
+removed). With the second-harmonic trap and cshunt at 0.29 pF it sees
+256 - j2 ohm and the loop closes to 0.20.
+
+## Harmonic trap against the drain capacitance
+
+The trap and the drain's shunt capacitance form a second resonance between
+2 f0 and 3 f0 (estimate from a network model). A 15 nH trap with 0.584 pF
+put it at 2.4 GHz and gave a 6.89 V drain peak at ff_cold with H2 41.1 dB
+down. 18 nH with 0.487 pF puts it at 2.24 GHz and gave 6.81 V with H2 39.4 dB
+down (power bench at ff_cold). The board takes 18 nH.
+
+## Reference unsettled when the drive started
+
+The first iref_drive_pct read about -11 %, because the reference still
+overshot from its enable (117 mV across its resistor at 2.3 us, against
+70.8 mV settled, with a 0.26 us time constant) when the drive started at
+2.6 us. The drive now starts at 3.9 us and the analysis fails when the quiet
+window still moves by more than 0.1 % over 16 cycles. Long quiet time steps,
+under 4 points a cycle, also broke a Fourier mean, so the reference current
+is a time-weighted mean.
+
+## S11 of exactly zero
+
+The sparam test decks had a 50 ohm input, so S11 was zero and its dB value
+-inf. They now use 75 ohm (S11 = 0.2), and an |S11| of exactly zero raises an
+error rather than printing -inf.
+
+## d_cosim path case
+
+ngspice lowercases the d_cosim path, so a copy of the project under a path
+with capitals fails to load the register in the whole bench. Keep project
+copies on lowercase paths.

@@ -7,9 +7,10 @@ off-core tuned network, and its quiescent current is set by replica fingers in
 the array and trimmed in production by a 5-bit current DAC, so gain and
 efficiency hold over process.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices. This is
-the first cut at the typical corner. Corners, mismatch closure and the drawn
-output array come next, then the model and the register's logic flow.
+Every block is a hand-written SPICE subcircuit on the kit's devices. The
+output array is drawn (`layout/jtp_out.py`) and every bench simulates its
+extraction inside the schematic of the other blocks, at tt, ss_hot, ss_cold
+and ff_cold. The model and the register's logic flow come next.
 
 ## Block diagram
 
@@ -24,7 +25,7 @@ output array come next, then the model and the register's logic flow.
                +--ibias--+         |                      gate          |
                          v         |                       v            |
  rfin --pad--> [jtp_drv] --MIM-----+----------------> [jtp_out] --drain pad--> network --> 50 ohm
- 50 ohm        class A, 10 mA,                        128 + 4 replica fingers   (Q = 10 coils)
+ 50 ohm        class A, 10 mA,                        160 + 4 replica fingers   (Q = 10 coils)
  source        50 ohm termination                     of 5/0.6 um, dummies
                                                            |
  [jtp_trim_reg] (1.8 V logic) -> trim[4:0], en            src pad -- 0.5 nH downbond -- ground
@@ -34,10 +35,10 @@ output array come next, then the model and the register's logic flow.
 |---|---|---|
 | jtp_ref | cascoded beta multiplier with its pair in weak inversion, start-up and enable, PMOS gate lines for the DAC | vdd18 vss en pbias pcas ibias |
 | jtp_dac | 5-bit binary DAC, I_dac = I_u (24 + code), cascoded PMOS units copied off the reference's mirror and steered to the output or a dump | vdd18 vss pbias pcas t0 t1 t2 t3 t4 idac |
-| jtp_rep | replica feed resistor to the output gate, RF bypass, pull-downs at the gate and the replica | vdd18 vss rep gate en |
+| jtp_rep | replica feed resistor to the output gate, RF bypass, pull-downs at the gate and the replica, drain-supply compensation | vdd18 vss rep gate en drain |
 | jtp_drv | class-A common-source driver, input coupling, 50 ohm termination, coupling to the output gate | vdd18 vss rfin gate ibias |
-| jtp_out | 128 output fingers, 4 replica fingers (N = 32), end dummies | drain gate rep src vss |
-| jtp_core | the five blocks with estimated wire loads | vdd18 vss en t0 t1 t2 t3 t4 rfin drain src |
+| jtp_out | 160 output fingers, 4 replica fingers (N = 40), end dummies (drawn) | drain gate rep src vss |
+| jtp_core | the five blocks, the 50 ohm and 50 pF filter on the bias supply, estimated wire loads | vdd18 vss en t0 t1 t2 t3 t4 rfin drain src |
 | jtp_trim_reg | serial trim register (SystemVerilog), reset to code 16 with en low | sclk sdi sle rst_n sdo trim[4:0] en |
 
 jtp_rep has a vdd18 port, which the architecture's port list lacks, because
@@ -45,37 +46,44 @@ its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
 0.5 um, because the shorter fingers move Iq by 6 % over the 3.0 to 3.6 V rail
 (doc/failures.md).
 
-## Results at the typical corner
+## Results
 
-All figures are schematic (no layout is drawn yet), at tt, 3.3 V, 1.8 V and
-27 C, trimmed at 27 C in the same run. Unless a row says otherwise they come
-from `signoff run signoff/jiatrimpa.toml` (the tt column of
-build/signoff/jiatrimpa/spec/values.csv). The iq_trim figure of the nominal
-part comes from `signoff sim signoff/jiatrimpa.toml trim --corner tt --samples 0`.
+The figures come from `signoff run signoff/jiatrimpa.toml` at the close of
+the corner work (build/signoff/jiatrimpa/spec/values.csv), with the drawn and
+extracted jtp_out and the other blocks as schematics. The trim target is
+7 mA, and iq_trim covers 20 mismatch samples at each of tt, ss_hot and
+ff_cold. The schematic-array column (`make schematic`) was not run for this
+table.
 
-| Row | Limit | Figure at tt | Bench | State |
-|---|---|---|---|---|
-| p1db | at least 6 dBm | 6.47 dBm | power | met at tt, open at ss_hot and ss_cold |
-| psat | at least 10 dBm | 11.19 dBm | power | met |
-| drain_efficiency | at least 30 % | 47.1 % | power | met at tt, open at ss_cold |
-| gain | at least 15 dB | 21.44 dB | sparam | met |
-| iq_trim | at most 8 % | 8.47 % (nominal part), 7.61 to 8.69 % over 20 samples | trim | missed |
-| stability | mu at least 1 | 1.095 | sparam | met |
-| supply_power | at most 70 mW | 47.2 mW | power | met |
-| drain_peak | at most 7.5 V | 6.51 V | power | met at tt, open at ss_cold |
-| model_p1db | at most 1 dB | not built | model | open |
-| harmonic2 (stretch) | at least 30 dB | 30.2 dB | power | met at tt |
-| pae (stretch) | at least 25 % | 27.6 % | power | met at tt |
-| function_typical | at least 10 dBm | 10.89 dBm | whole | met |
-| function | at least 6 dBm | 10.89 dBm | whole | met at every corner |
-| startup_time | at most 20 us | 0.94 us | startup | met |
-| startup_current | 0.9 to 1.1 | 1.000 | startup | met |
-| reference_settled | at most 1 % | 0.000 % | startup | met |
-| logic_bench, logic_reset | 0 | not built | logic | open |
-| flow_route, flow_slack_slow, flow_slack_fast, flow_derate | as locked | not built | flow | open |
+| Row | Limit | Worst | Worst corner | Margin | tt |
+|---|---|---|---|---|---|
+| p1db | at least 6 dBm | 7.21 dBm | ss_cold | 1.21 dB | 8.28 dBm |
+| psat | at least 10 dBm | 11.43 dBm | tt | 1.43 dB | 11.43 dBm |
+| drain_efficiency | at least 30 % | 35.5 % | ss_hot | 5.5 % | 41.9 % |
+| gain | at least 15 dB | 20.83 dB | ss_hot | 5.83 dB | 20.91 dB |
+| iq_trim | at most 8 % | 1.99 % | ff_cold, sample 18 | 6.0 % | 1.74 % (20 samples) |
+| stability | mu at least 1 | 1.104 | ff_cold | 0.104 | 1.109 |
+| supply_power | at most 70 mW | 53.4 mW | tt | 16.6 mW | 53.4 mW |
+| drain_peak | at most 7.5 V | 6.81 V | ff_cold | 0.69 V | 6.21 V |
+| harmonic2 (stretch) | at least 30 dB | 39.9 dB | ff_cold | 9.9 dB | 42.5 dB |
+| pae (stretch) | at least 25 % | 22.3 % | ss_hot | missed by 2.7 % | 25.6 % |
+| function_typical | at least 10 dBm | 10.72 dBm | tt | 0.72 dB | 10.72 dBm |
+| function | at least 6 dBm | 9.90 dBm | ss_hot | 3.90 dB | 10.72 dBm |
+| startup_time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
+| startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
+| reference_settled | at most 1 % | 4.5e-9 % | ss_cold | 1 % | 3.2e-9 % |
+| model_p1db, logic and flow rows | as locked | not built | | | |
 
-The last `signoff run` ends in SIGNOFF OPEN. Every row that is not met, and
-every part not built yet, stands in `signoff/pending` with its reason.
+The trim bench also prints each rail's share of Iq at the trimmed code:
+at most 0.80 % over 1.62 to 1.98 V and 0.55 % over 3.0 to 3.6 V over the 60
+samples. The whole bench prints the reference current's shift under rated
+drive (`iref_drive_pct`, at most 0.0002 % in size) and the sparam bench S11
+at 850 MHz (-8.8 dB at ff_cold to -13.0 dB at ss_cold). `signoff run
+signoff/jtp_out.toml` ends in SIGNOFF PASS (drc, lvs, extraction and the
+replica ratio of the drawn array, 2403 um^2). The crossings outside the four
+corners are in doc/crossings.md, and the drive sweep that chose 160 fingers
+at 7 mA is in doc/failures.md. Every row not met and every part not built
+stands in `signoff/pending`.
 
 ## Design procedure
 
@@ -103,8 +111,9 @@ output stage gain into the load: 9.00 dB
 small-signal gain estimate: 23.3 dB
 ```
 
-These numbers sized the array (128 fingers, 0.5 V of gate swing for about
-28 mA) and the driver (10 mA, for the Miller-inclusive input power). The
+These numbers sized the first array (128 fingers, 0.5 V of gate swing for
+about 28 mA), which the drive sweep of the corner work took to 160 fingers
+at 7 mA and the driver (10 mA, for the Miller-inclusive input power). The
 network is set to 250 ohm rather than the procedure's 198 ohm, because the
 power bench gave P1dB 5.80 dBm at 200 ohm and 6.34 dBm at 300 ohm against
 6.16 dBm at 250 ohm (runs of the power bench at tt with the network retuned,
@@ -148,6 +157,10 @@ on SIGNOFF FAIL.
 | `make rtl` | the trim register for d_cosim (Icarus) |
 | `make power` | the power bench at tt, its table and doc/power_sweep.png |
 | `make loadline` | the load-lines at saturation, doc/loadline.png |
+| `make layout` | build/gds/jtp_out.gds and doc/jtp_out.png |
+| `make drive-sweep` | the power bench at tt, ss_hot and ss_cold with the trim target at 5 to 9 mA |
+| `make crossings` | the power, trim, startup and sparam benches at the crossings of benches/crossings.toml, doc/crossings.md |
+| `make schematic` | the power and sparam benches on the schematic array |
 | `make pytest` | unit tests only |
 
 Single benches run as `signoff sim signoff/jiatrimpa.toml BENCH --corner tt`,
@@ -157,7 +170,7 @@ with BENCH one of power, sparam, trim, startup and whole.
 
 | Bench | What it runs |
 |---|---|
-| power | trim at 27 C over all 32 codes in one transient, then one transient that steps the source in 1 dB steps from -34 to -4 dBm, 40 cycles a level; each level is judged on its last 10 cycles against 10 cycles one feed time constant earlier |
+| power | trim at 27 C over all 32 codes in one transient, then one transient that steps the source in 1 dB steps from -34 to -4 dBm, 60 cycles a level; each level is judged on its last 10 cycles against 10 cycles 30 cycles earlier |
 | sparam | trim, then a transient and an operating point whose Iq must agree within 2 %, then .sp from 100 MHz to 3 GHz; mu from scikit-rf's S matrix |
 | trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code, 20 mismatch samples |
 | startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |
@@ -165,14 +178,15 @@ with BENCH one of power, sparam, trim, startup and whole.
 
 The amplifier sits in the application circuit of `benches/board.spice` in
 every bench: a 50 ohm source and load, 0.15 pF pads, 1 nH and 0.1 ohm supply
-bonds, the 0.5 nH source downbond, a 100 nH choke, 1.19 pF of shunt
-capacitance at the drain, a 21.3 nH series coil and a DC block. Each coil has
+bonds, the 0.5 nH source downbond, a 100 nH choke, 0.29 pF of shunt
+capacitance at the drain, a 21.6 nH series coil, a DC block, and a
+second-harmonic trap of 18 nH and 0.49 pF at the drain. Each coil has
 w0 L / 100 in series and a parallel loss resistance that gives Q = 10 at
 850 MHz.
 
 ## Folders
 
-`cells/` subcircuits, `benches/` decks, post scripts and the application
+`cells/` subcircuits, `layout/` the gdstk script of jtp_out, `benches/` decks, post scripts and the application
 circuit, `jiatrimpa/` the procedure, tables, load-line, sweep and trim code,
 `rtl/` the trim register, `signoff/` the configuration, the locked limits and
 the pending list, `doc/` the review table, failure notes and plots, `tests/`

@@ -45,7 +45,7 @@ set iq_target = "$&iq_op"
 * trim at 27 C, every code
 option temp=27
 save i(vvdd) 
-tran 2n 9.2u
+tran 2n 9.2u 0 10n
 let iq_target = $iq_target
 let best = -1
 let best_err = 1e9

@@ -55,7 +55,7 @@ echo iref_op_ua $&iref_op_ua > startup_events.txt
 
 * both supply orders
 save v(xboard.xcore.xref.nres) v(vdd18) v(vdd)
-tran 20n 350u 0 20n
+tran 20n 350u 0 100n
 let iref_ua = v(xboard.xcore.xref.nres)/$rref*1e6
 wrdata startup_order0.txt iref_ua
 echo start 100e-6 order0 >> startup_events.txt
@@ -66,7 +66,7 @@ echo start 320e-6 order0 >> startup_events.txt
 
 alterparam order=1
 reset
-tran 20n 350u 0 20n
+tran 20n 350u 0 100n
 let iref_ua = v(xboard.xcore.xref.nres)/$rref*1e6
 wrdata startup_order1.txt iref_ua
 echo start 205e-6 order1 >> startup_events.txt

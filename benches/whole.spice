@@ -28,7 +28,7 @@ xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_boa
 * again under drive.
 xreg chip_vdd18 chip_vss sclk sdi sle rst_n sdo t0 t1 t2 t3 t4 en jtp_trim_reg
 xhost vdd18 0 sclk sdi sle rst_n jtp_trim_host code={code} load_code={31-code}
-+ t_load=0.6u t_enable=1.4u t_disable=4.7u
++ t_load=0.6u t_enable=1.4u t_disable=4.2u
 
 * rated drive, from a zero crossing at t_rf
 bdrive drive 0 v = (time > {t_rf}) * sqrt(0.4*pow(10, ({drive_dbm})/10)) * sin(2*pi*{f0}*time)
@@ -39,7 +39,7 @@ xload load 0 jtp_load
 .control
 set num_threads=1
 save v(load) i(vvdd) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
-tran 0.5n 5.7u
+tran 0.5n 5.2u 0 5n
 set wr_vecnames
 wrdata whole.txt v(load) i(vvdd) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
 .endc

@@ -146,6 +146,27 @@ def read_wrdata(path, names=None):
     return vectors
 
 
+def window_mean(time, values, start, stop, min_points=0):
+    """Time-weighted mean over [start, stop], trapezoidal, with the edges interpolated.
+
+    ngspice takes long steps while a circuit is quiet, so a caller that reads
+    such stretches passes min_points=0.
+    """
+    if start < time[0] or stop > time[-1]:
+        raise SpiceDataError(
+            f"window {start:.4g} s to {stop:.4g} s lies outside the run "
+            f"({time[0]:.4g} s to {time[-1]:.4g} s)"
+        )
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < min_points:
+        raise SpiceDataError(
+            f"fewer than {min_points} time points in the window {start:.4g} s to {stop:.4g} s"
+        )
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
 def read_touchstone(path):
     """Read a two-port Touchstone file into a scikit-rf Network."""
     import skrf

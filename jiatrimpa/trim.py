@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jiatrimpa import spicedata
 from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,7 +104,7 @@ def search_deck(header, netlist, output="trim_search.txt"):
         "lead": _seconds(SEARCH_LEAD),
         "step": _seconds(CODE_STEP),
         "tstep": "1n",
-        "tmax": "2n",
+        "tmax": "10n",
         "stop": _seconds(search_stop()),
         "output": output,
     })
@@ -135,7 +136,7 @@ def grid_deck(header, netlist, code, temp=TRIM_TEMP, output="trim_grid.txt"):
         "vdd_points": supply_points(0),
         "vdd18_points": supply_points(1),
         "tstep": "1n",
-        "tmax": "5n",
+        "tmax": "20n",
         "stop": _seconds(pair_ends()[-1]),
         "output": output,
     })
@@ -144,20 +145,10 @@ def grid_deck(header, netlist, code, temp=TRIM_TEMP, output="trim_grid.txt"):
 # waveforms
 
 def window_mean(time, values, start, stop):
-    """Time average of a sampled waveform over [start, stop], trapezoidal."""
-    if start < time[0] or stop > time[-1]:
-        raise TrimError(
-            f"window {start:.4g} s to {stop:.4g} s lies outside the run "
-            f"({time[0]:.4g} s to {time[-1]:.4g} s)"
-        )
-    inside = (time > start) & (time < stop)
-    if np.count_nonzero(inside) < 3:
-        raise TrimError(f"fewer than 3 time points in the window {start:.4g} s to {stop:.4g} s")
-    times = np.concatenate([[start], time[inside], [stop]])
-    points = np.concatenate([
-        [np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]
-    ])
-    return np.trapezoid(points, times) / (stop - start)
+    try:
+        return spicedata.window_mean(time, values, start, stop, min_points=3)
+    except SpiceDataError as error:
+        raise TrimError(str(error)) from None
 
 
 def _read_run(path, temp=TRIM_TEMP):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jiatrimpa import spicedata
 from jiatrimpa.powersweep import PowerSweepError, fourier
 from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_ngspice
 
@@ -21,13 +22,14 @@ TAU_CYCLES = 16
 SETTLE_DB = 0.05
 
 # Schedule of benches/whole.spice: the host starts the enabling word at 1.4 us
-# and the disabling word at 4.7 us, so the code is read at 1.35 us (complement
-# loaded) and 4.65 us (trimmed code, en high), and the drive is judged on the
-# cycles that end at 4.7 us. The drive starts at 3.9 us, a whole number of
-# cycles.
+# and the disabling word at 4.2 us, so the code is read at 1.35 us (complement
+# loaded) and 4.15 us (trimmed code, en high), and the drive is judged on the
+# cycles that end at 4.2 us. The drive starts at 3.9 us, a whole number of
+# cycles, and the output has settled to 0.0001 dB 255 cycles later (tt run of
+# the bench to 4.3 us).
 PRELOAD_READ = 1.35e-6
-ENABLED_READ = 4.65e-6
-MEASURE_END = 4.7e-6
+ENABLED_READ = 4.15e-6
+MEASURE_END = 4.2e-6
 DISABLE_SEARCH = 0.8e-6
 QUIET_END = 3.9e-6
 REFERENCE_SETTLE = 1e-3
@@ -120,17 +122,10 @@ def load_power_dbm(time, v_load, stop):
 
 
 def window_mean(time, values, start, stop):
-    """Time-weighted mean over [start, stop], with the edges interpolated.
-
-    ngspice takes long steps while the input is quiet, so this needs no
-    minimum number of points a cycle.
-    """
-    if start < time[0] or stop > time[-1]:
-        raise WholeError(f"the run does not cover {start * 1e6:.4f} us to {stop * 1e6:.4f} us")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, values)
-    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+    try:
+        return spicedata.window_mean(time, values, start, stop)
+    except SpiceDataError as error:
+        raise WholeError(f"reference current: {error}") from None
 
 
 def reference_shift_pct(time, drop, driven_stop):
@@ -176,7 +171,7 @@ def analyse(waves):
         raise WholeError(f"the run stops at {time[-1] * 1e6:.3f} us, before the disable edge")
 
     # output power, settled
-    stop = math.floor(MEASURE_END * F0) / F0
+    stop = math.floor(MEASURE_END * F0 + 1e-6) / F0
     pout = load_power_dbm(time, waves["v(load)"], stop)
     earlier = load_power_dbm(time, waves["v(load)"], stop - TAU_CYCLES / F0)
     settle = pout - earlier

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jiatrimpa.spicedata import SpiceDataError, read_touchstone, read_wrdata, run_ngspice
+from jiatrimpa.spicedata import (SpiceDataError, read_touchstone, read_wrdata, run_ngspice,
+                                 window_mean)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -225,3 +226,40 @@ def test_run_deck_error(tmp_path):
     )
     with pytest.raises(SpiceDataError, match="nokit_coil"):
         run_ngspice(deck, tmp_path)
+
+
+# window mean
+
+def test_window_mean_of_a_ramp_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = 2 * time
+    # the mean of 2t over [0.5, 2.5] is 3, with both edges between samples
+    assert window_mean(time, values, 0.5, 2.5) == pytest.approx(3.0, rel=1e-12)
+
+
+def test_window_mean_weights_by_time_not_by_sample():
+    time = np.array([0.0, 0.1, 0.2, 0.3, 4.0])
+    values = np.array([1.0, 1.0, 1.0, 1.0, 1.0])
+    values[1:4] = 5.0
+    # the points crowd into the first 0.3 s, so a sample mean would be far off
+    mean = window_mean(time, values, 0.0, 4.0)
+    assert mean == pytest.approx((0.1 * 3 + 0.1 * 5 + 0.1 * 5 + 3.7 * 3) / 4.0, rel=1e-12)
+
+
+def test_window_mean_accepts_one_long_step_by_default():
+    time = np.array([0.0, 10.0])
+    assert window_mean(time, np.array([1.0, 3.0]), 2.0, 4.0) == pytest.approx(1.6, rel=1e-12)
+
+
+def test_window_mean_refuses_too_few_points_when_asked():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(SpiceDataError, match="fewer than 3 time points"):
+        window_mean(time, time, 0.0, 0.25, min_points=3)
+    assert window_mean(time, time, 0.0, 0.45, min_points=3) == pytest.approx(0.225)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 0.5), (0.5, 1.1)])
+def test_window_mean_outside_the_run_raises(start, stop):
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(SpiceDataError, match="lies outside the run"):
+        window_mean(time, time, start, stop)

@@ -13,10 +13,10 @@ CASES = Path(__file__).parent / "cases"
 
 F0 = whole.F0
 STEP = 1 / (40 * F0)
-RUN_END = 5.7e-6
+RUN_END = 5.2e-6
 RF_START = 3.9e-6
 EN_RISE = 2.0e-6
-EN_FALL = 5.3e-6
+EN_FALL = 4.8e-6
 DRIVEN_A = 0.030
 OFF_A = 50e-6
 BUMP_SIGMA = 5e-9
@@ -32,7 +32,7 @@ def bump(time, at, height):
 
 
 def bench(code=21, preload=None, rail=1.8, vss=0.0, amplitude=1.0, growth_db=0.0,
-          bumps=((5.35e-6, 0.08), (5.5e-6, 0.12)), run_end=RUN_END, reference_shift=0.0):
+          bumps=((4.85e-6, 0.08), (5.0e-6, 0.12)), run_end=RUN_END, reference_shift=0.0):
     """Waves as the whole deck writes them, with growth_db of output change per 16 cycles.
 
     The reference resistor's drop moves by the fraction reference_shift once
@@ -131,7 +131,7 @@ def test_pin_near_a_rail_reads_as_that_rail(level, code):
 def test_pin_between_rails_raises(level):
     waves = bench(code=21, rail=1.62, vss=0.25)
     read_level(waves, "v(t2)", whole.ENABLED_READ, level)
-    with pytest.raises(WholeError, match=f"t2 sits at {level:.2f} of the rail at 4.650 us"):
+    with pytest.raises(WholeError, match=f"t2 sits at {level:.2f} of the rail at 4.150 us"):
         whole.analyse(waves)
 
 
@@ -155,7 +155,7 @@ def test_en_low_at_the_read_time():
 def test_disable_edge_ignores_glitches_before_the_measurement_end():
     waves = bench(rail=1.62, vss=0.25)
     time = waves["time"]
-    glitches = pulse(time, 4.3e-6, 4.31e-6) + pulse(time, 4.67e-6, 4.69e-6)
+    glitches = pulse(time, 3.8e-6, 3.81e-6) + pulse(time, 4.17e-6, 4.19e-6)
     waves["v(en)"] = np.where(glitches > 0, waves["v(chip_vss)"], waves["v(en)"])
     result = whole.analyse(waves)
     assert result.en_high
@@ -173,7 +173,7 @@ def test_en_that_never_falls_raises():
 
 @pytest.mark.parametrize("first, second", [(0.08, 0.12), (0.12, 0.08)])
 def test_disable_peak_is_the_larger_bump(first, second):
-    bumps = ((4.3e-6, 0.3), (5.0e-6, 0.3), (5.35e-6, first), (5.5e-6, second))
+    bumps = ((3.8e-6, 0.3), (4.5e-6, 0.3), (4.85e-6, first), (5.0e-6, second))
     result = whole.analyse(bench(bumps=bumps))
     assert result.idd_disable_peak_ma == pytest.approx(120.05, abs=0.01)
     assert result.idd_driven_ma == pytest.approx(30.0, abs=0.05)
@@ -232,7 +232,7 @@ def test_dead_reference_raises():
 def test_garbled_reference_raises():
     waves = bench()
     waves[whole.REFERENCE] = waves[whole.REFERENCE].copy()
-    waves[whole.REFERENCE][np.abs(waves["time"] - 4.695e-6) < 2e-9] = np.nan
+    waves[whole.REFERENCE][np.abs(waves["time"] - 4.195e-6) < 2e-9] = np.nan
     with pytest.raises(WholeError, match="reference current: .*not finite"):
         whole.analyse(waves)
 
@@ -249,8 +249,8 @@ def test_missing_vector_raises(name):
 
 
 def test_run_that_stops_early_raises():
-    with pytest.raises(WholeError, match="stops at 5.400 us, before the disable edge"):
-        whole.analyse(bench(run_end=5.4e-6))
+    with pytest.raises(WholeError, match="stops at 4.900 us, before the disable edge"):
+        whole.analyse(bench(run_end=4.9e-6))
 
 
 def test_short_vector_raises():

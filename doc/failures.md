@@ -234,3 +234,25 @@ error rather than printing -inf.
 ngspice lowercases the d_cosim path, so a copy of the project under a path
 with capitals fails to load the register in the whole bench. Keep project
 copies on lowercase paths.
+
+## CI over its half-hour budget
+
+CI on a clean clone took 2009 s when the corner work landed. The whole bench
+was the longest single run, and with eight runs sharing the machine it took
+well over twice its time alone. Four benches carried more time points than
+their figures need. The whole bench drove the amplifier for 1.8 us, although
+the output has settled to 0.0001 dB 0.3 us after the drive starts, and its
+quiet stretch ran at the 0.5 ns print step. The trim search and grid held
+their steps to 2 ns and 5 ns, and the startup bench to 20 ns over 350 us.
+
+The whole bench is now judged at 4.2 us, the disabling word follows at once
+and the run stops at 5.2 us, with quiet steps of up to 5 ns. The trim search
+and grid allow 10 ns and 20 ns steps, the trim at the start of the power bench
+10 ns, and the startup bench 100 ns. At tt the figures held to their printed
+digits, except the startup time (0.5162 to 0.5166 us), the search Iq (under
+0.002 %) and the supply-current peak at the disable edge (14.72 to 14.62 mA,
+now taken at 4.85 us in place of 5.35 us). Alone, the tt runs fell from 17 s to 9 s (search),
+14.4 s to 8.6 s (grid), 95 s to 35 s (startup), and 104 s to 82 s for the
+whole deck run to 4.3 us (ngspice by hand on the decks of earlier `signoff
+sim` runs). The whole bench at tt now takes 285 s and the power bench 243 s
+(`signoff sim ... --corner tt`, three runs at a time).

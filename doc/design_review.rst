@@ -224,9 +224,13 @@ found.
    * - C2
      - The power sweep takes about 6 CPU minutes a corner and the whole
        bench up to 17 with the drawn array.
-     - The whole bench is listed first so that it starts first, and the
-       trim grid holds each supply pair 2.5 us rather than 4 us.
-     - CI time printed by ``.ci/run``.
+     - The trim grid holds each supply pair 2.5 us rather than 4 us. CI
+       still took 2009 s, because signoff starts the benches in the order
+       of the specification's rows, so the whole bench ran last. The whole
+       bench is now judged 0.3 us into the drive, and the trim, startup and
+       quiet stretches allow longer time steps (doc/failures.md).
+     - ``.ci/run`` on a clean clone of the commit that shortened the runs:
+       17 min 48 s, green.
    * - C3
      - The layout script sized its buses for 25 mA, against a 36.5 mA peak
        at ff_cold.

@@ -48,9 +48,10 @@ its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
 
 ## Results
 
-The figures come from `signoff run signoff/jiatrimpa.toml` at the close of
-the corner work (build/signoff/jiatrimpa/spec/values.csv), with the drawn and
-extracted jtp_out and the other blocks as schematics. The trim target is
+The figures come from `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a
+clean clone at the close of the corner work (build/signoff/jiatrimpa/spec/values.csv,
+CI 17 min 48 s), with the drawn and extracted jtp_out and the other blocks as
+schematics. The trim target is
 7 mA, and iq_trim covers 20 mismatch samples at each of tt, ss_hot and
 ff_cold. The schematic-array column (`make schematic`) was not run for this
 table.
@@ -71,7 +72,7 @@ table.
 | function | at least 6 dBm | 9.90 dBm | ss_hot | 3.90 dB | 10.72 dBm |
 | startup_time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
-| reference_settled | at most 1 % | 4.5e-9 % | ss_cold | 1 % | 3.2e-9 % |
+| reference_settled | at most 1 % | 6.7e-9 % | ff_cold | 1 % | 3.2e-9 % |
 | model_p1db, logic and flow rows | as locked | not built | | | |
 
 The trim bench also prints each rail's share of Iq at the trimmed code:

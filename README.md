@@ -73,7 +73,11 @@ table.
 | startup_time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
 | reference_settled | at most 1 % | 6.7e-9 % | ff_cold | 1 % | 3.2e-9 % |
-| model_p1db, logic and flow rows | as locked | not built | | | |
+| model_p1db and flow rows | as locked | not built | | | |
+
+The logic rows come from `signoff sim signoff/jiatrimpa.toml logic --corner tt`,
+which gave failures = 0 over 4337 checks against the reference model and
+unknown_outputs = 0 over 24 reset checks.
 
 The trim bench also prints each rail's share of Iq at the trimmed code:
 at most 0.80 % over 1.62 to 1.98 V and 0.55 % over 3.0 to 3.6 V over the 60
@@ -165,7 +169,7 @@ on SIGNOFF FAIL.
 | `make pytest` | unit tests only |
 
 Single benches run as `signoff sim signoff/jiatrimpa.toml BENCH --corner tt`,
-with BENCH one of power, sparam, trim, startup and whole.
+with BENCH one of power, sparam, trim, startup, whole and logic.
 
 ## Benches
 
@@ -176,6 +180,7 @@ with BENCH one of power, sparam, trim, startup and whole.
 | trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code, 20 mismatch samples |
 | startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |
 | whole | command: trim search, then power-up, the register in d_cosim loading the complement of the code and then the code with en high, rated drive (-8 dBm available), and en cleared under drive |
+| logic | command, no corners: the trim register in Icarus against a reference model (every code with en low and high, read-back on sdo, 3000 random cycles with asynchronous resets), and a reset test from unknown inputs with sclk idle and toggling |
 
 The amplifier sits in the application circuit of `benches/board.spice` in
 every bench: a 50 ohm source and load, 0.15 pF pads, 1 nH and 0.1 ohm supply

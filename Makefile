@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 POWER_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt
 
-.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic pytest signoff test clean
+.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic flow pytest signoff test clean
 
 all: rtl tables
 
@@ -83,6 +83,10 @@ schematic: venv rtl
 	signoff sim benches/schematic.toml power sparam --corner tt,ss_hot,ss_cold,ff_cold \
 	  -j 4 --out build/schematic
 	cat build/schematic/spec/values.csv
+
+# the trim register through the stock OpenROAD flow, both timing corners
+flow: venv
+	$(PYTHON) flow/run.py build/flow
 
 pytest: venv rtl
 	$(PYTHON) -m pytest -q

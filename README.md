@@ -10,7 +10,8 @@ efficiency hold over process.
 Every block is a hand-written SPICE subcircuit on the kit's devices. The
 output array is drawn (`layout/jtp_out.py`) and every bench simulates its
 extraction inside the schematic of the other blocks, at tt, ss_hot, ss_cold
-and ff_cold. The model and the register's logic flow come next.
+and ff_cold. The register goes through the stock OpenROAD flow on sky130hd.
+The model and the register's logic benches come next.
 
 ## Block diagram
 
@@ -73,7 +74,7 @@ table.
 | startup_time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
 | reference_settled | at most 1 % | 6.7e-9 % | ff_cold | 1 % | 3.2e-9 % |
-| model_p1db and flow rows | as locked | not built | | | |
+| model_p1db | as locked | not built | | | |
 
 The logic rows come from `signoff sim signoff/jiatrimpa.toml logic --corner tt`,
 which gave failures = 0 over 4337 checks against the reference model and
@@ -89,6 +90,24 @@ replica ratio of the drawn array, 2403 um^2). The crossings outside the four
 corners are in doc/crossings.md, and the drive sweep that chose 160 fingers
 at 7 mA is in doc/failures.md. Every row not met and every part not built
 stands in `signoff/pending`.
+
+## Trim register layout
+
+jtp_trim_reg is placed and routed by the stock OpenROAD-flow-scripts flow on
+sky130hd (`flow/config.mk`, `flow/constraint.sdc`) in a 70 by 70 um block
+whose 50 um core is 28 % filled. The flow repairs at the slow and fast
+corners together. `flow/run.py` then times the routed netlist with the
+flow's extracted SPEF in OpenSTA, one corner's Liberty at a time, with the
+5 % derate (early 0.95, late 1.05) of the SDC. The figures below come from
+`signoff sim signoff/jiatrimpa.toml flow --corner tt` and `make flow`, which
+gave the same values. The whole run took about 100 s on two threads.
+
+| Row | Limit | Value | Liberty |
+|---|---|---|---|
+| flow_route | at most 0 | 0 violations | |
+| flow_slack_slow | at least 0 | 0.999 ns (hold; setup 77.38 ns) | ss, -40 C, 1.60 V |
+| flow_slack_fast | at least 0 | 0.309 ns (hold; setup 79.24 ns) | ff, -40 C, 1.95 V |
+| flow_derate | at least 5 % | 5 % | |
 
 ## Design procedure
 
@@ -140,8 +159,9 @@ Both plots come from the power bench at tt (`make loadline`, which runs
 ## Use
 
 The project needs ngspice 45, Icarus Verilog, Python 3 with venv, GNU make,
-SKY130 under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command
-installed on the machine. `signoff` judges every row of the specification
+SKY130 under `$PDK_ROOT` (sky130A), OpenROAD-flow-scripts under
+`$FLOW_HOME` with Yosys, OpenROAD, OpenSTA and KLayout on the path, and
+`signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification
 over the corners. Only a run that ends in SIGNOFF PASS is signed off.
 
 On a fresh machine these two commands do all the set-up:
@@ -166,10 +186,11 @@ on SIGNOFF FAIL.
 | `make drive-sweep` | the power bench at tt, ss_hot and ss_cold with the trim target at 5 to 9 mA |
 | `make crossings` | the power, trim, startup and sparam benches at the crossings of benches/crossings.toml, doc/crossings.md |
 | `make schematic` | the power and sparam benches on the schematic array |
+| `make flow` | the trim register through the OpenROAD flow and both timing corners, in build/flow |
 | `make pytest` | unit tests only |
 
 Single benches run as `signoff sim signoff/jiatrimpa.toml BENCH --corner tt`,
-with BENCH one of power, sparam, trim, startup, whole and logic.
+with BENCH one of power, sparam, trim, startup, whole, logic and flow.
 
 ## Benches
 
@@ -179,6 +200,7 @@ with BENCH one of power, sparam, trim, startup, whole and logic.
 | sparam | trim, then a transient and an operating point whose Iq must agree within 2 %, then .sp from 100 MHz to 3 GHz; mu from scikit-rf's S matrix |
 | trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code, 20 mismatch samples |
 | startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |
+| flow | command: the OpenROAD flow on the trim register in $SIGNOFF_DIR, then OpenSTA at each corner; no corner of the amplifier applies |
 | whole | command: trim search, then power-up, the register in d_cosim loading the complement of the code and then the code with en high, rated drive (-8 dBm available), and en cleared under drive |
 | logic | command, no corners: the trim register in Icarus against a reference model (every code with en low and high, read-back on sdo, 3000 random cycles with asynchronous resets), and a reset test from unknown inputs with sclk idle and toggling |
 
@@ -194,6 +216,6 @@ w0 L / 100 in series and a parallel loss resistance that gives Q = 10 at
 
 `cells/` subcircuits, `layout/` the gdstk script of jtp_out, `benches/` decks, post scripts and the application
 circuit, `jiatrimpa/` the procedure, tables, load-line, sweep and trim code,
-`rtl/` the trim register, `signoff/` the configuration, the locked limits and
+`rtl/` the trim register, `flow/` its OpenROAD configuration and flow script, `signoff/` the configuration, the locked limits and
 the pending list, `doc/` the review table, failure notes and plots, `tests/`
 the unit tests and their cases.

@@ -1,0 +1,98 @@
+* jiatrimpa model blocks: bias point, small-signal responses at DC and harmonics, output noise
+
+.include {{header}}
+.include {{netlist}}
+.include {{root}}/cells/jtp_core.spice
+.include {{root}}/benches/board.spice
+.include {{root}}/benches/trim_drive.spice
+
+* supplies at the corner
+vvdd vdd 0 {vdd}
+vvdd18 vdd18 0 {vdd18}
+
+* amplifier in its application circuit, trimmed code
+xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
+xtrim vdd18 0 t0 t1 t2 t3 t4 jtp_trim_drive sweep=0 code={{code}}
+ven ens chip_vss {vdd18}
+ren ens en 1k
+
+* 50 ohm source of unit open-circuit voltage
+vdrive drive 0 dc 0 ac 1
+xsource drive rfin jtp_source
+xload load 0 jtp_load
+
+* test currents beside the driver's, the array's and the replica's channels
+idriver xboard.xcore.xdrv.d1 chip_vss dc 0 ac 0
+iarray xboard.core_drain xboard.chip_src dc 0 ac 0
+ireplica xboard.xcore.rep xboard.chip_src dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* bias point
+op
+let supply = v(vdd)
+let supply18 = v(vdd18)
+let driver_gate = v(xboard.xcore.xdrv.g1)
+let driver_drain = v(xboard.xcore.xdrv.d1)
+let chip_ground = v(chip_vss)
+let gate = v(xboard.xcore.gate)
+let src = v(xboard.chip_src)
+let drain = v(xboard.core_drain)
+let replica = v(xboard.xcore.rep)
+echo vdd $&supply > model_op.txt
+echo vdd18 $&supply18 >> model_op.txt
+echo driver_gate $&driver_gate >> model_op.txt
+echo driver_drain $&driver_drain >> model_op.txt
+echo vss $&chip_ground >> model_op.txt
+echo gate $&gate >> model_op.txt
+echo src $&src >> model_op.txt
+echo drain $&drain >> model_op.txt
+echo rep $&replica >> model_op.txt
+
+* output noise at f0
+noise v(load) vdrive lin 1 {{f0}} {{f0}}
+setplot noise1
+wrdata model_noise.txt onoise_spectrum
+
+* responses to the source and to each test current, near DC and at f0, 2 f0 and 3 f0
+alter @vdrive[acmag] = 1
+alter @idriver[acmag] = 0
+alter @iarray[acmag] = 0
+alter @ireplica[acmag] = 0
+ac lin 1 1e3 1e3
+wrdata model_ac_source_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+ac lin {{harmonics}} {{f0}} {{top}}
+wrdata model_ac_source_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+
+alter @vdrive[acmag] = 0
+alter @idriver[acmag] = 1
+alter @iarray[acmag] = 0
+alter @ireplica[acmag] = 0
+ac lin 1 1e3 1e3
+wrdata model_ac_driver_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+ac lin {{harmonics}} {{f0}} {{top}}
+wrdata model_ac_driver_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+
+alter @vdrive[acmag] = 0
+alter @idriver[acmag] = 0
+alter @iarray[acmag] = 1
+alter @ireplica[acmag] = 0
+ac lin 1 1e3 1e3
+wrdata model_ac_array_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+ac lin {{harmonics}} {{f0}} {{top}}
+wrdata model_ac_array_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+
+alter @vdrive[acmag] = 0
+alter @idriver[acmag] = 0
+alter @iarray[acmag] = 0
+alter @ireplica[acmag] = 1
+ac lin 1 1e3 1e3
+wrdata model_ac_replica_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+ac lin {{harmonics}} {{f0}} {{top}}
+wrdata model_ac_replica_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+
+.endc
+.end

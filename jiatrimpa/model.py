@@ -1,0 +1,642 @@
+"""Quasi-static model of the amplifier: compression, efficiency, trim error and noise floor."""
+
+import cmath
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from jiatrimpa import powersweep
+from jiatrimpa.spicedata import SpiceDataError, read_wrdata
+
+F0 = 850e6
+SOURCE_OHM = 50.0
+LOAD_OHM = 50.0
+POINTS = 256
+SWEEP_START_DBM = -40.0
+SWEEP_STOP_DBM = 6.0
+SWEEP_STEP_DB = 0.25
+HARMONICS = 3
+DAMPING = 0.5
+MIN_DAMPING = 0.01
+STOP_COMPRESSION_DB = 4.0
+CONVERGED_V = 1e-7
+ITERATIONS = 2000
+
+
+class ModelError(Exception):
+    """The model's block data are missing or garbled, or its equations have no solution."""
+
+
+# block data
+
+@dataclass(frozen=True)
+class DeviceTable:
+    """Drain current of a device on a grid of gate and drain voltage."""
+
+    vgs: np.ndarray
+    vds: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        if self.vgs.ndim != 1 or self.vds.ndim != 1 or len(self.vgs) < 4 or len(self.vds) < 4:
+            raise ModelError("a device table needs at least 4 gate and 4 drain voltages")
+        if np.any(np.diff(self.vgs) <= 0) or np.any(np.diff(self.vds) <= 0):
+            raise ModelError("a device table's voltages must rise strictly")
+        if self.current.shape != (len(self.vgs), len(self.vds)):
+            raise ModelError(
+                f"the device table has {self.current.shape} currents for "
+                f"{len(self.vgs)} gate and {len(self.vds)} drain voltages"
+            )
+        if not np.all(np.isfinite(self.current)):
+            raise ModelError("the device table holds a non-finite current")
+
+    def __call__(self, vgs, vds):
+        """Bilinear interpolation, with voltages held inside the table."""
+        vgs = np.clip(vgs, self.vgs[0], self.vgs[-1])
+        vds = np.clip(vds, self.vds[0], self.vds[-1])
+        row = np.clip(np.searchsorted(self.vgs, vgs) - 1, 0, len(self.vgs) - 2)
+        column = np.clip(np.searchsorted(self.vds, vds) - 1, 0, len(self.vds) - 2)
+        u = (vgs - self.vgs[row]) / (self.vgs[row + 1] - self.vgs[row])
+        v = (vds - self.vds[column]) / (self.vds[column + 1] - self.vds[column])
+        table = self.current
+        return ((1 - u) * (1 - v) * table[row, column] + u * (1 - v) * table[row + 1, column]
+                + (1 - u) * v * table[row, column + 1] + u * v * table[row + 1, column + 1])
+
+    def transconductance(self, vgs, vds, step=1e-3):
+        return float((self(vgs + step, vds) - self(vgs - step, vds)) / (2 * step))
+
+    def output_conductance(self, vgs, vds, step=1e-2):
+        return float((self(vgs, vds + step) - self(vgs, vds - step)) / (2 * step))
+
+
+def read_table(path, drain, gate, current, sign):
+    """A DC sweep with the drain voltage inner and the gate voltage outer, as a DeviceTable."""
+    try:
+        data = read_wrdata(path, [drain, gate, current])
+    except SpiceDataError as error:
+        raise ModelError(str(error)) from None
+    vds_all, vgs_all = data[drain], data[gate]
+    values = sign * data[current]
+    vgs = np.unique(np.round(vgs_all, 9))
+    vds = np.unique(np.round(vds_all, 9))
+    if len(vgs) * len(vds) != len(values):
+        raise ModelError(
+            f"{path}: {len(values)} points do not fill a grid of {len(vgs)} gate and "
+            f"{len(vds)} drain voltages"
+        )
+    if not np.allclose(vds_all.reshape(len(vgs), len(vds)), vds[None, :], atol=1e-6):
+        raise ModelError(f"{path}: the drain voltage is not the inner sweep")
+    return DeviceTable(vgs, vds, values.reshape(len(vgs), len(vds)))
+
+
+def read_array_table(path):
+    # The source of vds draws the drain current through itself, so it reads negative.
+    return read_table(path, "v(drain)", "v(gate)", "i(vds)", -1.0)
+
+
+def read_driver_table(path):
+    return read_table(path, "v(supply)", "v(ibias)", "i(vprobe)", 1.0)
+
+
+def read_replica_table(path):
+    """The diode-connected replica: current against its one voltage, the same at any drain."""
+    try:
+        data = read_wrdata(path, ["v(rep)", "i(vrep)"])
+    except SpiceDataError as error:
+        raise ModelError(str(error)) from None
+    voltage = data["v(rep)"]
+    if np.any(np.diff(voltage) <= 0):
+        raise ModelError(f"{path}: the replica voltage must rise strictly")
+    current = -data["i(vrep)"]
+    drains = np.linspace(0.0, 10.0, 4)
+    return DeviceTable(voltage, drains, np.repeat(current[:, None], len(drains), axis=1))
+
+
+def _one_value(data, name, path):
+    values = data[name]
+    if len(values) != 1:
+        raise ModelError(f"{path}: expected one {name} value, found {len(values)}")
+    return complex(values[0])
+
+
+def read_values(path, wanted):
+    """A file of 'name value' lines, as the decks echo them. Every wanted name must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split()
+        if not parts:
+            continue
+        if len(parts) != 2:
+            raise ModelError(f"{path} line {number}: expected 'name value', found '{line}'")
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise ModelError(f"{path} line {number}: not a number: '{parts[1]}'") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path} line {number}: non-finite value")
+        if parts[0] in values:
+            raise ModelError(f"{path} line {number}: {parts[0]} given twice")
+        values[parts[0]] = value
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise ModelError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+# embedding
+
+PORTS = ("gs", "ds")
+
+
+@dataclass(frozen=True)
+class Device:
+    """A channel of the amplifier: its DC table and its operating point."""
+
+    name: str
+    table: DeviceTable
+    gate_bias: float
+    drain_bias: float
+
+    @property
+    def bias_current(self):
+        return float(self.table(self.gate_bias, self.drain_bias))
+
+    @property
+    def gm(self):
+        return self.table.transconductance(self.gate_bias, self.drain_bias)
+
+    @property
+    def gds(self):
+        return self.table.output_conductance(self.gate_bias, self.drain_bias)
+
+
+@dataclass(frozen=True)
+class Embedding:
+    """Small-signal responses of the amplifier at its bias, at DC and each harmonic of f0.
+
+    Rows are the observed voltages: v_gs and v_ds of each device, then the load.
+    drive[n] is the response to 1 V open circuit at the source, and
+    current[n][:, k] the response to 1 A drawn from drain to source beside
+    device k, both with every device linearised as the simulator sees it.
+    """
+
+    devices: tuple
+    drive: np.ndarray      # (harmonics + 1, rows)
+    current: np.ndarray    # (harmonics + 1, rows, devices)
+
+    def __post_init__(self):
+        rows = 2 * len(self.devices) + 1
+        if self.drive.ndim != 2 or self.drive.shape[1] != rows:
+            raise ModelError(f"the drive response needs {rows} rows")
+        if self.current.shape != (self.drive.shape[0], rows, len(self.devices)):
+            raise ModelError(
+                f"the current response has shape {self.current.shape}, expected "
+                f"{(self.drive.shape[0], rows, len(self.devices))}"
+            )
+        if not (np.all(np.isfinite(self.drive)) and np.all(np.isfinite(self.current))):
+            raise ModelError("the small-signal responses hold a non-finite value")
+
+    @property
+    def harmonics(self):
+        return self.drive.shape[0] - 1
+
+    def row(self, device, port):
+        return 2 * device + PORTS.index(port)
+
+    @property
+    def load_row(self):
+        return 2 * len(self.devices)
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """Everything the model takes from the block runs at one corner."""
+
+    vdd: float
+    vdd18: float
+    embedding: Embedding
+    output: int            # index of the output array among the devices
+    noise_v2_hz: float = math.nan
+
+
+# equations
+
+def open_circuit_amplitude(available_dbm, source_ohm=SOURCE_OHM):
+    """Peak open-circuit voltage of a source with this available power, P_av = V^2 / 8 R."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (available_dbm / 10))
+
+
+def dbm(watts):
+    if not watts > 0:
+        raise ModelError(f"power {watts:g} W has no dBm value")
+    return 10 * math.log10(watts / 1e-3)
+
+
+@dataclass(frozen=True)
+class Solution:
+    voltages: np.ndarray   # (harmonics + 1, rows), deviations from the bias
+    currents: np.ndarray   # (devices,) mean drain current of each device
+
+
+def harmonic_solution(embedding, drive, start=None, points=POINTS):
+    """Node voltages at DC and each harmonic for an open-circuit drive amplitude.
+
+    Each channel's current i(v_gs, v_ds) is read from its table over one cycle.
+    What it draws beyond its linear part g_m v_gs + g_ds v_ds is fed back
+    through the embedding, whose responses already hold that linear part:
+
+        V[n] = drive H[n] + sum_k Z_k[n] R_k[n]
+
+    with R_k[n] the n-th harmonic of the excess current of device k. Damped
+    iteration from the previous drive's solution.
+    """
+    harmonics = embedding.harmonics
+    theta = 2 * math.pi * np.arange(points) / points
+    rotors = np.exp(1j * np.outer(np.arange(harmonics + 1), theta))
+    linear = np.zeros_like(embedding.drive)
+    linear[1] = drive * embedding.drive[1]
+    voltages = linear.copy() if start is None else start.copy()
+
+    def wave(row):
+        values = voltages[:, row]
+        return values[0].real + np.real(values[1:, None] * rotors[1:]).sum(axis=0)
+
+    damping, last_change = DAMPING, math.inf
+    for _ in range(ITERATIONS):
+        excess = np.zeros((harmonics + 1, len(embedding.devices)), dtype=complex)
+        means = []
+        for index, device in enumerate(embedding.devices):
+            vgs = wave(embedding.row(index, "gs"))
+            vds = wave(embedding.row(index, "ds"))
+            current = device.table(device.gate_bias + vgs, device.drain_bias + vds)
+            means.append(float(np.mean(current)))
+            extra = current - device.bias_current - device.gm * vgs - device.gds * vds
+            excess[0, index] = np.mean(extra)
+            excess[1:, index] = 2 * np.mean(extra[None, :] * np.conj(rotors[1:]), axis=1)
+        target = linear + np.einsum("nrk,nk->nr", embedding.current, excess)
+        change = float(np.max(np.abs(target - voltages)))
+        if change < CONVERGED_V:
+            return Solution(voltages, np.array(means))
+        # A step that grew the miss was too long, so later steps are shortened.
+        if change > last_change:
+            damping = max(damping / 2, MIN_DAMPING)
+        last_change = change
+        voltages = voltages + damping * (target - voltages)
+    raise ModelError(f"the harmonic solution did not settle at a drive of {drive:.4g} V")
+
+
+@dataclass(frozen=True)
+class DrivePoint:
+    available_dbm: float
+    pout_dbm: float
+    gain_db: float
+    phase_deg: float
+    drain_efficiency_pct: float
+    mean_current_ma: float
+    swing_v: float
+
+
+def drive_points(blocks, levels_dbm):
+    """AM-AM and AM-PM at each available power, in rising order, until 4 dB of compression."""
+    embedding = blocks.embedding
+    points = []
+    start = None
+    for level in levels_dbm:
+        if points and points[0].gain_db - points[-1].gain_db > STOP_COMPRESSION_DB:
+            break
+        drive = open_circuit_amplitude(level)
+        solution = harmonic_solution(embedding, drive, start)
+        start = solution.voltages
+        load = solution.voltages[1, embedding.load_row]
+        p_load = abs(load) ** 2 / (2 * LOAD_OHM)
+        mean = solution.currents[blocks.output]
+        pout = dbm(p_load)
+        points.append(DrivePoint(
+            available_dbm=float(level),
+            pout_dbm=pout,
+            gain_db=pout - float(level),
+            phase_deg=math.degrees(cmath.phase(load)),
+            drain_efficiency_pct=100 * p_load / (blocks.vdd * mean),
+            mean_current_ma=mean * 1e3,
+            swing_v=abs(solution.voltages[1, embedding.row(blocks.output, "gs")]),
+        ))
+    return points
+
+
+@dataclass(frozen=True)
+class Compression:
+    p1db_dbm: float
+    psat_dbm: float
+    eff_sat_pct: float
+    gain_db: float
+    p1db_input_dbm: float
+    points: list
+
+
+def crossing(levels, values, target):
+    """First input level where values reach target, linearly interpolated, or None."""
+    for index in range(1, len(values)):
+        if values[index] >= target:
+            low, high = values[index - 1], values[index]
+            return levels[index - 1] + (target - low) / (high - low) * (levels[index] - levels[index - 1])
+    return None
+
+
+def compression(blocks, levels_dbm=None):
+    """The 1 dB and 3 dB points against the gain at the lowest level."""
+    if levels_dbm is None:
+        levels_dbm = np.arange(SWEEP_START_DBM, SWEEP_STOP_DBM + SWEEP_STEP_DB / 2, SWEEP_STEP_DB)
+    points = drive_points(blocks, levels_dbm)
+    levels = np.array([point.available_dbm for point in points])
+    gain = np.array([point.gain_db for point in points])
+    lost = gain[0] - gain
+    p1db_in = crossing(levels, lost, 1.0)
+    sat_in = crossing(levels, lost, 3.0)
+    if p1db_in is None or sat_in is None:
+        raise ModelError(
+            f"the model compresses only {lost.max():.2f} dB up to {levels[-1]:.1f} dBm available"
+        )
+
+    def at(level, name):
+        return float(np.interp(level, levels, [getattr(point, name) for point in points]))
+
+    return Compression(
+        p1db_dbm=at(p1db_in, "pout_dbm"),
+        psat_dbm=at(sat_in, "pout_dbm"),
+        eff_sat_pct=at(sat_in, "drain_efficiency_pct"),
+        gain_db=float(gain[0]),
+        p1db_input_dbm=float(p1db_in),
+        points=points,
+    )
+
+
+# trim
+
+@dataclass(frozen=True)
+class TrimModel:
+    unit_a: float        # I_u, Iq per code step
+    offset_a: float      # Iq at code -24, ideally zero
+    code: int
+    quantisation_pct: float
+    rail_pct: float
+    error_pct: float
+
+
+def trim_model(iq, target, vdd18_share_pct, vdd_share_pct):
+    """Iq = I_u (24 + code) + I_0 fitted to the code sweep, then the error budget.
+
+    The trimmed error is the distance from the target of the nearest code on
+    the fitted line, plus half of each rail's span, because the trim point sits
+    in the middle of both supply ranges.
+    """
+    iq = np.asarray(iq, dtype=float)
+    if iq.ndim != 1 or len(iq) != 32 or not np.all(np.isfinite(iq)):
+        raise ModelError("the trim model needs one finite Iq for each of the 32 codes")
+    if not target > 0:
+        raise ModelError("the trim target must be positive")
+    if not (vdd18_share_pct >= 0 and vdd_share_pct >= 0):
+        raise ModelError("rail shares must be zero or positive")
+    steps = 24 + np.arange(32)
+    unit, offset = np.polyfit(steps, iq, 1)
+    if not unit > 0:
+        raise ModelError(f"Iq falls with the code (I_u = {unit:g} A)")
+    line = unit * steps + offset
+    code = int(np.argmin(np.abs(line - target)))
+    quantisation = abs(line[code] - target) / target * 100
+    rails = (vdd18_share_pct + vdd_share_pct) / 2
+    return TrimModel(float(unit), float(offset), code, float(quantisation), float(rails),
+                     float(quantisation + rails))
+
+
+# noise
+
+def noise_floor_dbm_hz(noise_v2_hz, load_ohm=LOAD_OHM):
+    """Noise power into the load in dBm/Hz, from the output voltage density across it."""
+    if not noise_v2_hz > 0:
+        raise ModelError(f"noise density {noise_v2_hz:g} V^2/Hz is not positive")
+    return 10 * math.log10(noise_v2_hz / load_ohm / 1e-3)
+
+
+# transistor check
+
+CHECK_BELOW_DB = 4
+CHECK_ABOVE_DB = 3
+REFERENCE_BELOW_DB = 20
+LEVEL_CYCLES = 80
+LEAD_CYCLES = 120
+TAU_CYCLES = 30
+
+
+@dataclass(frozen=True)
+class CheckSchedule:
+    """Drive levels of the transistor check, read by powersweep.measure_level."""
+
+    f0: float
+    levels_dbm: tuple
+    vdd: float
+    vdd18: float
+    level_cycles: int = LEVEL_CYCLES
+    lead_cycles: int = LEAD_CYCLES
+    tau_cycles: int = TAU_CYCLES
+
+    @property
+    def levels(self):
+        return len(self.levels_dbm)
+
+    def available_dbm(self, level):
+        return self.levels_dbm[level]
+
+    def level_start(self, level):
+        return (self.lead_cycles + level * self.level_cycles) / self.f0
+
+    def level_end(self, level):
+        return self.level_start(level + 1)
+
+    def stop(self):
+        return self.level_end(self.levels - 1)
+
+
+def check_levels(model_input_p1db):
+    """A small-signal reference 20 dB down, then 1 dB steps around the model's 1 dB input."""
+    centre = round(model_input_p1db)
+    steps = range(-CHECK_BELOW_DB, CHECK_ABOVE_DB + 1)
+    return (float(centre - REFERENCE_BELOW_DB),) + tuple(float(centre + step) for step in steps)
+
+
+def drive_expression(schedule):
+    """Open-circuit drive amplitude against time, one step at the start of each level."""
+    amplitudes = [open_circuit_amplitude(level) for level in schedule.levels_dbm]
+    terms = [f"{amplitudes[0]:.6g}"]
+    for level in range(1, schedule.levels):
+        change = amplitudes[level] - amplitudes[level - 1]
+        terms.append(f"{change:+.6g}*(time >= {schedule.level_start(level):.9g})")
+    return " ".join(terms)
+
+
+def transistor_p1db(schedule, sweep):
+    """Output power at 1 dB compression from the check levels, against the reference level."""
+    levels = [powersweep.measure_level(schedule, sweep, level) for level in range(schedule.levels)]
+    try:
+        powersweep.check_levels(levels)
+    except powersweep.PowerSweepError as error:
+        raise ModelError(f"transistor check: {error}") from None
+    reference = levels[0].gain_db
+    checked = levels[1:]
+    inputs = [level.available_dbm for level in checked]
+    lost = [reference - level.gain_db for level in checked]
+    if lost[0] >= 1.0:
+        raise ModelError(
+            f"transistor check: already {lost[0]:.2f} dB compressed at {inputs[0]:g} dBm, "
+            "below the model's 1 dB point by more than the check levels reach"
+        )
+    point = crossing(inputs, lost, 1.0)
+    if point is None:
+        raise ModelError(
+            f"transistor check: only {max(lost):.2f} dB compressed at {inputs[-1]:g} dBm, "
+            "above the model's 1 dB point by more than the check levels reach"
+        )
+    pout = float(np.interp(point, inputs, [level.pout_dbm for level in checked]))
+    return pout, levels
+
+
+# block runs
+
+NODES = ["v(xboard.xcore.xdrv.g1)", "v(xboard.xcore.xdrv.d1)", "v(chip_vss)",
+         "v(xboard.xcore.gate)", "v(xboard.chip_src)", "v(xboard.core_drain)",
+         "v(xboard.xcore.rep)", "v(load)"]
+EXCITATIONS = ["source", "driver", "array", "replica"]
+
+
+def _observed(data, path):
+    """Rows of the embedding: v_gs and v_ds of the driver, the array and the replica, then the load."""
+    g1, d1, vss, gate, src, drain, rep, load = (data[name] for name in NODES)
+    rows = np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src, rep - src, load]).T
+    if rows.ndim != 2 or rows.shape[1] != 7:
+        raise ModelError(f"{path}: unexpected table shape")
+    return rows
+
+
+def read_responses(folder, harmonics=None):
+    """drive (n, rows) and current (n, rows, devices) from the AC runs, n = 0 near DC."""
+    harmonics = HARMONICS if harmonics is None else harmonics
+    folder = Path(folder)
+    tables = {}
+    for excitation in EXCITATIONS:
+        rows = []
+        for band, count in (("dc", 1), ("rf", harmonics)):
+            path = folder / f"model_ac_{excitation}_{band}.txt"
+            try:
+                data = read_wrdata(path, NODES)
+            except SpiceDataError as error:
+                raise ModelError(str(error)) from None
+            if len(data["frequency"]) != count:
+                raise ModelError(f"{path}: expected {count} frequencies, found {len(data['frequency'])}")
+            if band == "rf":
+                expected = F0 * np.arange(1, harmonics + 1)
+                if not np.allclose(np.real(data["frequency"]), expected, rtol=1e-6):
+                    raise ModelError(f"{path}: the frequencies are not f0 to {harmonics} f0")
+            rows.append(_observed(data, path))
+        tables[excitation] = np.vstack(rows)
+    drive = tables["source"]
+    current = np.stack([tables[name] for name in EXCITATIONS[1:]], axis=2)
+    return drive, current
+
+
+def read_blocks(folder, driver_table, array_table, replica_table):
+    """The three channels at their bias, the small-signal responses and the output noise.
+
+    The replica fingers are diode-connected and share the array's source pin,
+    so the carrier on that pin is rectified in them and moves the gate bias.
+    """
+    folder = Path(folder)
+    bias = read_values(folder / "model_op.txt", ["vdd", "vdd18", "driver_gate", "driver_drain",
+                                                  "vss", "gate", "src", "drain", "rep"])
+    devices = (
+        Device("driver", driver_table, bias["driver_gate"] - bias["vss"],
+               bias["driver_drain"] - bias["vss"]),
+        Device("array", array_table, bias["gate"] - bias["src"], bias["drain"] - bias["src"]),
+        Device("replica", replica_table, bias["rep"] - bias["src"], bias["rep"] - bias["src"]),
+    )
+    for device in devices:
+        if not device.bias_current > 0:
+            raise ModelError(f"the {device.name} draws {device.bias_current:g} A at its bias")
+    drive, current = read_responses(folder)
+    try:
+        noise = read_wrdata(folder / "model_noise.txt", ["onoise_spectrum"])
+    except SpiceDataError as error:
+        raise ModelError(str(error)) from None
+    density = float(np.real(noise["onoise_spectrum"][0]))
+    if not density > 0:
+        raise ModelError(f"model_noise.txt: output noise density {density:g} is not positive")
+    return Blocks(bias["vdd"], bias["vdd18"], Embedding(devices, drive, current), 1, density ** 2)
+
+
+# runs
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS_TEMPLATE = ROOT / "benches" / "model_blocks.spice"
+ARRAY_TEMPLATE = ROOT / "benches" / "model_array.spice"
+SWEEP_TEMPLATE = ROOT / "benches" / "model_sweep.spice"
+DRIVER_TEMPLATE = ROOT / "benches" / "model_driver.spice"
+ARRAY_GRID = {"vds_stop": "7.5", "vds_step": "0.1", "vgs_stop": "2.2", "vgs_step": "0.02"}
+DRIVER_GRID = {"vds_stop": "2.6", "vds_step": "0.05", "vgs_stop": "1.6", "vgs_step": "0.01"}
+
+
+def _simulate(template, values, name, workdir):
+    from jiatrimpa import trim
+    from jiatrimpa.spicedata import run_ngspice
+
+    try:
+        text = trim.render(template, values)
+    except trim.TrimError as error:
+        raise ModelError(str(error)) from None
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.cir"
+    deck.write_text(text)
+    try:
+        log = run_ngspice(deck, workdir)
+    except SpiceDataError as error:
+        raise ModelError(str(error)) from None
+    (workdir / f"{name}.log").write_text(log)
+    if "Compatibility modes selected: hs a" not in log:
+        raise ModelError(f"{deck}: ngspice did not run with ngbehavior=hsa")
+    return workdir
+
+
+def measure_blocks(header, netlist, code, workdir):
+    """The bias and small-signal runs of the amplifier, and both channels' DC tables."""
+    common = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
+    _simulate(BLOCKS_TEMPLATE, {**common, "root": ROOT, "code": int(code), "f0": f"{F0:g}",
+                                "harmonics": HARMONICS, "top": f"{HARMONICS * F0:g}"},
+              "model_blocks", workdir)
+    _simulate(ARRAY_TEMPLATE, {**common, **ARRAY_GRID}, "model_array", workdir)
+    _simulate(DRIVER_TEMPLATE, {**common, **DRIVER_GRID}, "model_driver", workdir)
+    workdir = Path(workdir)
+    return read_blocks(workdir, read_driver_table(workdir / "model_driver.txt"),
+                       read_array_table(workdir / "model_array.txt"),
+                       read_replica_table(workdir / "model_replica.txt"))
+
+
+def check_on_transistors(header, netlist, code, blocks, model_input_p1db, workdir):
+    schedule = CheckSchedule(F0, check_levels(model_input_p1db), blocks.vdd, blocks.vdd18)
+    values = {
+        "header": Path(header).resolve(),
+        "netlist": Path(netlist).resolve(),
+        "root": ROOT,
+        "code": int(code),
+        "f0": f"{F0:g}",
+        "amplitude": drive_expression(schedule),
+        "tmax": f"{1 / (40 * F0):.6g}",
+        "stop": f"{schedule.stop() + 10e-12:.9g}",
+    }
+    _simulate(SWEEP_TEMPLATE, values, "model_sweep", workdir)
+    try:
+        sweep = powersweep.read_sweep(Path(workdir) / "model_sweep.txt")
+    except powersweep.PowerSweepError as error:
+        raise ModelError(str(error)) from None
+    return transistor_p1db(schedule, sweep)

@@ -1,0 +1,170 @@
+"""Records from the model runs: AM-AM and AM-PM, noise floor and trim transfer, with plots."""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jiatrimpa import trim
+from jiatrimpa.spicedata import SpiceDataError, run_ngspice
+
+TEMPERATURES = (-40.0, 27.0, 85.0)
+
+
+class RecordError(Exception):
+    """A model run is missing or incomplete."""
+
+
+def read_runs(folder, corners):
+    runs = {}
+    for corner in corners:
+        path = Path(folder) / "spec" / "model" / corner / "model.json"
+        if not path.is_file():
+            raise RecordError(f"{path}: no model record, so the model bench did not finish there")
+        record = json.loads(path.read_text())
+        for key in ("figures", "drive", "check", "search_iq_a", "code"):
+            if key not in record:
+                raise RecordError(f"{path}: no '{key}' in the record")
+        runs[corner] = record
+    return runs
+
+
+def trim_transfer(run_folder, temperature):
+    """Iq at every code from the trim search deck at one temperature, on that run's netlist."""
+    work = Path(run_folder) / f"transfer_{temperature:+.0f}"
+    work.mkdir(exist_ok=True)
+    (work / ".spiceinit").write_text((Path(run_folder) / ".spiceinit").read_text())
+    text = trim.search_deck(Path(run_folder) / "header.spice", Path(run_folder) / "cells.spice")
+    if text.count("option temp=27") != 1:
+        raise RecordError("the search deck no longer sets its temperature in one line")
+    text = text.replace("option temp=27", f"option temp={temperature:g}")
+    deck = work / "trim_search.cir"
+    deck.write_text(text)
+    try:
+        run_ngspice(deck, work)
+    except SpiceDataError as error:
+        raise RecordError(str(error)) from None
+    original = trim.TRIM_TEMP
+    try:
+        trim.TRIM_TEMP = temperature
+        waves = trim._read_run(work / "trim_search.txt", temperature)
+    finally:
+        trim.TRIM_TEMP = original
+    iq = []
+    for code in range(trim.CODES):
+        stop = trim.SEARCH_LEAD + (code + 1) * trim.CODE_STEP
+        first = stop - trim.MEASURED_SHARE * trim.CODE_STEP
+        iq.append(trim.window_mean(waves["time"], -waves[trim.CURRENT], first, stop))
+    return np.array(iq)
+
+
+def write_records(runs, transfer, out):
+    lines = [
+        "# Model records",
+        "",
+        "Written by `make records` (jiatrimpa/records.py) from the model bench at tt, ss_hot and",
+        "ff_cold (`signoff sim signoff/jiatrimpa.toml model`, extracted jtp_out, other blocks",
+        "as schematics) and from the trim search deck at three temperatures on the tt netlist.",
+        "The noise floor is an estimate from .noise at the operating point, because ngspice has",
+        "no periodic noise analysis.",
+        "",
+        "| Corner | Model P1dB dBm | Transistor P1dB dBm | Error dB | Model Psat dBm | Model efficiency % | Small-signal gain dB | Noise floor dBm/Hz |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, run in runs.items():
+        figures = run["figures"]
+        lines.append(
+            f"| {corner} | {figures['model_p1db_dbm']:.2f} | {figures['p1db_dbm']:.2f} | "
+            f"{figures['p1db_err_db']:.2f} | {figures['model_psat_dbm']:.2f} | "
+            f"{figures['model_eff_sat_pct']:.1f} | {figures['model_gain_db']:.2f} | "
+            f"{figures['model_noise_dbm_hz']:.1f} |"
+        )
+    lines += ["", "## AM-PM", "",
+              "Phase of the output at 3 dB compression against small signal (model).", "",
+              "| Corner | AM-PM at Psat, degrees |", "|---|---|"]
+    for corner, run in runs.items():
+        drive = run["drive"]
+        gains = np.array([point["gain_db"] for point in drive])
+        phases = np.unwrap(np.radians([point["phase_deg"] for point in drive]))
+        lost = gains[0] - gains
+        index = int(np.argmax(lost >= 3.0)) if np.any(lost >= 3.0) else len(drive) - 1
+        lines.append(f"| {corner} | {math.degrees(phases[index] - phases[0]):+.1f} |")
+    lines += ["", "## Trim transfer", "",
+              "Iq at each code, trim search deck at tt, code 16 and the codes at the ends.", "",
+              "| Temperature C | Code 0 mA | Code 16 mA | Code 31 mA | I_u uA per code |", "|---|---|---|---|---|"]
+    for temperature, iq in transfer.items():
+        unit = np.polyfit(24 + np.arange(len(iq)), iq, 1)[0]
+        lines.append(f"| {temperature:g} | {iq[0] * 1e3:.3f} | {iq[16] * 1e3:.3f} | "
+                     f"{iq[31] * 1e3:.3f} | {unit * 1e6:.1f} |")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def plot(runs, transfer, am_png, trim_png):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for corner, run in runs.items():
+        drive = run["drive"]
+        levels = [point["available_dbm"] for point in drive]
+        line, = left.plot(levels, [point["pout_dbm"] for point in drive], label=f"{corner} model")
+        left.plot([level["available_dbm"] for level in run["check"]],
+                  [level["pout_dbm"] for level in run["check"]], "o", color=line.get_color(),
+                  markersize=3)
+        phases = np.degrees(np.unwrap(np.radians([point["phase_deg"] for point in drive])))
+        right.plot(levels, phases - phases[0], color=line.get_color(), label=corner)
+    left.set_xlabel("available input power (dBm)")
+    left.set_ylabel("output power (dBm)")
+    left.set_title("AM-AM (dots: transistors)", fontsize=9)
+    left.legend(fontsize=7)
+    right.set_xlabel("available input power (dBm)")
+    right.set_ylabel("phase change (degrees)")
+    right.set_title("AM-PM, model", fontsize=9)
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(am_png, dpi=90)
+    plt.close(figure)
+
+    figure, axis = plt.subplots(figsize=(4.5, 3.2))
+    for temperature, iq in transfer.items():
+        axis.plot(np.arange(len(iq)), iq * 1e3, ".-", label=f"{temperature:g} C")
+    axis.axhline(trim.TARGET * 1e3, color="gray", linewidth=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("Iq (mA)")
+    axis.set_title("trim transfer at tt", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(trim_png, dpi=90)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="output folder of signoff sim ... model")
+    parser.add_argument("--corners", default="tt,ss_hot,ff_cold")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--am-png", required=True)
+    parser.add_argument("--trim-png", required=True)
+    args = parser.parse_args(argv)
+    try:
+        runs = read_runs(args.folder, args.corners.split(","))
+        tt_folder = Path(args.folder) / "spec" / "model" / "tt"
+        transfer = {temperature: trim_transfer(tt_folder, temperature) for temperature in TEMPERATURES}
+    except (RecordError, trim.TrimError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    write_records(runs, transfer, args.out)
+    plot(runs, transfer, args.am_png, args.trim_png)
+    print(f"written: {args.out}, {args.am_png}, {args.trim_png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,426 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jiatrimpa import model
+from jiatrimpa.model import CheckSchedule, DeviceTable, ModelError
+
+CASES = Path(__file__).parent / "cases"
+
+THRESHOLD = 1.0
+K_SQUARE = 0.02       # A/V^2
+G_LINEAR = 0.05       # S
+
+
+def table_of(function, vgs_stop=3.0, vds_stop=8.0):
+    vgs = np.linspace(0.0, vgs_stop, 601)
+    vds = np.linspace(0.0, vds_stop, 81)
+    current = function(vgs[:, None], vds[None, :]) * np.ones((1, len(vds)))
+    return DeviceTable(vgs, vds, current)
+
+
+def square_law(vgs, vds):
+    return K_SQUARE * np.clip(vgs - THRESHOLD, 0, None) ** 2
+
+
+def linear(vgs, vds):
+    return G_LINEAR * np.clip(vgs - THRESHOLD, 0, None)
+
+
+# source and powers
+
+def test_zero_dbm_source_is_0p632_volt_open_circuit():
+    assert model.open_circuit_amplitude(0.0) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+    assert model.open_circuit_amplitude(6.0206) == pytest.approx(2 * math.sqrt(0.4), rel=1e-4)
+
+
+def test_thermal_noise_of_fifty_ohm_is_minus_174_dbm_per_hz():
+    boltzmann = 1.380649e-23
+    density = boltzmann * 290 * 50
+    assert model.noise_floor_dbm_hz(density) == pytest.approx(-173.98, abs=0.01)
+
+
+@pytest.mark.parametrize("density", [0.0, -1e-18, math.nan])
+def test_noise_floor_refuses_a_bad_density(density):
+    with pytest.raises(ModelError, match="not positive"):
+        model.noise_floor_dbm_hz(density)
+
+
+# array table
+
+def test_bilinear_table_is_exact_on_a_plane():
+    table = table_of(lambda vgs, vds: 0.01 * vgs + 0.002 * vds)
+    assert float(table(1.2345, 3.21)) == pytest.approx(0.012345 + 0.00642, rel=1e-9)
+    assert table.transconductance(1.5, 2.0) == pytest.approx(0.01, rel=1e-6)
+    assert table.output_conductance(1.5, 2.0) == pytest.approx(0.002, rel=1e-6)
+
+
+def test_table_holds_voltages_inside_its_grid():
+    table = table_of(lambda vgs, vds: 0.01 * vgs + 0.002 * vds)
+    assert float(table(5.0, -1.0)) == pytest.approx(float(table(3.0, 0.0)), rel=1e-12)
+
+
+def test_table_with_wrong_shape_raises():
+    with pytest.raises(ModelError, match="currents for"):
+        DeviceTable(np.linspace(0, 1, 5), np.linspace(0, 1, 6), np.zeros((6, 5)))
+
+
+def test_table_with_nan_raises():
+    current = np.zeros((5, 5))
+    current[2, 3] = math.nan
+    with pytest.raises(ModelError, match="non-finite"):
+        DeviceTable(np.linspace(0, 1, 5), np.linspace(0, 1, 5), current)
+
+
+def test_array_table_file_reads_its_grid():
+    table = model.read_array_table(CASES / "model_array.txt")
+    assert len(table.vgs) == 5 and len(table.vds) == 4
+    # the case holds I = 0.01 vgs vds in the simulator's sign
+    assert float(table(1.0, 2.0)) == pytest.approx(0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_array_short.txt", "do not fill a grid"),
+    ("model_array_garbled.txt", "not a number"),
+    ("model_array_missing.txt", "no such wrdata file"),
+])
+def test_bad_array_table_file_raises(name, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_array_table(CASES / name)
+
+
+# harmonic solution
+
+def one_device(table, gate_bias, drain_bias=3.3, load=50.0, choke=0.0, gate_feedback=None,
+               harmonics=3):
+    """One channel driven straight on its gate, its drain into `load` at f0 and `choke` at DC.
+
+    The load row reads the drain, so with 50 ohm the load power is the drain's.
+    gate_feedback maps a harmonic to the gate voltage per ampere of channel current, open loop.
+    """
+    device = model.Device("array", table, gate_bias, drain_bias)
+    gds = device.gds
+    drive = np.zeros((harmonics + 1, 3), dtype=complex)
+    current = np.zeros((harmonics + 1, 3, 1), dtype=complex)
+    resistances = {0: choke, 1: load}
+    for harmonic in range(harmonics + 1):
+        resistance = resistances.get(harmonic, 0.0)
+        drain = -resistance / (1 + gds * resistance)
+        current[harmonic, 1, 0] = drain
+        current[harmonic, 2, 0] = drain if harmonic == 1 else 0
+        if gate_feedback and harmonic in gate_feedback:
+            # closed loop: the channel's own g_m answers the gate's move
+            feedback = gate_feedback[harmonic]
+            current[harmonic, 0, 0] = feedback / (1 - feedback * device.gm)
+    drive[1, 0] = 1.0
+    drive[1, 1] = drive[1, 2] = -load * device.gm / (1 + gds * load)
+    return model.Blocks(3.3, 1.8, model.Embedding((device,), drive, current), 0)
+
+
+def test_square_law_class_a_has_the_closed_form_fundamental():
+    # I = K (Vov + A cos)^2 gives I_1 = 2 K Vov A and I_DC = K (Vov^2 + A^2 / 2)
+    overdrive, swing = 0.5, 0.3
+    blocks = one_device(table_of(square_law), THRESHOLD + overdrive)
+    solution = model.harmonic_solution(blocks.embedding, swing)
+    assert abs(solution.voltages[1, 1]) == pytest.approx(50 * 2 * K_SQUARE * overdrive * swing, rel=1e-4)
+    assert solution.currents[0] == pytest.approx(K_SQUARE * (overdrive ** 2 + swing ** 2 / 2), rel=1e-4)
+
+
+def test_class_b_fundamental_is_half_and_mean_is_one_over_pi():
+    swing = 0.4
+    blocks = one_device(table_of(linear), THRESHOLD)
+    solution = model.harmonic_solution(blocks.embedding, swing)
+    assert abs(solution.voltages[1, 1]) == pytest.approx(50 * G_LINEAR * swing / 2, rel=2e-3)
+    assert solution.currents[0] == pytest.approx(G_LINEAR * swing / math.pi, rel=2e-3)
+
+
+def test_choke_drops_the_drain_by_the_rectified_current():
+    overdrive, swing, choke = 0.5, 0.3, 10.0
+    blocks = one_device(table_of(square_law), THRESHOLD + overdrive, choke=choke)
+    solution = model.harmonic_solution(blocks.embedding, swing)
+    rise = K_SQUARE * swing ** 2 / 2
+    assert solution.voltages[0, 1].real == pytest.approx(-choke * rise, rel=1e-3)
+
+
+def test_second_harmonic_at_the_gate_mixes_into_the_fundamental():
+    # v_gs = A cos + b cos 2 with b = -r I_2 and I_2 = 2 K Vov b + K A^2 / 2, so
+    # b = -r K A^2 / 2 / (1 + 2 r K Vov) and I_1 = 2 K Vov A + K A b
+    overdrive, swing, feedback = 0.5, 0.3, 20.0
+    blocks = one_device(table_of(square_law), THRESHOLD + overdrive,
+                        gate_feedback={2: -feedback})
+    solution = model.harmonic_solution(blocks.embedding, swing)
+    second = -feedback * K_SQUARE * swing ** 2 / 2 / (1 + 2 * feedback * K_SQUARE * overdrive)
+    assert solution.voltages[2, 0].real == pytest.approx(second, rel=1e-3)
+    fundamental = 2 * K_SQUARE * overdrive * swing + K_SQUARE * swing * second
+    assert abs(solution.voltages[1, 1]) == pytest.approx(50 * fundamental, rel=1e-3)
+
+
+def test_embedding_of_the_wrong_shape_raises():
+    with pytest.raises(ModelError, match="current response has shape"):
+        model.Embedding((None, None), np.zeros((4, 5)), np.zeros((4, 5, 1)))
+
+
+def test_embedding_with_nan_raises():
+    drive = np.zeros((4, 3))
+    drive[1, 2] = math.nan
+    with pytest.raises(ModelError, match="non-finite"):
+        model.Embedding((None,), drive, np.zeros((4, 3, 1)))
+
+
+# drive points and compression
+
+def test_drive_point_power_gain_and_efficiency():
+    # class A square law: P_load = 50 (2 K Vov A)^2 / 2, P_DC = V_DD K (Vov^2 + A^2 / 2)
+    overdrive = 0.5
+    blocks = one_device(table_of(square_law), THRESHOLD + overdrive)
+    point, = model.drive_points(blocks, [-10.0])
+    swing = model.open_circuit_amplitude(-10.0)
+    p_load = 50 * (2 * K_SQUARE * overdrive * swing) ** 2 / 2
+    p_dc = 3.3 * K_SQUARE * (overdrive ** 2 + swing ** 2 / 2)
+    assert point.pout_dbm == pytest.approx(10 * math.log10(p_load / 1e-3), abs=0.001)
+    assert point.gain_db == pytest.approx(point.pout_dbm + 10.0, abs=1e-9)
+    assert point.drain_efficiency_pct == pytest.approx(100 * p_load / p_dc, rel=1e-3)
+    assert point.swing_v == pytest.approx(swing, rel=1e-9)
+
+
+def limiter_swing(limit, compression_db):
+    """Gate swing of a class-A hard limiter at a compression, from its describing function.
+
+    N(A) = (2/pi) (asin(r) + r sqrt(1 - r^2)) with r = limit / A, solved by bisection.
+    """
+    def describing(swing):
+        ratio = limit / swing
+        return 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio ** 2))
+
+    low, high = limit, 10 * limit
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if describing(middle) > 10 ** (-compression_db / 20):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def test_hard_limiter_compresses_at_its_describing_function():
+    # I = g (vgs - V_T) held to 0 .. 2 I_Q, biased at I_Q, clips at a swing of I_Q / g
+    bias_current = 0.01
+
+    def limiter(vgs, vds):
+        return np.clip(G_LINEAR * (vgs - THRESHOLD), 0, 2 * bias_current)
+
+    blocks = one_device(table_of(limiter), THRESHOLD + bias_current / G_LINEAR)
+    result = model.compression(blocks, np.arange(-30.0, 2.0, 0.05))
+    for compression_db, found in ((1, result.p1db_dbm), (3, result.psat_dbm)):
+        swing = limiter_swing(bias_current / G_LINEAR, compression_db)
+        current = G_LINEAR * swing * 10 ** (-compression_db / 20)
+        expected = 10 * math.log10(0.5 * 50 * current ** 2 / 1e-3)
+        assert found == pytest.approx(expected, abs=0.02)
+
+
+def test_compression_that_never_reaches_one_db_raises():
+    blocks = one_device(table_of(square_law), THRESHOLD + 1.5)
+    with pytest.raises(ModelError, match="compresses only"):
+        model.compression(blocks, np.arange(-40.0, -30.0, 1.0))
+
+
+def test_crossing_interpolates_between_levels():
+    assert model.crossing([0, 1, 2], [0.0, 0.5, 1.5], 1.0) == pytest.approx(1.5)
+    assert model.crossing([0, 1, 2], [0.0, 0.2, 0.4], 1.0) is None
+
+
+# trim
+
+def test_trim_model_recovers_the_dac_line_and_the_budget():
+    unit, offset = 180e-6, 50e-6
+    iq = unit * (24 + np.arange(32)) + offset
+    result = model.trim_model(iq, 7e-3, 0.8, 0.4)
+    assert result.unit_a == pytest.approx(unit, rel=1e-9)
+    assert result.offset_a == pytest.approx(offset, abs=1e-12)
+    nearest = int(np.argmin(np.abs(iq - 7e-3)))
+    assert result.code == nearest
+    assert result.quantisation_pct == pytest.approx(abs(iq[nearest] - 7e-3) / 7e-3 * 100, rel=1e-6)
+    assert result.rail_pct == pytest.approx(0.6)
+    assert result.error_pct == pytest.approx(result.quantisation_pct + 0.6)
+
+
+def test_trim_model_shares_add_in_either_order():
+    iq = 200e-6 * (24 + np.arange(32))
+    assert (model.trim_model(iq, 7e-3, 0.9, 0.1).error_pct
+            == pytest.approx(model.trim_model(iq, 7e-3, 0.1, 0.9).error_pct))
+
+
+@pytest.mark.parametrize("iq", [np.ones(31) * 1e-3, np.r_[np.ones(31), math.nan] * 1e-3,
+                                -200e-6 * (24 + np.arange(32))])
+def test_trim_model_refuses_bad_sweeps(iq):
+    with pytest.raises(ModelError):
+        model.trim_model(iq, 7e-3, 0.5, 0.5)
+
+
+# block files
+
+OP_TEXT = ("vdd 3.3\nvdd18 1.8\ndriver_gate 0.85\ndriver_drain 0.9\nvss 0.01\n"
+           "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\n")
+NODES = model.NODES
+
+
+def write_ac(path, frequencies, columns):
+    """An ngspice wrdata table with wr_singlescale: the frequency, then real and imaginary parts."""
+    header = ["frequency"] + [name for name in NODES for _ in (0, 1)]
+    lines = [" " + " ".join(header)]
+    for index, frequency in enumerate(frequencies):
+        values = [frequency]
+        for name in NODES:
+            values += [columns[name][index].real, columns[name][index].imag]
+        lines.append(" " + " ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_blocks(folder, seed=1):
+    """Block files whose node voltages follow a known pattern, and the rows they must give."""
+    generator = np.random.default_rng(seed)
+    (folder / "model_op.txt").write_text(OP_TEXT)
+    (folder / "model_noise.txt").write_text(" frequency onoise_spectrum\n 8.5e8 2e-9\n")
+    expected = {}
+    for excitation in model.EXCITATIONS:
+        rows = []
+        for band, frequencies in (("dc", [1e3]), ("rf", [850e6, 1700e6, 2550e6])):
+            columns = {name: generator.normal(size=len(frequencies))
+                       + 1j * generator.normal(size=len(frequencies)) for name in NODES}
+            write_ac(folder / f"model_ac_{excitation}_{band}.txt", frequencies, columns)
+            g1, d1, vss, gate, src, drain, rep, load = (columns[name] for name in NODES)
+            rows.append(np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src,
+                                  rep - src, load]).T)
+        expected[excitation] = np.vstack(rows)
+    return expected
+
+
+def tables():
+    return (table_of(lambda vgs, vds: 0.05 * vgs + 0.001 * vds), table_of(square_law),
+            table_of(square_law))
+
+
+def test_block_files_give_the_embedding_rows(tmp_path):
+    expected = write_blocks(tmp_path)
+    blocks = model.read_blocks(tmp_path, *tables())
+    embedding = blocks.embedding
+    assert embedding.drive == pytest.approx(expected["source"], rel=1e-9)
+    assert embedding.current[:, :, 0] == pytest.approx(expected["driver"], rel=1e-9)
+    assert embedding.current[:, :, 1] == pytest.approx(expected["array"], rel=1e-9)
+    assert embedding.current[:, :, 2] == pytest.approx(expected["replica"], rel=1e-9)
+    driver, array, replica = embedding.devices
+    assert replica.gate_bias == pytest.approx(1.448) and replica.drain_bias == pytest.approx(1.448)
+    assert driver.gate_bias == pytest.approx(0.84) and driver.drain_bias == pytest.approx(0.89)
+    assert array.gate_bias == pytest.approx(1.498) and array.drain_bias == pytest.approx(3.248)
+    assert blocks.noise_v2_hz == pytest.approx(4e-18, rel=1e-9)
+
+
+def test_missing_response_file_raises(tmp_path):
+    write_blocks(tmp_path)
+    (tmp_path / "model_ac_array_rf.txt").unlink()
+    with pytest.raises(ModelError, match="no such wrdata file"):
+        model.read_blocks(tmp_path, *tables())
+
+
+def test_response_at_the_wrong_frequencies_raises(tmp_path):
+    write_blocks(tmp_path)
+    columns = {name: np.ones(3, dtype=complex) for name in NODES}
+    write_ac(tmp_path / "model_ac_driver_rf.txt", [850e6, 1600e6, 2550e6], columns)
+    with pytest.raises(ModelError, match="not f0 to 3 f0"):
+        model.read_blocks(tmp_path, *tables())
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("model_op.txt", OP_TEXT.replace("drain 3.25\n", ""), "missing drain"),
+    ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate x"), "not a number"),
+    ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate 0.5"), "array draws 0 A"),
+    ("model_op.txt", OP_TEXT + "src 0.1\n", "given twice"),
+    ("model_noise.txt", " frequency onoise_spectrum\n 8.5e8 -1e-9\n", "not positive"),
+    ("model_ac_source_dc.txt", "", "empty file"),
+])
+def test_garbled_block_files_raise(tmp_path, name, text, message):
+    write_blocks(tmp_path)
+    (tmp_path / name).write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.read_blocks(tmp_path, *tables())
+
+
+def test_driver_table_file_reads_the_probe_current():
+    table = model.read_driver_table(CASES / "model_driver.txt")
+    assert float(table(1.0, 2.0)) == pytest.approx(0.02, rel=1e-9)
+
+
+def test_replica_table_is_the_same_at_every_drain():
+    table = model.read_replica_table(CASES / "model_replica.txt")
+    assert float(table(1.0, 0.3)) == pytest.approx(float(table(1.0, 7.0)))
+    assert float(table(1.0, 1.0)) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_replica_table_that_falls_back_raises():
+    with pytest.raises(ModelError, match="rise strictly"):
+        model.read_replica_table(CASES / "model_replica_garbled.txt")
+
+
+# transistor check
+
+def check_sweep(schedule, limit_w, gain=100.0, samples_per_cycle=32):
+    """A check run with Pout = G P / (1 + G P / P_limit) at each level."""
+    f0 = schedule.f0
+    count = int(round(schedule.stop() * f0 * samples_per_cycle)) + 1
+    time = np.arange(count) / (f0 * samples_per_cycle)
+    level = np.clip(np.ceil((time * f0 - schedule.lead_cycles) / schedule.level_cycles) - 1,
+                    0, schedule.levels - 1).astype(int)
+    available = 1e-3 * 10 ** (np.array(schedule.levels_dbm)[level] / 10)
+    pout = gain * available / (1 + gain * available / limit_w)
+    omega = 2 * math.pi * f0 * time
+    source = np.sqrt(8 * 50 * available)
+    return {
+        "time": time,
+        "v(load)": np.sqrt(2 * 50 * pout) * np.cos(omega),
+        "v(drain)": 3.3 - np.cos(omega),
+        "i(vvdd)": -0.02 * np.ones_like(time),
+        "i(vvdd18)": -0.01 * np.ones_like(time),
+        "v(rfin)": source / 2 * np.cos(omega),
+        "i(vrf)": -source / 100 * np.cos(omega),
+    }
+
+
+def limiter_p1db_dbm(limit_w, gain, reference_dbm):
+    # gain falls 1 dB below its value at the reference level
+    reference = 1e-3 * 10 ** (reference_dbm / 10)
+    offset = 10 * math.log10(1 + gain * reference / limit_w)
+    ratio = 10 ** ((1 + offset) / 10) - 1
+    return 10 * math.log10(limit_w * ratio / (1 + ratio) / 1e-3)
+
+
+def test_check_levels_straddle_the_model_point():
+    assert model.check_levels(-11.3) == (-31.0, -15.0, -14.0, -13.0, -12.0, -11.0, -10.0, -9.0, -8.0)
+
+
+def test_transistor_p1db_of_a_soft_limiter():
+    limit = 20e-3
+    schedule = CheckSchedule(850e6, model.check_levels(-13.0), 3.3, 1.8)
+    pout, levels = model.transistor_p1db(schedule, check_sweep(schedule, limit))
+    expected = limiter_p1db_dbm(limit, 100.0, schedule.levels_dbm[0])
+    # 1 dB steps, linear interpolation: within 0.05 dB of the closed form
+    assert pout == pytest.approx(expected, abs=0.05)
+    assert len(levels) == 9
+
+
+@pytest.mark.parametrize("centre, message", [(-25.0, "only .* compressed"), (0.0, "already")])
+def test_transistor_p1db_outside_the_levels_raises(centre, message):
+    schedule = CheckSchedule(850e6, model.check_levels(centre), 3.3, 1.8)
+    with pytest.raises(ModelError, match=message):
+        model.transistor_p1db(schedule, check_sweep(schedule, 20e-3))
+
+
+def test_drive_expression_steps_at_each_level():
+    schedule = CheckSchedule(850e6, (-30.0, -10.0, -9.0), 3.3, 1.8)
+    text = model.drive_expression(schedule)
+    first = model.open_circuit_amplitude(-30.0)
+    assert text.startswith(f"{first:.6g} ")
+    assert f"(time >= {schedule.level_start(1):.9g})" in text
+    assert text.count("time >=") == 2

@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 POWER_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt
 
-.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic flow pytest signoff test clean
+.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic flow records pytest signoff test clean
 
 all: rtl tables
 
@@ -41,9 +41,10 @@ power: venv rtl layout
 # load-lines at saturation, from the same run
 # The window is the last three cycles of the -7 dBm level (level 27 of the
 # deck's schedule, 60 cycles a level), near 3 dB compression at tt.
-build/loadline/loadline_y.dat: benches/loadline_y.spice
+build/loadline/loadline_y.dat: benches/loadline_y.spice $(POWER_DIR)/cells.spice
 	mkdir -p build/loadline
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/loadline/.spiceinit
+	cp $(POWER_DIR)/cells.spice build/loadline/cells.spice
 	cd build/loadline && NGSPICE_INPUT_DIR=$(PDK_ROOT)/sky130A/libs.tech/combined ngspice -b ../../benches/loadline_y.spice > loadline_y.log
 
 loadline: power tables build/loadline/loadline_y.dat
@@ -87,6 +88,17 @@ schematic: venv rtl
 # the trim register through the stock OpenROAD flow, both timing corners
 flow: venv
 	$(PYTHON) flow/run.py build/flow
+
+# model records and the datasheet's curves, outside CI
+RECORD_CORNERS = tt,ss_hot,ff_cold
+
+records: venv rtl layout
+	rm -rf build/records build/datasheet
+	-signoff sim signoff/jiatrimpa.toml model --corner $(RECORD_CORNERS) -j 3 --out build/records
+	-signoff sim signoff/jiatrimpa.toml power --corner $(RECORD_CORNERS) -j 3 --out build/datasheet
+	$(PYTHON) -m jiatrimpa.records build/records --corners $(RECORD_CORNERS) --out doc/records.md \
+	  --am-png doc/am_pm.png --trim-png doc/trim_transfer.png \
+	  --power build/datasheet --power-png doc/power_curves.png
 
 pytest: venv rtl
 	$(PYTHON) -m pytest -q

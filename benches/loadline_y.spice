@@ -1,35 +1,26 @@
 * jiatrimpa output array, two-port Y12 and Y22 at its bias for the load-line tool
-* The kit is found through NGSPICE_INPUT_DIR, which must point at
+* The drawn array's extraction comes in through cells.spice, which the
+* Makefile copies from the power bench's run at tt, so the capacitances hold
+* the wiring. The kit is found through NGSPICE_INPUT_DIR, which must point at
 * $PDK_ROOT/sky130A/libs.tech/combined, because ngspice expands no environment
-* variable in .lib. Run it where a .spiceinit sets ngbehavior=hsa, as the kit
-* asks, or the nf=128 array carries about 13 % less current than 128 fingers.
-
+* variable in .lib. Run it where a .spiceinit sets ngbehavior=hsa.
 .lib sky130.lib.spice tt
+.include cells.spice
+.param vgs=1.01 vds=3.26
 
-.param vgs=0.97 vds=3.3
-
-* array geometry
-.param fingers=128 width=640 diffusion=0.29
-.param finger_width={width/fingers}
-.param drain_strips={floor((fingers+1)/2)} source_strips={floor((fingers+2)/2)}
-
-* port 1 gate, port 2 drain, source and body grounded
+* port 1 gate, port 2 drain, source and body grounded, replica off
 vgate gate 0 dc {vgs} ac 0
 vsupply supply 0 dc {vds} ac 1
 vdrain supply drain dc 0
-
-xmain drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l=0.6 nf={fingers}
-+ ad={drain_strips*finger_width*diffusion} pd={drain_strips*2*(finger_width+diffusion)}
-+ as={source_strips*finger_width*diffusion} ps={source_strips*2*(finger_width+diffusion)}
+vrep rep 0 0
+xout drain gate rep 0 0 jtp_out
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
 op
 print i(vdrain)
-
 * The gate source's current flows out of the gate, and vdrain's into the drain.
 ac lin 1 850meg 850meg
 let y12 = -i(vgate)

@@ -103,8 +103,9 @@ Minor findings
      - Register read-back of the shift stages and unreset flops.
      - One clock, every flop reset, the shift register holds the latched
        word.
-     - ``tests/test_trim_reg.py``; logic_reset and logic_bench rows are not
-       built yet.
+     - ``tests/test_trim_reg.py``; logic_bench and logic_reset rows (logic
+       bench: a reference model over every code, read-back, random cycles
+       with asynchronous resets, and a reset test from unknown inputs).
    * - M6
      - Im(Y22)/w as C_db counts C_gd twice.
      - C_gd = -Im(Y12)/w, C_db = Im(Y22 + Y12)/w.
@@ -243,3 +244,52 @@ found.
        that the PDK does not draw.
      - w = 0.35 um at l = 63.5 um, 64.1 kohm each as before.
      - trim bench (``iq_vdd_pct`` at most 0.55 % over 60 samples).
+
+Review of the model, the logic and the flow
+-------------------------------------------
+
+The model, the register's benches and its flow were read back and run. The
+model rows come from ``signoff sim signoff/jiatrimpa.toml model`` at all four
+corners, the logic and flow rows from ``signoff sim`` of their benches, and
+each is run again in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - A tuned-load model of the array alone gave P1dB 9.56 dBm at tt
+       against 8.28 dBm on transistors. The driver's square law puts 13 %
+       of second harmonic on the gate at -12 dBm, and the array mixes it
+       into the fundamental.
+     - The driver, the array and the replica as channels in a harmonic
+       solution through the amplifier's small-signal responses at DC, f0,
+       2 f0 and 3 f0.
+     - model_p1db row: tt 0.25 dB, ss_hot 0.70 dB. Open at ff_cold
+       (1.66 dB), pending with three attempts in doc/failures.md.
+   * - D2
+     - The model's transistor check stepped 20 dB into its first level and
+       judged it 30 cycles later; at ss_cold the level still moved 0.052 dB.
+     - Check levels of 80 cycles, settling test unchanged.
+     - model bench at ss_cold in CI.
+   * - D3
+     - No circuit fault can be shown to fail model_p1db while the row misses
+       at ff_cold without it.
+     - None yet.
+     - Listed in ``signoff/pending`` as fault_circuit_model.
+   * - D4
+     - The kit's fastest sky130_fd_sc_hd Liberty is 1.95 V, 30 mV short of
+       the 1.98 V rail.
+     - ff_n40C_1v95 for the fast corner, with ss_n40C_1v60 for the slow one
+       (cold cells are the slower at 1.60 V); both named in flow/config.mk.
+     - flow rows: no route violation, slack 0.999 ns slow and 0.309 ns fast,
+       both set by hold, with the 5 % derate.
+   * - D5
+     - signoff rejects a ``cell`` on a command bench that reads no netlist,
+       so the logic and flow benches carry none.
+     - ``no_corners`` with its reason on each.
+     - ``signoff run signoff/jiatrimpa.toml`` reads and runs both in CI.

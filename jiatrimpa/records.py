@@ -145,9 +145,42 @@ def plot(runs, transfer, am_png, trim_png):
     plt.close(figure)
 
 
+def power_curves(folder, corners, png):
+    """Pout, gain and drain efficiency against available power from power bench runs."""
+    import matplotlib
+
+    from jiatrimpa import powersweep
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.0))
+    for corner in corners:
+        run = Path(folder) / "spec" / "power" / corner
+        try:
+            result = powersweep.analyse_files(run / "power_schedule.txt", run / "power_sweep.txt")
+        except powersweep.PowerSweepError as error:
+            raise RecordError(f"{run}: {error}") from None
+        levels = [level.available_dbm for level in result.levels]
+        axes[0].plot(levels, [level.pout_dbm for level in result.levels], label=corner)
+        axes[1].plot(levels, [level.gain_db for level in result.levels], label=corner)
+        efficiency = [100 * 10 ** (level.pout_dbm / 10) / level.pdc_vdd_mw for level in result.levels]
+        axes[2].plot(levels, efficiency, label=corner)
+    for axis, label in zip(axes, ("output power (dBm)", "gain (dB)", "drain efficiency (%)")):
+        axis.set_xlabel("available input power (dBm)")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="output folder of signoff sim ... model")
+    parser.add_argument("--power", help="output folder of signoff sim ... power, for the power curves")
+    parser.add_argument("--power-png")
     parser.add_argument("--corners", default="tt,ss_hot,ff_cold")
     parser.add_argument("--out", required=True)
     parser.add_argument("--am-png", required=True)
@@ -162,6 +195,12 @@ def main(argv=None):
         return 1
     write_records(runs, transfer, args.out)
     plot(runs, transfer, args.am_png, args.trim_png)
+    if args.power:
+        try:
+            power_curves(args.power, args.corners.split(","), args.power_png)
+        except RecordError as error:
+            print(f"records: {error}", file=sys.stderr)
+            return 1
     print(f"written: {args.out}, {args.am_png}, {args.trim_png}")
     return 0
 

@@ -339,12 +339,14 @@ def test_kit_deck(tmp_path, monkeypatch):
     assert (kit / "sky130.lib.spice").is_file(), f"no kit model library under {kit}"
     monkeypatch.setenv("NGSPICE_INPUT_DIR", str(kit))
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # the schematic array stands in for the extraction that make loadline copies
+    (tmp_path / "cells.spice").write_text((ROOT / "cells" / "jtp_out.spice").read_text())
     log = run_ngspice(ROOT / "benches" / "loadline_y.spice", tmp_path)
 
-    # 128 fingers of 5 um at vgs = 0.97 V carry about 4.0 mA at tt, and
-    # about 3.5 mA when ngbehavior=hsa is missing
+    # 160 fingers of 5 um at vgs = 1.01 V carry about 7 mA at tt, and about
+    # 13 % less when ngbehavior=hsa is missing
     current = float(log.split("i(vdrain) = ")[1].split()[0])
-    assert 3.8e-3 < current < 4.3e-3
+    assert 6.5e-3 < current < 7.5e-3
 
     found = capacitances(*read_y_parameters(tmp_path / "loadline_y.dat"), at=850e6)
     assert found.frequency == 850e6

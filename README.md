@@ -10,8 +10,10 @@ efficiency hold over process.
 Every block is a hand-written SPICE subcircuit on the kit's devices. The
 output array is drawn (`layout/jtp_out.py`) and every bench simulates its
 extraction inside the schematic of the other blocks, at tt, ss_hot, ss_cold
-and ff_cold. The register goes through the stock OpenROAD flow on sky130hd.
-The model and the register's logic benches come next.
+and ff_cold. The register has a self-checking bench and goes through the
+stock OpenROAD flow on sky130hd. A quasi-static model of the amplifier,
+parameterised from block runs at each corner, gives the records too long for
+CI, and doc/datasheet.md describes the IP for its users.
 
 ## Block diagram
 
@@ -74,11 +76,17 @@ table.
 | startup_time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
 | reference_settled | at most 1 % | 6.7e-9 % | ff_cold | 1 % | 3.2e-9 % |
-| model_p1db | as locked | not built | | | |
+| model_p1db | at most 1 dB | 1.66 dB | ff_cold | missed by 0.66 dB | 0.24 dB |
 
-The logic rows come from `signoff sim signoff/jiatrimpa.toml logic --corner tt`,
-which gave failures = 0 over 4337 checks against the reference model and
-unknown_outputs = 0 over 24 reset checks.
+| logic_bench | 0 failures | 0 of 4337 checks | | | |
+| logic_reset | 0 unknown outputs | 0 of 24 | | | |
+| flow rows | no violation, no negative slack, 5 % derate | 0, 0.309 ns | fast corner, hold | 0.309 ns | |
+
+The model row is the one row not met: at ff_cold the model's 1 dB point is
+1.66 dB above the transistors'. Three forms of the model were tried, and
+doc/failures.md gives each with its figures and the reason why a model of
+currents alone can't hold that corner. It stays in `signoff/pending` with
+its best figure.
 
 The trim bench also prints each rail's share of Iq at the trimmed code:
 at most 0.80 % over 1.62 to 1.98 V and 0.55 % over 3.0 to 3.6 V over the 60
@@ -146,7 +154,9 @@ load.
 
 The internal load-line, from `make loadline`, is the drain current with
 C_gd d(v_ds - v_gs)/dt and C_db dv_ds/dt removed, with both capacitances from
-a two-port run of the array at its bias. It set the network's shunt
+a two-port run of the extracted array at its bias (0.293 pF and 0.230 pF at
+tt). The internal loop closes to 0.19 of the peak current, against 0.71 for
+the terminal current. It set the network's shunt
 capacitance: the channel must see a real load, not the drain pin.
 
 ![load-lines at saturation](doc/loadline.png)
@@ -155,6 +165,21 @@ capacitance: the channel must see a real load, not the drain pin.
 
 Both plots come from the power bench at tt (`make loadline`, which runs
 `make power` first).
+
+## Model
+
+`jiatrimpa/model.py` computes AM-AM, AM-PM, drain efficiency, the 1 dB and
+3 dB points, the trim-error budget and the output noise floor at one corner.
+It reads the DC tables of three channels (the driver, the output array and
+the diode-connected replica) and the amplifier's small-signal responses at
+DC, f0, 2 f0 and 3 f0 to the source and to a test current beside each
+channel. Each channel's current beyond its linear part is fed back through
+those responses until the node voltages at every harmonic hold. With the
+harmonics shorted and one channel, this is the tuned-load analysis of the
+class A/B procedure. The model bench makes every one of those runs at the
+corner it judges and then sweeps the transistors in 1 dB steps around the
+model's 1 dB point. `make records` writes doc/records.md and the curves of
+the datasheet.
 
 ## Use
 
@@ -187,6 +212,7 @@ on SIGNOFF FAIL.
 | `make crossings` | the power, trim, startup and sparam benches at the crossings of benches/crossings.toml, doc/crossings.md |
 | `make schematic` | the power and sparam benches on the schematic array |
 | `make flow` | the trim register through the OpenROAD flow and both timing corners, in build/flow |
+| `make records` | the model at tt, ss_hot and ff_cold and the power bench there: doc/records.md and the datasheet's curves |
 | `make pytest` | unit tests only |
 
 Single benches run as `signoff sim signoff/jiatrimpa.toml BENCH --corner tt`,
@@ -200,6 +226,7 @@ with BENCH one of power, sparam, trim, startup, whole, logic and flow.
 | sparam | trim, then a transient and an operating point whose Iq must agree within 2 %, then .sp from 100 MHz to 3 GHz; mu from scikit-rf's S matrix |
 | trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code, 20 mismatch samples |
 | startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |
+| model | command: trim search and grid, block runs (DC tables of the driver, the array and the replica; small-signal responses of the amplifier at DC, f0, 2 f0 and 3 f0; .noise), the model's sweep, and a transistor sweep of 1 dB steps around the model's 1 dB point |
 | flow | command: the OpenROAD flow on the trim register in $SIGNOFF_DIR, then OpenSTA at each corner; no corner of the amplifier applies |
 | whole | command: trim search, then power-up, the register in d_cosim loading the complement of the code and then the code with en high, rated drive (-8 dBm available), and en cleared under drive |
 | logic | command, no corners: the trim register in Icarus against a reference model (every code with en low and high, read-back on sdo, 3000 random cycles with asynchronous resets), and a reset test from unknown inputs with sclk idle and toggling |
@@ -214,8 +241,10 @@ w0 L / 100 in series and a parallel loss resistance that gives Q = 10 at
 
 ## Folders
 
-`cells/` subcircuits, `layout/` the gdstk script of jtp_out, `benches/` decks, post scripts and the application
-circuit, `jiatrimpa/` the procedure, tables, load-line, sweep and trim code,
-`rtl/` the trim register, `flow/` its OpenROAD configuration and flow script, `signoff/` the configuration, the locked limits and
-the pending list, `doc/` the review table, failure notes and plots, `tests/`
-the unit tests and their cases.
+`cells/` subcircuits, `layout/` the gdstk script of jtp_out, `benches/`
+decks, post scripts and the application circuit, `jiatrimpa/` the procedure,
+tables, load-line, sweep, trim, model and record code, `rtl/` the trim
+register and its testbenches, `flow/` its OpenROAD configuration and flow
+script, `signoff/` the configuration, the locked limits and the pending list,
+`doc/` the datasheet, model records, review table, failure notes and plots,
+`tests/` the unit tests, their cases and the planted faults.

@@ -256,3 +256,50 @@ now taken at 4.85 us in place of 5.35 us). Alone, the tt runs fell from 17 s to 
 whole deck run to 4.3 us (ngspice by hand on the decks of earlier `signoff
 sim` runs). The whole bench at tt now takes 285 s and the power bench 243 s
 (`signoff sim ... --corner tt`, three runs at a time).
+
+## Model's 1 dB point at ff_cold
+
+The model must give the 1 dB compression point within 1 dB of the
+transistors at every corner. Three forms were tried, each against the
+transistor sweep of its own bench run (`signoff sim signoff/jiatrimpa.toml
+model`, extracted jtp_out).
+
+1. Tuned load. One channel, the array's DC table, a sinusoidal gate swing
+   from the small-signal gain, the drain load and network loss from an AC run,
+   harmonics shorted. At tt it gave 9.56 dBm against 8.28 dBm (1.28 dB). Fed
+   the gate, source and drain voltages of the power bench at tt, harmonics
+   included, the same table gives the channel current within 2 %, and with the
+   fundamentals alone it is up to 4.5 % high at -8 dBm. The miss is the
+   carrier's harmonics at the gate (13 % second harmonic at -12 dBm, from the
+   square-law driver), not the table.
+2. Harmonic solution of two channels. The driver's and the array's channels
+   from their DC tables, in the small-signal responses of the whole amplifier
+   at DC, f0, 2 f0 and 3 f0 (test currents beside each channel). The node
+   voltages follow the power bench within 0.5 % at f0, and the second harmonic
+   at the gate within 11 %. Error: tt 0.27, ss_hot 0.66, ss_cold 0.66,
+   ff_cold 1.70 dB (model against the power bench of the corner work). Five
+   harmonics in place of three moved ff_cold by 0.01 dB.
+3. The replica as a third channel. The replica fingers are diode-connected on
+   the array's source pin, so the carrier on that pin (0.19 V at -12 dBm,
+   ff_cold) is rectified in them and pulls the gate bias down. The model now
+   gives -2.1 mV of V_GS shift at -12 dBm against -3.4 mV in the power bench.
+   Error: tt 0.25, ss_hot 0.70, ff_cold 1.66 dB (model bench, all four
+   corners in one `signoff sim` run; ss_cold gave no figure there because the
+   first check level followed a 20 dB step within 60 cycles, since lengthened
+   to 80).
+
+At ff_cold the gain falls slowly, 0.2 dB of compression every dB of drive
+near the 1 dB point, so 0.2 dB of missing compression moves the 1 dB point by
+more than 1 dB. What remains unmodelled is charge: the array's and the
+driver's nonlinear capacitances, and the rest of the gate's bias shift. A
+quasi-static model of currents can't hold this row at ff_cold, so it stays
+pending with its best figure.
+
+## Load-line deck held the first array
+
+`make loadline` still took C_gd and C_db from a two-port deck of the first
+cut's array (128 fingers at 0.97 V), and gave an internal loop of 0.43 of the
+peak current at tt. The deck now includes the extracted jtp_out from the power
+bench's run and biases it at 1.01 V and 3.26 V. With C_gd 0.293 pF and C_db
+0.230 pF the internal loop closes to 0.19, against 0.71 for the terminal
+current (`make loadline`, tt).

@@ -1,0 +1,188 @@
+# jiatrimpa datasheet
+
+jiatrimpa is an 850 MHz class-AB transmit amplifier for a sensor-node chip on
+SKY130. It delivers +10 dBm into 50 ohms from a 3.3 V drain supply, with its
+driver and bias on the chip's 1.8 V rail. The quiescent current of the
+output stage is trimmed in production through a 5-bit serial register, so
+that gain and efficiency hold over process.
+
+The output stage is an array of 160 thick-oxide NMOS fingers (nfet_g5v0d10v5,
+5/0.6 um) in common source, driving a tuned network on the board. Its gate is
+fed by a 1.8 V class-A driver through 10 pF, and its DC bias comes from 4
+replica fingers inside the array, fed by a current DAC off a weak-inversion
+beta-multiplier reference. Every figure below is from ngspice on the kit's
+models with the output array drawn and extracted and the other blocks as
+schematics, unless the row says otherwise.
+
+## Block diagram
+
+```
+            vdd18 (1.62 to 1.98 V)                                 vdd (3.0 to 3.6 V)
+               |                                                       |
+ en ------> [jtp_ref] --pbias--> [jtp_dac] --idac/rep--> [jtp_rep]    choke (board)
+            reference            5-bit trim              feed, bypass,  |
+               |                   ^                     pull-downs     |
+               +--ibias--+         |                       |            |
+                         v         |                      gate          |
+ rfin --pad--> [jtp_drv] --10 pF---+----------------> [jtp_out] --drain pad--> network --> 50 ohm
+               class A, 10 mA                         160 + 4 replica fingers
+                                                           |
+ [jtp_trim_reg] -> trim[4:0], en                          src pad -- 0.5 nH downbond -- ground
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rfin | input | 0 V DC, AC coupled on chip | RF input, 50 ohm termination on chip |
+| drain | output | 3.0 to 3.6 V DC through the choke | open drain of the output array |
+| src | ground | 0 V | source of the output array, one downbond of 0.5 nH |
+| vdd18 | supply | 1.62 to 1.98 V | driver, reference, DAC and bias |
+| vss | ground | 0 V | chip ground |
+| sclk, sdi, sle, rst_n | input | 1.8 V CMOS | serial trim interface |
+| sdo | output | 1.8 V CMOS | read-back of the latched word |
+
+The drain supply is 3.0 to 3.6 V and the temperature range -40 to 85 C. The
+drain must not exceed 7.5 V peak for reliability, well inside the device's
+10.5 V rating. Over the whole drive sweep, which runs past saturation, the
+highest drain peak is 6.81 V (ff_cold, 3.6 V).
+
+## Application circuit
+
+The amplifier is specified in this circuit (benches/board.spice). Every
+coil has a series DC resistance of w0 L / 100 and a parallel loss resistance
+that sets Q = 10 at 850 MHz; the trap coil's Q of 10 is set at 1.7 GHz.
+
+| Part | Value | Between |
+|---|---|---|
+| source | 50 ohm | signal and rfin |
+| RF pads | 0.15 pF each | rfin, drain to ground |
+| supply bonds | 1 nH and 0.1 ohm each | vdd18 and vss to the board |
+| source downbond | 0.5 nH | src to ground |
+| choke | 100 nH | vdd and drain |
+| shunt capacitor | 0.29 pF | drain and ground |
+| series coil | 21.6 nH | drain and the DC block |
+| DC block | 100 pF | series coil and load |
+| second-harmonic trap | 18 nH in series with 0.49 pF | drain and ground |
+| load | 50 ohm | output and ground |
+
+The network presents about 256 ohm, real, to the channel at 850 MHz and
+shorts the second harmonic through the trap. It was frozen once stability
+held: mu stays above 1.10 from 100 MHz to 3 GHz at every corner.
+
+## Results
+
+From `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a clean clone
+(build/signoff/jiatrimpa/spec/values.csv). The trim target is 7 mA, trimmed
+at 27 C, 3.3 V and 1.8 V.
+
+| Row | Limit | Worst | Worst corner | Margin | tt |
+|---|---|---|---|---|---|
+| Output power at 1 dB compression | at least 6 dBm | 7.21 dBm | ss_cold | 1.21 dB | 8.28 dBm |
+| Saturated power (3 dB compression) | at least 10 dBm, tt | 11.43 dBm | tt | 1.43 dB | 11.43 dBm |
+| Drain efficiency at saturation | at least 30 % | 35.5 % | ss_hot | 5.5 % | 41.9 % |
+| Small-signal gain, 50 ohm to 50 ohm | at least 15 dB | 20.83 dB | ss_hot | 5.83 dB | 20.91 dB |
+| Trimmed Iq error, 60 mismatch samples | at most 8 % | 1.99 % | ff_cold | 6.0 % | 1.74 % |
+| Stability mu, 100 MHz to 3 GHz | above 1 | 1.104 | ff_cold | 0.104 | 1.109 |
+| Supply power at saturation | at most 70 mW, tt | 53.4 mW | tt | 16.6 mW | 53.4 mW |
+| Drain peak over the sweep | at most 7.5 V | 6.81 V | ff_cold | 0.69 V | 6.21 V |
+| Second harmonic (stretch) | at least 30 dBc | 39.9 dBc | ff_cold | 9.9 dB | 42.5 dBc |
+| PAE at saturation (stretch) | at least 25 % | 22.3 % | ss_hot | missed by 2.7 % | 25.6 % |
+| Output at rated drive, whole circuit | at least 10 dBm, tt | 10.72 dBm | tt | 0.72 dB | 10.72 dBm |
+| Output at rated drive, every corner | at least 6 dBm | 9.90 dBm | ss_hot | 3.90 dB | 10.72 dBm |
+| Reference start-up time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
+| Model P1dB against transistors | at most 1 dB | 1.66 dB | ff_cold | missed by 0.66 dB | 0.24 dB |
+| Register bench and reset test | 0 failures, 0 unknown | 0 and 0 | | | |
+| Register timing with 5 % derate | no negative slack | 0.309 ns | fast (hold) | 0.309 ns | |
+
+The rated drive is -8 dBm available from the source. S11 at 850 MHz is
+-8.8 dB (ff_cold) to -13.0 dB (ss_cold). The output noise floor at the load is
+about -146 dBm/Hz, an estimate from .noise at the operating point
+(doc/records.md), because ngspice has no periodic noise analysis.
+
+![Pout, gain and drain efficiency against available input power](power_curves.png)
+
+The curves come from `make records` (the power bench at tt, ss_hot and
+ff_cold). The internal load-line at saturation, with the displacement
+currents of C_gd and C_db removed from the drain current, is the output of
+`make loadline` at tt:
+
+![load-lines at saturation](loadline.png)
+
+## Reliability
+
+The drain of the output array swings to about twice the supply at
+saturation. Its peak must stay below 7.5 V, which the network holds to
+6.81 V at 3.6 V and -40 C with the drive 3 dB past saturation. The thick-oxide
+array and the compensation mirror in jtp_rep are the only devices that see
+the drain; every thin-oxide device sits on the 1.8 V rail.
+
+## Serial trim interface
+
+jtp_trim_reg is a 6-bit shift register clocked by sclk (at most 10 MHz).
+A word is shifted in on sdi at rising sclk, MSB first, while sle is low. A
+rising sclk with sle high copies the word to the outputs and leaves it in
+the shift register, so the next six clocks shift it out on sdo for
+read-back. rst_n is an asynchronous, active-low reset of every flop to code
+16 with en low.
+
+| Bit | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|
+| Function | en | trim[4] | trim[3] | trim[2] | trim[1] | trim[0] |
+
+The constraints of the flow (flow/constraint.sdc) give the host's timing: it
+changes sdi, sle and the release of rst_n no later than 20 ns after a rising
+sclk and holds them at least 2 ns past it, and sdo is valid 20 ns after the
+edge. The benches change sdi on the falling edge, 50 ns from either rising
+edge. After the word that sets en, the reference settles to 0.1 % within
+about 1.9 us at tt, and the stage should not be driven before then.
+
+## Production trim
+
+The trim sets the output array's quiescent current to 7 mA.
+
+1. Conditions: 27 C, vdd at 3.3 V, vdd18 at 1.8 V, no RF drive, rfin and the
+   output terminated in 50 ohm.
+2. Reset the register (rst_n low, then high), then write each candidate word
+   {en = 1, code} and latch it. Read the word back on sdo once to check the
+   interface.
+3. After each word, wait at least 2 us and measure the mean current of the
+   3.3 V supply, which is the array's Iq.
+4. Keep the code whose Iq is nearest 7 mA. On a tie keep the lower code. One
+   code step is I_u, about 185 uA (2.6 % of the target) at tt, and Iq goes as
+   I_u (24 + code).
+5. Reject the part if the chosen code is 0 or 31 and its Iq is still more
+   than half a step from 7 mA, or if the current stays near zero (a
+   reference that never started).
+
+Untrimmed (code 16), the 60 mismatch samples of the trim bench lie between
+-20.0 % (ss_hot) and +25.1 % (ff_cold) of the target, and the trimmed codes
+between 8 and 25 (tt 14 to 19, ss_hot 19 to 25, ff_cold 8 to 12), with at
+least six codes to spare at either end. After trimming, Iq stays within
+2 % of the target over 3.0 to 3.6 V and 1.62 to 1.98 V at 27 C. The trim
+transfer over temperature, from the trim search deck at tt, is in
+doc/records.md; the reference is PTAT, so Iq falls at -40 C and rises at
+85 C with the same code:
+
+![trim transfer at -40, 27 and 85 C](trim_transfer.png)
+
+## Model
+
+jiatrimpa/model.py predicts compression, efficiency, AM-PM, trim error and
+the output noise floor from block runs at the same corner: the DC tables of
+the driver, the array and the replica, and the amplifier's small-signal
+responses at DC, f0, 2 f0 and 3 f0. It holds the 1 dB point within 1 dB of
+the transistors at tt and ss_hot, and misses at ff_cold (doc/failures.md).
+AM-AM and AM-PM at three corners are in doc/records.md:
+
+![AM-AM and AM-PM](am_pm.png)
+
+## Layout of the output array
+
+The array is drawn by layout/jtp_out.py: 160 fingers in two mirrored rows,
+the replica fingers at the centroid, dummies at the row ends, a substrate tap
+ring, gate feeds from both ends and the drain bus on metal 2 and above. It
+is clean in DRC, matches its schematic in LVS, and covers 89.4 x 26.9 um
+(`signoff run signoff/jtp_out.toml`).
+
+![jtp_out layout](jtp_out.png)

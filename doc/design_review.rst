@@ -269,13 +269,13 @@ each is run again in CI.
      - The driver, the array and the replica as channels in a harmonic
        solution through the amplifier's small-signal responses at DC, f0,
        2 f0 and 3 f0.
-     - model_p1db row: tt 0.25 dB, ss_hot 0.70 dB. Open at ff_cold
-       (1.66 dB), pending with three attempts in doc/failures.md.
+     - model_p1db row in CI: tt 0.24, ss_hot 0.69, ss_cold 0.57 dB. Open
+       at ff_cold (1.66 dB), pending with three attempts in doc/failures.md.
    * - D2
      - The model's transistor check stepped 20 dB into its first level and
        judged it 30 cycles later; at ss_cold the level still moved 0.052 dB.
      - Check levels of 80 cycles, settling test unchanged.
-     - model bench at ss_cold in CI.
+     - model bench at ss_cold in CI: settled, 0.57 dB.
    * - D3
      - No circuit fault can be shown to fail model_p1db while the row misses
        at ff_cold without it.

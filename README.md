@@ -52,8 +52,8 @@ its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
 ## Results
 
 The figures come from `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a
-clean clone at the close of the corner work (build/signoff/jiatrimpa/spec/values.csv,
-CI 17 min 48 s), with the drawn and extracted jtp_out and the other blocks as
+clean clone of the commit that added the datasheet (build/signoff/jiatrimpa/spec/values.csv,
+CI 18 min 11 s), with the drawn and extracted jtp_out and the other blocks as
 schematics. The trim target is
 7 mA, and iq_trim covers 20 mismatch samples at each of tt, ss_hot and
 ff_cold. The schematic-array column (`make schematic`) was not run for this
@@ -77,12 +77,11 @@ table.
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
 | reference_settled | at most 1 % | 6.7e-9 % | ff_cold | 1 % | 3.2e-9 % |
 | model_p1db | at most 1 dB | 1.66 dB | ff_cold | missed by 0.66 dB | 0.24 dB |
-
 | logic_bench | 0 failures | 0 of 4337 checks | | | |
 | logic_reset | 0 unknown outputs | 0 of 24 | | | |
 | flow rows | no violation, no negative slack, 5 % derate | 0, 0.309 ns | fast corner, hold | 0.309 ns | |
 
-The model row is the one row not met: at ff_cold the model's 1 dB point is
+The model row is the one binding row not met: at ff_cold the model's 1 dB point is
 1.66 dB above the transistors'. Three forms of the model were tried, and
 doc/failures.md gives each with its figures and the reason why a model of
 currents alone can't hold that corner. It stays in `signoff/pending` with

@@ -73,7 +73,7 @@ held: mu stays above 1.10 from 100 MHz to 3 GHz at every corner.
 ## Results
 
 From `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a clean clone
-(build/signoff/jiatrimpa/spec/values.csv). The trim target is 7 mA, trimmed
+(build/signoff/jiatrimpa/spec/values.csv, the same run as the README's table). The trim target is 7 mA, trimmed
 at 27 C, 3.3 V and 1.8 V.
 
 | Row | Limit | Worst | Worst corner | Margin | tt |
@@ -172,7 +172,8 @@ jiatrimpa/model.py predicts compression, efficiency, AM-PM, trim error and
 the output noise floor from block runs at the same corner: the DC tables of
 the driver, the array and the replica, and the amplifier's small-signal
 responses at DC, f0, 2 f0 and 3 f0. It holds the 1 dB point within 1 dB of
-the transistors at tt and ss_hot, and misses at ff_cold (doc/failures.md).
+the transistors at tt, ss_hot and ss_cold (0.24, 0.69 and 0.57 dB), and misses
+at ff_cold by 0.66 dB (1.66 dB, doc/failures.md).
 AM-AM and AM-PM at three corners are in doc/records.md:
 
 ![AM-AM and AM-PM](am_pm.png)

@@ -268,19 +268,27 @@ each is run again in CI.
        into the fundamental.
      - The driver, the array and the replica as channels in a harmonic
        solution through the amplifier's small-signal responses at DC, f0,
-       2 f0 and 3 f0.
-     - model_p1db row in CI: tt 0.24, ss_hot 0.69, ss_cold 0.57 dB. Open
-       at ff_cold (1.66 dB), pending with three attempts in doc/failures.md.
+       2 f0 and 3 f0, with the DC tables read through a bicubic spline.
+     - model_p1db row at every corner in CI (four forms of the model in
+       doc/failures.md).
+   * - D6
+     - Bilinear tables gave the model 0.18 dB of false gain expansion at
+       ff_cold, so its 1 dB point came 1.66 dB above the transistors'.
+     - Bicubic spline through the same tables.
+     - ``tests/test_model.py`` (a square law on 20 mV steps holds its gain
+       within 0.01 dB, against 0.13 dB bilinear); model_p1db row in CI.
    * - D2
      - The model's transistor check stepped 20 dB into its first level and
        judged it 30 cycles later; at ss_cold the level still moved 0.052 dB.
      - Check levels of 80 cycles, settling test unchanged.
      - model bench at ss_cold in CI: settled, 0.57 dB.
    * - D3
-     - No circuit fault can be shown to fail model_p1db while the row misses
-       at ff_cold without it.
-     - None yet.
-     - Listed in ``signoff/pending`` as fault_circuit_model.
+     - A slip in a block that the model does not hold as a channel must show
+       in the model's row.
+     - Planted fault: jtp_drv's bias bypass drawn at 0.2 pF in place of
+       20 pF.
+     - ``[[fault]]`` tests/faults/drv_bias_bypass.patch, which fails
+       model_p1db (1.10 dB at tt in a ``signoff sim`` of the model bench).
    * - D4
      - The kit's fastest sky130_fd_sc_hd Liberty is 1.95 V, 30 mV short of
        the 1.98 V rail.

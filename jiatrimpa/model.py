@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 
 from jiatrimpa import powersweep
 from jiatrimpa.spicedata import SpiceDataError, read_wrdata
@@ -51,18 +52,18 @@ class DeviceTable:
             )
         if not np.all(np.isfinite(self.current)):
             raise ModelError("the device table holds a non-finite current")
+        object.__setattr__(self, "spline", RectBivariateSpline(self.vgs, self.vds, self.current))
 
     def __call__(self, vgs, vds):
-        """Bilinear interpolation, with voltages held inside the table."""
+        """Bicubic spline through the grid, with voltages held inside it.
+
+        Bilinear interpolation has a slope that jumps at every grid line, which
+        the harmonic solution reads as gain expansion of up to 0.2 dB at
+        20 mV steps.
+        """
         vgs = np.clip(vgs, self.vgs[0], self.vgs[-1])
         vds = np.clip(vds, self.vds[0], self.vds[-1])
-        row = np.clip(np.searchsorted(self.vgs, vgs) - 1, 0, len(self.vgs) - 2)
-        column = np.clip(np.searchsorted(self.vds, vds) - 1, 0, len(self.vds) - 2)
-        u = (vgs - self.vgs[row]) / (self.vgs[row + 1] - self.vgs[row])
-        v = (vds - self.vds[column]) / (self.vds[column + 1] - self.vds[column])
-        table = self.current
-        return ((1 - u) * (1 - v) * table[row, column] + u * (1 - v) * table[row + 1, column]
-                + (1 - u) * v * table[row, column + 1] + u * v * table[row + 1, column + 1])
+        return self.spline.ev(vgs, vds)
 
     def transconductance(self, vgs, vds, step=1e-3):
         return float((self(vgs + step, vds) - self(vgs - step, vds)) / (2 * step))

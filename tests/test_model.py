@@ -51,7 +51,7 @@ def test_noise_floor_refuses_a_bad_density(density):
 
 # array table
 
-def test_bilinear_table_is_exact_on_a_plane():
+def test_table_is_exact_on_a_plane():
     table = table_of(lambda vgs, vds: 0.01 * vgs + 0.002 * vds)
     assert float(table(1.2345, 3.21)) == pytest.approx(0.012345 + 0.00642, rel=1e-9)
     assert table.transconductance(1.5, 2.0) == pytest.approx(0.01, rel=1e-6)
@@ -221,6 +221,18 @@ def test_hard_limiter_compresses_at_its_describing_function():
         assert found == pytest.approx(expected, abs=0.02)
 
 
+def test_coarse_table_shows_no_false_expansion():
+    # a square law well above threshold on 20 mV steps: below 30 mV of swing
+    # the gain must stay within 0.01 dB of its small-signal value
+    vgs = np.arange(0.0, 2.2001, 0.02)
+    vds = np.arange(0.0, 8.0001, 0.1)
+    table = DeviceTable(vgs, vds, square_law(vgs[:, None], vds[None, :]) * np.ones((1, len(vds))))
+    blocks = one_device(table, THRESHOLD + 0.503)
+    points = model.drive_points(blocks, np.arange(-50.0, -28.0, 1.0))
+    gains = np.array([point.gain_db for point in points])
+    assert np.max(np.abs(gains - gains[0])) < 0.01
+
+
 def test_compression_that_never_reaches_one_db_raises():
     blocks = one_device(table_of(square_law), THRESHOLD + 1.5)
     with pytest.raises(ModelError, match="compresses only"):
@@ -336,7 +348,7 @@ def test_response_at_the_wrong_frequencies_raises(tmp_path):
 @pytest.mark.parametrize("name, text, message", [
     ("model_op.txt", OP_TEXT.replace("drain 3.25\n", ""), "missing drain"),
     ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate x"), "not a number"),
-    ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate 0.5"), "array draws 0 A"),
+    ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate 0.5"), "array draws .* A at its bias"),
     ("model_op.txt", OP_TEXT + "src 0.1\n", "given twice"),
     ("model_noise.txt", " frequency onoise_spectrum\n 8.5e8 -1e-9\n", "not positive"),
     ("model_ac_source_dc.txt", "", "empty file"),

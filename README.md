@@ -76,16 +76,13 @@ table.
 | startup_time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
 | reference_settled | at most 1 % | 6.7e-9 % | ff_cold | 1 % | 3.2e-9 % |
-| model_p1db | at most 1 dB | 1.66 dB | ff_cold | missed by 0.66 dB | 0.24 dB |
+| model_p1db | at most 1 dB | 0.71 dB | ss_cold | 0.29 dB | 0.57 dB |
 | logic_bench | 0 failures | 0 of 4337 checks | | | |
 | logic_reset | 0 unknown outputs | 0 of 24 | | | |
 | flow rows | no violation, no negative slack, 5 % derate | 0, 0.309 ns | fast corner, hold | 0.309 ns | |
 
-The model row is the one binding row not met: at ff_cold the model's 1 dB point is
-1.66 dB above the transistors'. Three forms of the model were tried, and
-doc/failures.md gives each with its figures and the reason why a model of
-currents alone can't hold that corner. It stays in `signoff/pending` with
-its best figure.
+The model's row took four forms of the model, each recorded in
+doc/failures.md. Every binding row is met; the PAE stretch row is not.
 
 The trim bench also prints each rail's share of Iq at the trimmed code:
 at most 0.80 % over 1.62 to 1.98 V and 0.55 % over 3.0 to 3.6 V over the 60

@@ -91,7 +91,7 @@ at 27 C, 3.3 V and 1.8 V.
 | Output at rated drive, whole circuit | at least 10 dBm, tt | 10.72 dBm | tt | 0.72 dB | 10.72 dBm |
 | Output at rated drive, every corner | at least 6 dBm | 9.90 dBm | ss_hot | 3.90 dB | 10.72 dBm |
 | Reference start-up time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
-| Model P1dB against transistors | at most 1 dB | 1.66 dB | ff_cold | missed by 0.66 dB | 0.24 dB |
+| Model P1dB against transistors | at most 1 dB | 0.71 dB | ss_cold | 0.29 dB | 0.57 dB |
 | Register bench and reset test | 0 failures, 0 unknown | 0 and 0 | | | |
 | Register timing with 5 % derate | no negative slack | 0.309 ns | fast (hold) | 0.309 ns | |
 
@@ -171,9 +171,9 @@ doc/records.md; the reference is PTAT, so Iq falls at -40 C and rises at
 jiatrimpa/model.py predicts compression, efficiency, AM-PM, trim error and
 the output noise floor from block runs at the same corner: the DC tables of
 the driver, the array and the replica, and the amplifier's small-signal
-responses at DC, f0, 2 f0 and 3 f0. It holds the 1 dB point within 1 dB of
-the transistors at tt, ss_hot and ss_cold (0.24, 0.69 and 0.57 dB), and misses
-at ff_cold by 0.66 dB (1.66 dB, doc/failures.md).
+responses at DC, f0, 2 f0 and 3 f0. It holds the 1 dB point within 0.71 dB of
+the transistors at every corner (doc/failures.md gives the four forms that
+were tried).
 AM-AM and AM-PM at three corners are in doc/records.md:
 
 ![AM-AM and AM-PM](am_pm.png)

@@ -257,10 +257,10 @@ whole deck run to 4.3 us (ngspice by hand on the decks of earlier `signoff
 sim` runs). The whole bench at tt now takes 285 s and the power bench 243 s
 (`signoff sim ... --corner tt`, three runs at a time).
 
-## Model's 1 dB point at ff_cold
+## Model's 1 dB point
 
 The model must give the 1 dB compression point within 1 dB of the
-transistors at every corner. Three forms were tried, each against the
+transistors at every corner. Four forms were tried, each against the
 transistor sweep of its own bench run (`signoff sim signoff/jiatrimpa.toml
 model`, extracted jtp_out).
 
@@ -290,10 +290,28 @@ model`, extracted jtp_out).
 
 At ff_cold the gain falls slowly, 0.2 dB of compression every dB of drive
 near the 1 dB point, so 0.2 dB of missing compression moves the 1 dB point by
-more than 1 dB. What remains unmodelled is charge: the array's and the
-driver's nonlinear capacitances, and the rest of the gate's bias shift. A
-quasi-static model of currents can't hold this row at ff_cold, so it stays
-pending with its best figure.
+more than 1 dB. The array's gate charge, from a C-V sweep of the extracted
+array, moved ff_cold by 0.005 dB, because C_gg is flat within 3 % over the
+swing at P1dB, and was not kept.
+
+4. Smooth tables. The model's gain at ff_cold rose by 0.18 dB from -40 to
+   -33 dBm, where the transistors' is flat. The tables were read bilinearly
+   on 20 mV steps, whose slope jumps at every grid line, and the harmonic
+   solution took the jumps for expansion, so compression was counted from
+   too low a gain. With a bicubic spline through the same tables the model
+   gives tt 0.57, ss_hot 0.40, ss_cold 0.72 and ff_cold 0.66 dB (the block
+   files of the clean-clone CI run, read again offline). A square law on
+   20 mV steps now holds its gain within 0.01 dB up to 30 mV of swing, where
+   the bilinear table gave 0.13 dB (tests/test_model.py). The model bench
+   at all four corners (`signoff sim`) then gave tt 0.57, ss_hot 0.40,
+   ss_cold 0.71 and ff_cold 0.67 dB, and the row is met.
+
+The transistor side carries its own error. With gear integration at 40 steps
+a cycle, as in the power bench and the model's check, the ff_cold check gave
+P1dB 7.72 dBm and a small-signal gain of 22.01 dB. At 100 steps a cycle it
+gives 7.92 dBm and 22.12 dB, and with trapezoidal integration at 40 steps
+7.90 dBm (ngspice on the check deck of the CI run). The power bench's P1dB is
+therefore about 0.2 dB low at ff_cold, on the safe side of its limit.
 
 ## Load-line deck held the first array
 

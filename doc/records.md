@@ -8,9 +8,9 @@ no periodic noise analysis.
 
 | Corner | Model P1dB dBm | Transistor P1dB dBm | Error dB | Model Psat dBm | Model efficiency % | Small-signal gain dB | Noise floor dBm/Hz |
 |---|---|---|---|---|---|---|---|
-| tt | 8.46 | 8.22 | 0.24 | 11.61 | 44.4 | 20.90 | -146.9 |
-| ss_hot | 8.03 | 7.35 | 0.69 | 10.26 | 38.4 | 20.85 | -146.5 |
-| ff_cold | 9.38 | 7.72 | 1.66 | 12.50 | 51.5 | 22.19 | -146.3 |
+| tt | 8.80 | 8.22 | 0.57 | 11.67 | 44.7 | 20.91 | -146.9 |
+| ss_hot | 7.75 | 7.35 | 0.40 | 10.17 | 37.6 | 20.83 | -146.5 |
+| ff_cold | 8.38 | 7.70 | 0.67 | 12.25 | 48.5 | 22.15 | -146.3 |
 
 ## AM-PM
 
@@ -18,9 +18,9 @@ Phase of the output at 3 dB compression against small signal (model).
 
 | Corner | AM-PM at Psat, degrees |
 |---|---|
-| tt | +3.6 |
-| ss_hot | +6.6 |
-| ff_cold | +1.7 |
+| tt | +3.9 |
+| ss_hot | +6.5 |
+| ff_cold | +1.2 |
 
 ## Trim transfer
 

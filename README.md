@@ -52,9 +52,10 @@ its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
 ## Results
 
 The figures come from `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a
-clean clone of the commit that added the datasheet (build/signoff/jiatrimpa/spec/values.csv,
-CI 18 min 11 s), with the drawn and extracted jtp_out and the other blocks as
-schematics. The trim target is
+clean clone of the commit that added the model records (build/signoff/jiatrimpa/spec/values.csv,
+CI 23 min 54 s), with the drawn and extracted jtp_out and the other blocks as
+schematics. That run ended in SIGNOFF PASS for both configurations, with the
+three planted faults of signoff/jiatrimpa.toml and the layout fault caught. The trim target is
 7 mA, and iq_trim covers 20 mismatch samples at each of tt, ss_hot and
 ff_cold. The schematic-array column (`make schematic`) was not run for this
 table.
@@ -92,7 +93,7 @@ at 850 MHz (-8.8 dB at ff_cold to -13.0 dB at ss_cold). `signoff run
 signoff/jtp_out.toml` ends in SIGNOFF PASS (drc, lvs, extraction and the
 replica ratio of the drawn array, 2403 um^2). The crossings outside the four
 corners are in doc/crossings.md, and the drive sweep that chose 160 fingers
-at 7 mA is in doc/failures.md. Every row not met and every part not built
+at 7 mA is in doc/failures.md. The one row not met, the PAE stretch target,
 stands in `signoff/pending`.
 
 ## Trim register layout

@@ -2,14 +2,14 @@
 
 import cmath
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from jiatrimpa import powersweep
-from jiatrimpa.spicedata import SpiceDataError, read_wrdata
+from jiatrimpa import powersweep, trim
+from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_deck
 
 F0 = 850e6
 SOURCE_OHM = 50.0
@@ -113,13 +113,6 @@ def read_replica_table(path):
     current = -data["i(vrep)"]
     drains = np.linspace(0.0, 10.0, 4)
     return DeviceTable(voltage, drains, np.repeat(current[:, None], len(drains), axis=1))
-
-
-def _one_value(data, name, path):
-    values = data[name]
-    if len(values) != 1:
-        raise ModelError(f"{path}: expected one {name} value, found {len(values)}")
-    return complex(values[0])
 
 
 def read_values(path, wanted):
@@ -589,23 +582,10 @@ DRIVER_GRID = {"vds_stop": "2.6", "vds_step": "0.05", "vgs_stop": "1.6", "vgs_st
 
 
 def _simulate(template, values, name, workdir):
-    from jiatrimpa import trim
-    from jiatrimpa.spicedata import run_ngspice
-
     try:
-        text = trim.render(template, values)
-    except trim.TrimError as error:
+        run_deck(trim.render(template, values), name, workdir)
+    except (trim.TrimError, SpiceDataError) as error:
         raise ModelError(str(error)) from None
-    workdir = Path(workdir)
-    deck = workdir / f"{name}.cir"
-    deck.write_text(text)
-    try:
-        log = run_ngspice(deck, workdir)
-    except SpiceDataError as error:
-        raise ModelError(str(error)) from None
-    (workdir / f"{name}.log").write_text(log)
-    if "Compatibility modes selected: hs a" not in log:
-        raise ModelError(f"{deck}: ngspice did not run with ngbehavior=hsa")
     return workdir
 
 

@@ -243,3 +243,20 @@ def run_ngspice(deck, workdir, timeout=None):
     if errors:
         raise SpiceDataError(f"{deck}: ngspice reported errors\n" + "\n".join(errors[:10]))
     return log
+
+
+def run_deck(text, name, workdir, timeout=None):
+    """Write NAME.cir into `workdir`, run it, keep its log as NAME.log and return the log.
+
+    A run without HSPICE compatibility is void, because the kit's nf scaling
+    is then wrong.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.cir"
+    deck.write_text(text)
+    log = run_ngspice(deck, workdir, timeout=timeout)
+    (workdir / f"{name}.log").write_text(log)
+    if "Compatibility modes selected: hs a" not in log:
+        raise SpiceDataError(f"{deck}: ngspice did not run with ngbehavior=hsa (see {name}.log)")
+    return log

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from jiatrimpa import spicedata
-from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_ngspice
+from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_TEMPLATE = ROOT / "benches" / "trim_search.spice"
@@ -285,20 +285,12 @@ def rail_shares(iq):
 # runs
 
 def _simulate(text, name, workdir, timeout):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / f"{name}.cir"
-    deck.write_text(text)
-    output = workdir / f"{name}.txt"
+    output = Path(workdir) / f"{name}.txt"
     output.unlink(missing_ok=True)
     try:
-        log = run_ngspice(deck, workdir, timeout=timeout)
+        run_deck(text, name, workdir, timeout=timeout)
     except SpiceDataError as error:
         raise TrimError(str(error)) from None
-    (workdir / f"{name}.log").write_text(log)
-    # Without HSPICE compatibility the kit's nf scaling is wrong, so the run is void.
-    if "Compatibility modes selected: hs a" not in log:
-        raise TrimError(f"{deck}: ngspice did not run with ngbehavior=hsa (see {name}.log)")
     return output
 
 

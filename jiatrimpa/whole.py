@@ -9,7 +9,7 @@ import numpy as np
 
 from jiatrimpa import spicedata
 from jiatrimpa.powersweep import PowerSweepError, fourier
-from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_ngspice
+from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "whole.spice"
@@ -219,15 +219,10 @@ def run_whole(header, netlist, code, workdir, timeout=None):
     if not VVP.is_file():
         raise WholeError(f"{VVP}: the register is not built (make rtl)")
     workdir = Path(workdir)
-    deck = workdir / "whole.cir"
-    deck.write_text(whole_deck(header, netlist, code))
     try:
-        log = run_ngspice(deck, workdir, timeout=timeout)
+        run_deck(whole_deck(header, netlist, code), "whole", workdir, timeout=timeout)
     except SpiceDataError as error:
         raise WholeError(str(error)) from None
-    (workdir / "whole.log").write_text(log)
-    if "Compatibility modes selected: hs a" not in log:
-        raise WholeError(f"{deck}: ngspice did not run with ngbehavior=hsa")
     try:
         waves = read_wrdata(workdir / "whole.txt", VECTORS)
     except SpiceDataError as error:

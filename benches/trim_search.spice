@@ -32,7 +32,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option method=gear
-option temp=27
+option temp={{temp}}
 save vvdd#branch v(vdd) v(vdd18) v(tn)
 tran {{tstep}} {{stop}} 0 {{tmax}}
 wrdata {{output}} vvdd#branch v(vdd) v(vdd18) v(tn)

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 
 from jiatrimpa import trim
-from jiatrimpa.spicedata import SpiceDataError, run_ngspice
 
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
@@ -33,32 +32,14 @@ def read_runs(folder, corners):
 
 
 def trim_transfer(run_folder, temperature):
-    """Iq at every code from the trim search deck at one temperature, on that run's netlist."""
-    work = Path(run_folder) / f"transfer_{temperature:+.0f}"
+    """Iq at every code from the trim search at one temperature, on that run's netlist."""
+    run_folder = Path(run_folder)
+    work = run_folder / f"transfer_{temperature:+.0f}"
     work.mkdir(exist_ok=True)
-    (work / ".spiceinit").write_text((Path(run_folder) / ".spiceinit").read_text())
-    text = trim.search_deck(Path(run_folder) / "header.spice", Path(run_folder) / "cells.spice")
-    if text.count("option temp=27") != 1:
-        raise RecordError("the search deck no longer sets its temperature in one line")
-    text = text.replace("option temp=27", f"option temp={temperature:g}")
-    deck = work / "trim_search.cir"
-    deck.write_text(text)
-    try:
-        run_ngspice(deck, work)
-    except SpiceDataError as error:
-        raise RecordError(str(error)) from None
-    original = trim.TRIM_TEMP
-    try:
-        trim.TRIM_TEMP = temperature
-        waves = trim._read_run(work / "trim_search.txt", temperature)
-    finally:
-        trim.TRIM_TEMP = original
-    iq = []
-    for code in range(trim.CODES):
-        stop = trim.SEARCH_LEAD + (code + 1) * trim.CODE_STEP
-        first = stop - trim.MEASURED_SHARE * trim.CODE_STEP
-        iq.append(trim.window_mean(waves["time"], -waves[trim.CURRENT], first, stop))
-    return np.array(iq)
+    (work / ".spiceinit").write_text((run_folder / ".spiceinit").read_text())
+    _, iq = trim.search_code(run_folder / "header.spice", run_folder / "cells.spice", work,
+                             temp=temperature)
+    return iq
 
 
 def write_records(runs, transfer, out):

@@ -96,11 +96,12 @@ def search_stop():
     return SEARCH_LEAD + CODES * CODE_STEP
 
 
-def search_deck(header, netlist, output="trim_search.txt"):
+def search_deck(header, netlist, temp=TRIM_TEMP, output="trim_search.txt"):
     return render(SEARCH_TEMPLATE, {
         "header": Path(header).resolve(),
         "netlist": Path(netlist).resolve(),
         "root": ROOT,
+        "temp": f"{temp:g}",
         "lead": _seconds(SEARCH_LEAD),
         "step": _seconds(CODE_STEP),
         "tstep": "1n",
@@ -188,9 +189,9 @@ def _settled_mean(path, waves, early, late, label):
     return after
 
 
-def read_search(path):
+def read_search(path, temp=TRIM_TEMP):
     """Iq (A) at every code from the search run's table, codes 0 to 31 in order."""
-    waves = _read_run(path)
+    waves = _read_run(path, temp)
     iq = []
     for code in range(CODES):
         start = SEARCH_LEAD + code * CODE_STEP
@@ -294,10 +295,10 @@ def _simulate(text, name, workdir, timeout):
     return output
 
 
-def search_code(header, netlist, workdir, timeout=None):
+def search_code(header, netlist, workdir, timeout=None, temp=TRIM_TEMP):
     """Run the code sweep and return the nearest code and Iq (A) at every code."""
-    output = _simulate(search_deck(header, netlist), "trim_search", workdir, timeout)
-    iq = read_search(output)
+    output = _simulate(search_deck(header, netlist, temp), "trim_search", workdir, timeout)
+    iq = read_search(output, temp)
     return choose_code(iq), iq
 
 

@@ -273,7 +273,25 @@ def test_runs_must_agree():
         trim.check_agreement(search, grid, 15)
 
 
+@pytest.mark.parametrize("temperature", [85.0, -40.0])
+def test_search_table_at_another_temperature(tmp_path, temperature):
+    path = write_search_run(tmp_path / "trim_search.txt", ramp(2.53, 0.1), temp=temperature)
+    np.testing.assert_allclose(trim.read_search(path, temperature), ramp(2.53, 0.1), rtol=1e-9)
+
+
+def test_search_table_read_at_the_wrong_temperature_raises(tmp_path):
+    path = write_search_run(tmp_path / "trim_search.txt", ramp(2.53, 0.1), temp=85.0)
+    with pytest.raises(TrimError, match="not 27 C"):
+        trim.read_search(path)
+
+
 # decks
+
+def test_search_deck_sets_its_temperature(tmp_path):
+    text = trim.search_deck(tmp_path / "header.spice", tmp_path / "cells.spice", -40.0)
+    assert "option temp=-40" in text
+    assert "option temp=27" not in text
+
 
 def test_search_deck_text(tmp_path):
     text = trim.search_deck(tmp_path / "header.spice", tmp_path / "cells.spice")

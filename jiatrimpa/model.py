@@ -3,6 +3,7 @@
 import cmath
 import math
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -156,15 +157,16 @@ class Device:
     gate_bias: float
     drain_bias: float
 
-    @property
+    # read once, because the harmonic solution asks for them at every iteration
+    @cached_property
     def bias_current(self):
         return float(self.table(self.gate_bias, self.drain_bias))
 
-    @property
+    @cached_property
     def gm(self):
         return self.table.transconductance(self.gate_bias, self.drain_bias)
 
-    @property
+    @cached_property
     def gds(self):
         return self.table.output_conductance(self.gate_bias, self.drain_bias)
 

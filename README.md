@@ -52,8 +52,8 @@ its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
 ## Results
 
 The figures come from `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a
-clean clone of the commit that added the model records (build/signoff/jiatrimpa/spec/values.csv,
-CI 23 min 54 s), with the drawn and extracted jtp_out and the other blocks as
+clean clone of the commit that caches the model's channel figures
+(build/signoff/jiatrimpa/spec/values.csv, CI 25 min 21 s), with the drawn and extracted jtp_out and the other blocks as
 schematics. That run ended in SIGNOFF PASS for both configurations, with the
 three planted faults of signoff/jiatrimpa.toml and the layout fault caught. The trim target is
 7 mA, and iq_trim covers 20 mismatch samples at each of tt, ss_hot and

@@ -48,12 +48,13 @@ module jtp_trim_reg_reset_case #(
     logic       sdo;
     logic [4:0] trim;
     logic       en;
+    logic       low;
     logic       clock_on = 1'b0;
     integer     seed = SEED;
 
     jtp_trim_reg dut (
         .sclk(sclk), .sdi(sdi), .sle(sle), .rst_n(rst_n),
-        .sdo(sdo), .trim(trim), .en(en)
+        .sdo(sdo), .trim(trim), .en(en), .low(low)
     );
 
     initial begin
@@ -65,17 +66,17 @@ module jtp_trim_reg_reset_case #(
     end
 
     task automatic check(string moment);
-        logic [6:0] outputs;
+        logic [7:0] outputs;
         int count;
-        outputs = {sdo, en, trim};
+        outputs = {sdo, en, low, trim};
         count = 0;
-        for (int index = 0; index < 7; index++)
+        for (int index = 0; index < 8; index++)
             if ($isunknown(outputs[index]))
                 count++;
         checks++;
         unknown += count;
         if (count > 0)
-            $display("%m %s at %0t ns: sdo %b en %b trim %b", moment, $time, sdo, en, trim);
+            $display("%m %s at %0t ns: sdo %b en %b low %b trim %b", moment, $time, sdo, en, low, trim);
     endtask
 
     // Reset falls at a random time, and rises in the low phase of a toggling

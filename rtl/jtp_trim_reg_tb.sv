@@ -14,45 +14,49 @@ module jtp_trim_reg_tb;
     logic       sdo;
     logic [4:0] trim;
     logic       en;
+    logic       low;
 
     int checks = 0;
     int failures = 0;
 
     jtp_trim_reg dut (
         .sclk(sclk), .sdi(sdi), .sle(sle), .rst_n(rst_n),
-        .sdo(sdo), .trim(trim), .en(en)
+        .sdo(sdo), .trim(trim), .en(en), .low(low)
     );
 
     // 10 MHz sclk, rising edges at 50 ns + k * 100 ns
     initial forever #(HALF_PERIOD) sclk = ~sclk;
 
     // reference model
-    bit [5:0] chain;
+    bit [6:0] chain;
     bit       model_en;
+    bit       model_low;
     bit [4:0] model_trim;
 
     function automatic void model_reset();
-        chain = {1'b0, 5'd16};
+        chain = {1'b0, 1'b0, 5'd16};
         model_en = 1'b0;
+        model_low = 1'b0;
         model_trim = 5'd16;
     endfunction
 
     function automatic void model_clock(bit data, bit load);
         if (load) begin
-            model_en = chain[5];
+            model_en = chain[6];
+            model_low = chain[5];
             model_trim = chain[4:0];
         end else begin
-            chain = {chain[4:0], data};
+            chain = {chain[5:0], data};
         end
     endfunction
 
     task automatic compare(string moment);
         checks++;
-        if (sdo !== chain[5] || trim !== model_trim || en !== model_en) begin
+        if (sdo !== chain[6] || trim !== model_trim || en !== model_en || low !== model_low) begin
             failures++;
             if (failures <= SHOWN_MISMATCHES)
-                $display("mismatch %s at %0t ns: sdo %b trim %b en %b, model sdo %b trim %b en %b",
-                         moment, $time, sdo, trim, en, chain[5], model_trim, model_en);
+                $display("mismatch %s at %0t ns: sdo %b trim %b en %b low %b, model sdo %b trim %b en %b low %b",
+                         moment, $time, sdo, trim, en, low, chain[6], model_trim, model_en, model_low);
         end
     endtask
 
@@ -80,8 +84,8 @@ module jtp_trim_reg_tb;
         @(posedge sclk);
     endtask
 
-    task automatic send(bit [5:0] word);
-        for (int index = 5; index >= 0; index--)
+    task automatic send(bit [6:0] word);
+        for (int index = 6; index >= 0; index--)
             cycle(word[index], 1'b0);
     endtask
 
@@ -90,11 +94,11 @@ module jtp_trim_reg_tb;
     endtask
 
     // Each bit of sdo is read in the low phase before the edge that shifts it out.
-    task automatic read_back(bit [5:0] latched);
-        bit [5:0] word;
-        for (int index = 0; index < 6; index++) begin
+    task automatic read_back(bit [6:0] latched);
+        bit [6:0] word;
+        for (int index = 0; index < 7; index++) begin
             @(negedge sclk);
-            #10 word = {word[4:0], sdo};
+            #10 word = {word[5:0], sdo};
             sdi = index[0];
             sle = 1'b0;
             @(posedge sclk);
@@ -130,29 +134,41 @@ module jtp_trim_reg_tb;
         latch();
         latch();
 
-        // every code with en low and high, each read back on sdo
+        // every code in both settings with en low and high, each read back on sdo
         for (int enable = 0; enable < 2; enable++) begin
-            for (int code = 0; code < 32; code++) begin
-                send({enable[0], code[4:0]});
-                latch();
-                read_back({enable[0], code[4:0]});
+            for (int setting = 0; setting < 2; setting++) begin
+                for (int code = 0; code < 32; code++) begin
+                    send({enable[0], setting[0], code[4:0]});
+                    latch();
+                    read_back({enable[0], setting[0], code[4:0]});
+                end
             end
         end
 
-        // two words in a row
-        send(6'b1_00101);
+        // setting changes with en high and the code held
+        send(7'b1_0_10110);
         latch();
-        send(6'b0_11010);
+        send(7'b1_1_10110);
+        latch();
+        read_back(7'b1_1_10110);
+        send(7'b1_0_10110);
+        latch();
+        read_back(7'b1_0_10110);
+
+        // two words in a row
+        send(7'b1_1_00101);
+        latch();
+        send(7'b0_0_11010);
         latch();
 
         // sle held for two edges
-        send(6'b1_10011);
+        send(7'b1_1_10011);
         cycle(1'b1, 1'b1);
         cycle(1'b0, 1'b1);
-        read_back(6'b1_10011);
+        read_back(7'b1_1_10011);
 
         // short word of three bits
-        send(6'b1_11111);
+        send(7'b1_1_11111);
         latch();
         cycle(1'b0, 1'b0);
         cycle(1'b1, 1'b0);
@@ -160,7 +176,7 @@ module jtp_trim_reg_tb;
         latch();
 
         // reset in the middle of a word
-        send(6'b1_01010);
+        send(7'b1_1_01010);
         latch();
         cycle(1'b1, 1'b0);
         cycle(1'b0, 1'b0);

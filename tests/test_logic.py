@@ -83,12 +83,23 @@ def test_icarus_register(tmp_path):
     result = logic.run(tmp_path)
     assert result["failures"] == 0
     assert result["unknown_outputs"] == 0
-    assert result["checks"] > 4000
+    assert result["checks"] > 5000
     assert result["reset_checks"] > 0
 
 
 def test_icarus_sdo_from_wrong_stage(tmp_path):
-    register = slipped(tmp_path, "assign sdo        = shift_word[5];", "assign sdo        = shift_word[4];")
+    register = slipped(tmp_path, "assign sdo             = shift_word[6];", "assign sdo             = shift_word[5];")
+    result = logic.run(tmp_path / "run", register)
+    assert result["failures"] > 0
+    assert result["unknown_outputs"] == 0
+
+
+@pytest.mark.parametrize("new", [
+    "assign {low, en, trim} = latched_word;",
+    "assign {en, low, trim} = {latched_word[6], 1'b0, latched_word[4:0]};",
+])
+def test_icarus_setting_bit(tmp_path, new):
+    register = slipped(tmp_path, "assign {en, low, trim} = latched_word;", new)
     result = logic.run(tmp_path / "run", register)
     assert result["failures"] > 0
     assert result["unknown_outputs"] == 0

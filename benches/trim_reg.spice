@@ -1,6 +1,6 @@
 * jtp_trim_reg, RTL in Icarus through d_cosim
 
-.subckt jtp_trim_reg vdd18 vss sclk sdi sle rst_n sdo t0 t1 t2 t3 t4 en
+.subckt jtp_trim_reg vdd18 vss sclk sdi sle rst_n sdo t0 t1 t2 t3 t4 en low
 
 * inputs to the 1.8 V scale
 * Each input is divided by the rail so that the fixed bridge threshold sits at
@@ -30,14 +30,14 @@ ain [%vd(sclk_r vss) %vd(sdi_r vss) %vd(sle_r vss) %vd(rst_n_start vss)]
 * trim[4:0] lands on t4 down to t0. ngspice lowercases the sim_args path, so the
 * project root must have no capitals. Icarus runs once per ngspice process, so a
 * deck can hold one register and can't run it again after a reset.
-areg [sclk_d sdi_d sle_d rst_n_d] [sdo_d t4_d t3_d t2_d t1_d t0_d en_d] trim_reg_rtl
+areg [sclk_d sdi_d sle_d rst_n_d] [sdo_d t4_d t3_d t2_d t1_d t0_d en_d low_d] trim_reg_rtl
 .model trim_reg_rtl d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/rtl/jtp_trim_reg.vvp"]
 
 * logic to pins
 * dac_bridge drives its outputs against node 0, not vss.
-aout [sdo_d t4_d t3_d t2_d t1_d t0_d en_d] [sdo_n t4_n t3_n t2_n t1_n t0_n en_n]
-+ trim_reg_out
+aout [sdo_d t4_d t3_d t2_d t1_d t0_d en_d low_d]
++ [sdo_n t4_n t3_n t2_n t1_n t0_n en_n low_n] trim_reg_out
 .model trim_reg_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9
 + t_rise=100p t_fall=100p
 
@@ -60,6 +60,7 @@ xbt2 t2_n t2 vdd18 vss jtp_trim_buf
 xbt1 t1_n t1 vdd18 vss jtp_trim_buf
 xbt0 t0_n t0 vdd18 vss jtp_trim_buf
 xben en_n en vdd18 vss jtp_trim_buf
+xblow low_n low vdd18 vss jtp_trim_buf
 
 * output wiring
 csdo sdo vss 10f
@@ -69,6 +70,7 @@ ct2 t2 vss 10f
 ct1 t1 vss 10f
 ct0 t0 vss 10f
 cen en vss 10f
+clow low vss 10f
 
 .ends jtp_trim_reg
 

@@ -12,7 +12,11 @@ from jiatrimpa.spicedata import SpiceDataError, run_ngspice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RAIL = 1.8
-OUTPUTS = ["en", "t4", "t3", "t2", "t1", "t0"]
+OUTPUTS = ["en", "low", "t4", "t3", "t2", "t1", "t0"]
+WORD_BITS = len(OUTPUTS)
+EN = 64
+LOW = 32
+PERIOD = 100e-9
 
 # Icarus messages when the shim did not start, which ngspice reports as warnings
 COSIM_FAILURES = [
@@ -73,7 +77,7 @@ def level(name, value, rail=RAIL):
 
 
 def word_at(values, stage, rail=RAIL):
-    # en first, then trim[4:0]
+    # en first, then low and trim[4:0]
     word = 0
     for pin in OUTPUTS:
         name = f"{pin}_{stage}"
@@ -83,7 +87,7 @@ def word_at(values, stage, rail=RAIL):
 
 def read_back(values, stage):
     word = 0
-    for k in range(6):
+    for k in range(WORD_BITS):
         name = f"sdo_{stage}_{k}"
         word = 2 * word + level(name, values[name])
     return word
@@ -94,7 +98,7 @@ def output_names(stage):
 
 
 def sdo_names(stage):
-    return [f"sdo_{stage}_{k}" for k in range(6)]
+    return [f"sdo_{stage}_{k}" for k in range(WORD_BITS)]
 
 
 # runs
@@ -173,7 +177,7 @@ def load_run(root):
 # register with its host, code 21
 
 def test_outputs_from_time_zero(load_run):
-    names = ["t4_start_min"] + [f"{pin}_start_max" for pin in ["t3", "t2", "t1", "t0", "en"]]
+    names = ["t4_start_min"] + [f"{pin}_start_max" for pin in ["t3", "t2", "t1", "t0", "en", "low"]]
     values = read_measures(load_run, names)
     assert values["t4_start_min"] > 0.9 * RAIL
     for name in names[1:]:
@@ -189,7 +193,7 @@ def test_load_enable_disable(load_run):
     stages = ["load", "enable", "disable"]
     values = read_measures(load_run, sum((output_names(stage) for stage in stages), []))
     assert word_at(values, "load") == 21
-    assert word_at(values, "enable") == 32 + 21
+    assert word_at(values, "enable") == EN + 21
     assert word_at(values, "disable") == 21
 
 
@@ -198,7 +202,7 @@ def test_read_back(load_run):
     values = read_measures(load_run, sum((sdo_names(stage) for stage in stages), []))
     assert read_back(values, "reset") == 16
     assert read_back(values, "load") == 21
-    assert read_back(values, "enable") == 32 + 21
+    assert read_back(values, "enable") == EN + 21
 
 
 @pytest.mark.parametrize("supply", [1.62, 1.98])
@@ -206,7 +210,7 @@ def test_supply_corners(root, supply):
     log = run_case(root, "trim_reg_load.cir", supply=supply)
     values = read_measures(log, output_names("reset") + output_names("enable"))
     assert word_at(values, "reset", supply) == 16
-    assert word_at(values, "enable", supply) == 32 + 21
+    assert word_at(values, "enable", supply) == EN + 21
 
 
 # bit order on a supply ramp
@@ -214,7 +218,7 @@ def test_supply_corners(root, supply):
 @pytest.mark.parametrize("code", [1, 22])
 def test_bit_order_on_ramp(root, code):
     log = run_case(root, "trim_reg_ramp.cir", code=code)
-    ramp = ["t4_gap_ramp"] + [f"{pin}_ramp" for pin in ["t3", "t2", "t1", "t0", "en"]]
+    ramp = ["t4_gap_ramp"] + [f"{pin}_ramp" for pin in ["t3", "t2", "t1", "t0", "en", "low"]]
     names = ramp + output_names("load") + output_names("enable") + sdo_names("load")
     values = read_measures(log, names)
 
@@ -222,29 +226,58 @@ def test_bit_order_on_ramp(root, code):
     for name in ramp[1:]:
         assert values[name] < 0.1 * RAIL, name
     assert word_at(values, "load") == code
-    assert word_at(values, "enable") == 32 + code
+    assert word_at(values, "enable") == EN + code
     assert read_back(values, "load") == code
+
+
+# setting changes with en high, code 13
+
+def test_high_low_high(root):
+    log = run_case(root, "trim_reg_setting.cir")
+    stages = ["enable", "low", "high"]
+    names = sum((output_names(stage) for stage in stages), []) + sdo_names("low")
+    values = read_measures(log, names + ["low_rise", "low_fall"])
+
+    assert word_at(values, "enable") == EN + 13
+    assert word_at(values, "low") == EN + LOW + 13
+    assert word_at(values, "high") == EN + 13
+    assert read_back(values, "low") == EN + LOW + 13
+
+    # The low pin follows each latch edge within 3 ns.
+    assert values["low_rise"] == pytest.approx(3e-6 + 7.5 * PERIOD + 1.5e-9, abs=1.5e-9)
+    assert values["low_fall"] == pytest.approx(4e-6 + 7.5 * PERIOD + 1.5e-9, abs=1.5e-9)
 
 
 # host alone
 
+def host_frame(values, frame, code):
+    word = 0
+    for k in range(WORD_BITS):
+        word = 2 * word + level(f"sdi_{frame}_{k}", values[f"sdi_{frame}_{k}_{code}"])
+    latches = [level(f"sle_{frame}_{k}", values[f"sle_{frame}_{k}_{code}"]) for k in range(WORD_BITS + 1)]
+    return word, latches
+
+
 def test_host_code_from_param_and_alterparam(root):
     log = run_case(root, "trim_reg_host.cir")
     for code in [1, 22]:
-        names = [f"rst_n_rise_{code}", f"sclk_rise_1_{code}", f"sclk_rise_7_{code}"]
-        names += [f"sdi_{k}_{code}" for k in range(6)] + [f"sle_{k}_{code}" for k in range(7)]
+        edges = [1, 8, 9, 16]
+        names = [f"rst_n_rise_{code}"] + [f"sclk_rise_{edge}_{code}" for edge in edges]
+        for frame in ["load", "low"]:
+            names += [f"sdi_{frame}_{k}_{code}" for k in range(WORD_BITS)]
+            names += [f"sle_{frame}_{k}_{code}" for k in range(WORD_BITS + 1)]
         values = read_measures(log, names)
 
+        # first shift edge at start + 0.5 periods, latch edge at start + 7.5 periods
         assert values[f"rst_n_rise_{code}"] == pytest.approx(0.5e-6, abs=2e-9)
-        assert values[f"sclk_rise_1_{code}"] == pytest.approx(2.05e-6, abs=2e-9)
-        assert values[f"sclk_rise_7_{code}"] == pytest.approx(2.65e-6, abs=2e-9)
+        assert values[f"sclk_rise_1_{code}"] == pytest.approx(2e-6 + 0.5 * PERIOD, abs=2e-9)
+        assert values[f"sclk_rise_8_{code}"] == pytest.approx(2e-6 + 7.5 * PERIOD, abs=2e-9)
+        assert values[f"sclk_rise_9_{code}"] == pytest.approx(3e-6 + 0.5 * PERIOD, abs=2e-9)
+        assert values[f"sclk_rise_16_{code}"] == pytest.approx(3e-6 + 7.5 * PERIOD, abs=2e-9)
 
-        word = 0
-        for k in range(6):
-            word = 2 * word + level(f"sdi_{k}", values[f"sdi_{k}_{code}"])
-        assert word == code
-        latches = [level(f"sle_{k}", values[f"sle_{k}_{code}"]) for k in range(7)]
-        assert latches == [0, 0, 0, 0, 0, 0, 1]
+        latches = [0] * WORD_BITS + [1]
+        assert host_frame(values, "load", code) == (code, latches)
+        assert host_frame(values, "low", code) == (EN + LOW + code, latches)
 
 
 # failures
@@ -282,10 +315,12 @@ def test_levels():
 
 
 def test_words_msb_first():
-    values = {f"{pin}_probe": RAIL * bit for pin, bit in zip(OUTPUTS, [0, 1, 0, 1, 1, 0])}
-    assert word_at(values, "probe") == 22
-    values = {f"sdo_probe_{k}": RAIL * bit for k, bit in enumerate([1, 0, 0, 0, 0, 1])}
-    assert read_back(values, "probe") == 33
+    values = {f"{pin}_probe": RAIL * bit for pin, bit in zip(OUTPUTS, [0, 1, 1, 0, 1, 1, 0])}
+    assert word_at(values, "probe") == 54
+    values = {f"{pin}_probe": RAIL * bit for pin, bit in zip(OUTPUTS, [1, 0, 0, 0, 1, 1, 0])}
+    assert word_at(values, "probe") == 70
+    values = {f"sdo_probe_{k}": RAIL * bit for k, bit in enumerate([1, 0, 0, 0, 0, 0, 1])}
+    assert read_back(values, "probe") == 65
 
 
 def test_capital_root_refused(tmp_path):

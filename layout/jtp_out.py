@@ -7,7 +7,8 @@ import math
 import gdstk
 
 OUTPUT_FINGERS = 160
-REPLICA_FINGERS = 4
+FIXED_REPLICA_FINGERS = 4
+LOW_REPLICA_FINGERS = 8
 WIDTH = 5.0
 LENGTH = 0.6
 
@@ -32,7 +33,7 @@ CUT = {"licon": (170, 170), "mcon": (170, 190), "via1": (150, 170), "via2": (200
 GATE_TO_CONTACT = 70
 COLUMN_HALF = 85 + 60                 # contact half width plus diffusion past it
 ISLAND_SPACE = 400
-CHANNEL = 1535                        # row to channel centre line
+CHANNEL = 1535                        # row to channel centre line, at least
 HEAD = (230, 400)                     # poly contact, from the diffusion edge
 HEAD_LI = (230, 600)
 HEAD_MCON = (360, 530)
@@ -40,13 +41,21 @@ GATE_BAR = (300, 620)
 NPC_BAR = (130, 500)
 SOURCE_VIA2 = [(-1000, -800), (-600, -400)]
 SOURCE_MET2_END = -1085
-REP_LINE = (-1735, -1335)
 DRAIN_BUS_START = 1200
 DRAIN_VIA2 = [(1400, 1600), (1800, 2000)]
 DRAIN_MET2_END = 2085
+SIDE_SPACE = 800                      # end columns to the frame, room for the line vias
+LINE_ENTRY = 360                      # frame to the line vias
 FRAME = 600
 RING = 600
 GAP = 500
+
+# The replica lines run in met1 along the channel, under the replica columns
+# in met2. Each source line is as wide as its finger count, so in the low
+# setting every replica finger sees the same wire drop.
+REP_LINE_WIDTH = 400
+SOURCE_LINE_PER_FINGER = 75
+LINE_SPACE = 200
 
 
 def ends(width, pair):
@@ -60,29 +69,33 @@ def bus_width(current_ma):
     return 500 * math.ceil(current_ma / MET3_MA_PER_UM * 2)
 
 
-def row_plan(outputs, replicas):
-    """Islands of one row (column nets and finger gates), and the first replica finger."""
+def row_plan(outputs, fixed, low):
+    """Islands of one row (column nets and finger gates): outputs, replica group, outputs."""
     half = outputs // 2
     left, right = (half, half) if half % 2 == 0 else (half - 1, half + 1)
-    islands = [(["src"], [])]
 
-    def finger(gate, other):
-        columns, gates = islands[-1]
+    def finger(island, gate, other):
+        columns, gates = island
         gates.append(gate)
         columns.append(other if columns[-1] == "src" else "src")
 
-    finger("src", "src")
+    before = (["src"], [])
+    finger(before, "src", "src")
     for _ in range(left):
-        finger("gate", "drain")
-    for _ in range(replicas):
-        finger("rep", "rep")
-    # An odd replica group ends on its own drain, so the diffusion is broken there.
-    if replicas % 2:
-        islands.append((["src"], []))
+        finger(before, "gate", "drain")
+
+    # replica pairs about their source columns, low outside fixed
+    side = ["src_low"] * (low // 4)
+    group = (["rep"], [])
+    for net in side + ["src_fixed"] * (fixed // 2) + side:
+        group[0].extend([net, "rep"])
+        group[1].extend(["rep", "rep"])
+
+    after = (["src"], [])
     for _ in range(right):
-        finger("gate", "drain")
-    finger("src", "src")
-    return islands, 1 + left
+        finger(after, "gate", "drain")
+    finger(after, "src", "src")
+    return [before, group, after]
 
 
 class Drawing:
@@ -117,7 +130,7 @@ class Drawing:
                                       layer=number, datatype=16))
 
 
-def draw_row(draw, islands, width, length, shift):
+def draw_row(draw, islands, width, length, shift, channel):
     """One row of fingers, its gate heads and bars, and its column metal."""
     pitch = length + 170 + 2 * GATE_TO_CONTACT
     columns, fingers = [], []
@@ -160,7 +173,7 @@ def draw_row(draw, islands, width, length, shift):
                     for y0, y1 in ends(width, HEAD_MCON):
                         draw.rect("mcon", centre - 85, y0, centre + 85, y1)
 
-    # sources, drains and the replica drain
+    # sources, drains and the replica columns
     for x, net, stub in columns:
         draw.cuts("licon", x - 85, 100, x + 85, width - 100)
         reach = HEAD_LI[0] + 100 if stub else -20
@@ -177,7 +190,7 @@ def draw_row(draw, islands, width, length, shift):
             for y0, y1 in SOURCE_VIA2:
                 draw.rect("via2", x - 100, y0, x + 100, y1)
         else:
-            draw.rect("met2", x - 200, REP_LINE[0], x + 200, width - 115)
+            draw.rect("met2", x - 200, -channel, x + 200, width - 115)
 
     low, high = columns[0][0] - COLUMN_HALF, columns[-1][0] + COLUMN_HALF
     draw.rect("nsdm", low - 125, -125, high + 125, width + 125)
@@ -185,34 +198,49 @@ def draw_row(draw, islands, width, length, shift):
     return columns, fingers
 
 
-def draw_array(outputs, replicas, width_um, length_um):
+def draw_array(outputs, fixed, low, width_um, length_um):
     width, length = round(width_um * 1000), round(length_um * 1000)
     if width % 5 or length % 10:
         raise SystemExit("width must be on the 5 nm grid and length on a 10 nm step")
     if outputs % 2:
         raise SystemExit("the output needs an even number of fingers")
+    # Both rows carry half of each replica group, split evenly about the centre
+    # in pairs that share a source column.
+    if fixed % 4 or low % 8 or not fixed or not low:
+        raise SystemExit("the replica needs a multiple of 4 fixed fingers and of 8 low-setting ones")
     library = gdstk.Library("jtp_out")
     cell = library.new_cell("jtp_out")
     draw = Drawing(cell)
     pitch = length + 170 + 2 * GATE_TO_CONTACT
 
+    # replica lines, stacked about the channel centre
+    lines = [("src_fixed", SOURCE_LINE_PER_FINGER * fixed), ("rep", REP_LINE_WIDTH),
+             ("src_low", SOURCE_LINE_PER_FINGER * low)]
+    stack = sum(line_width for _, line_width in lines) + LINE_SPACE * (len(lines) - 1)
+    channel = max(CHANNEL, 5 * math.ceil((GATE_BAR[1] + LINE_SPACE + stack / 2) / 5))
+    line_y = {}
+    y = -channel + stack // 2
+    for net, line_width in lines:
+        line_y[net] = (y - line_width, y)
+        y -= line_width + LINE_SPACE
+
     # rows A (up) and B (mirrored), replica centroids on x = 0
     upper = 2 * math.ceil(outputs / 4)
-    shares = [(upper, (replicas + 1) // 2), (outputs - upper, replicas // 2)]
     rows = []
-    for number, (row_outputs, row_replicas) in enumerate(shares):
-        islands, first = row_plan(row_outputs, row_replicas)
-        shift = -(first * pitch + pitch // 2 + (row_replicas - 1) * pitch // 2)
-        draw.mirror = -2 * CHANNEL if number else None
-        rows.append(draw_row(draw, islands, width, length, shift))
+    for number, row_outputs in enumerate((upper, outputs - upper)):
+        islands = row_plan(row_outputs, fixed // 2, low // 2)
+        before, group = len(islands[0][1]), len(islands[1][1])
+        shift = -(before * pitch + 2 * COLUMN_HALF + ISLAND_SPACE + group * pitch // 2)
+        draw.mirror = -2 * channel if number else None
+        rows.append(draw_row(draw, islands, width, length, shift, channel))
     draw.mirror = None
 
     def row_y(number, y):
-        return -2 * CHANNEL - y if number else y
+        return -2 * channel - y if number else y
 
     every = [x for columns, _ in rows for x, _, _ in columns]
-    left = min(every) - COLUMN_HALF - 600 - FRAME
-    right = max(every) + COLUMN_HALF + 600 + FRAME
+    left = min(every) - COLUMN_HALF - SIDE_SPACE - FRAME
+    right = max(every) + COLUMN_HALF + SIDE_SPACE + FRAME
     # Each row's drain bus carries half the peak and the riser all of it.
     row_bus = bus_width(PEAK_CURRENT_MA / 2)
     riser_bus = bus_width(PEAK_CURRENT_MA)
@@ -253,23 +281,32 @@ def draw_array(outputs, replicas, width_um, length_um):
     drain_high = width + DRAIN_BUS_START + row_bus
     draw.rect("met3", riser, drain_low, riser + riser_bus, drain_high)
 
-    # source strap toward the downbond, replica line and gate feed to the left
+    # source strap toward the downbond and gate feed to the left
     edge = x0 - GAP - 1000
     sources = [x for columns, _ in rows for x, net, _ in columns if net == "src"]
-    replicas_x = [x for columns, _ in rows for x, net, _ in columns if net == "rep"]
     source_width = bus_width(PEAK_CURRENT_MA)
-    draw.rect("met3", edge, -CHANNEL - source_width // 2, max(sources) + 300, -CHANNEL + source_width // 2)
-    draw.rect("met2", edge, REP_LINE[0], max(replicas_x) + 200, REP_LINE[1])
+    draw.rect("met3", edge, -channel - source_width // 2, max(sources) + 300, -channel + source_width // 2)
     feed = (width // 2 - 500, width // 2 + 500)
     draw.rect("met2", edge, feed[0], left + FRAME, feed[1])
     draw.cuts("via1", left + 100, feed[0] + 100, left + FRAME - 100, feed[1] - 100)
+
+    # The replica lines change from met1 to met2 inside the frame, because the
+    # frame and the ring are met1.
+    entry = left + FRAME + LINE_ENTRY
+    for net, (line_bottom, line_top) in line_y.items():
+        taps = [x for x, column_net, _ in rows[0][0] if column_net == net]
+        draw.rect("met1", entry - 200, line_bottom, max(taps) + 200, line_top)
+        for x in [entry] + taps:
+            draw.cuts("via1", x - 75, line_bottom + 60, x + 75, line_top - 60)
+        draw.rect("met2", edge, line_bottom, entry + 200, line_top)
 
     # ports
     draw.label("met3", "drain", riser + riser_bus // 2, (drain_low + drain_high) // 2,
                (riser, drain_high - riser_bus, riser + riser_bus, drain_high))
     draw.label("met2", "gate", edge + 500, width // 2, (edge, feed[0], edge + 1000, feed[1]))
-    draw.label("met2", "rep", edge + 500, sum(REP_LINE) // 2, (edge, REP_LINE[0], edge + 1000, REP_LINE[1]))
-    draw.label("met3", "src", edge + 500, -CHANNEL + 1300, (edge, -CHANNEL + 800, edge + 1000, -CHANNEL + 1800))
+    for net, (line_bottom, line_top) in line_y.items():
+        draw.label("met2", net, edge + 500, (line_bottom + line_top) // 2, (edge, line_bottom, edge + 1000, line_top))
+    draw.label("met3", "src", edge + 500, -channel + 1300, (edge, -channel + 800, edge + 1000, -channel + 1800))
     draw.label("met1", "vss", x0 + RING // 2, y0 + RING // 2, (x0, y0, x0 + RING, y0 + RING))
     return library, cell
 
@@ -287,7 +324,7 @@ def draw_png(cell, path):
     (x0, y0), (x1, y1) = cell.bounding_box()
     figure, (whole, centre) = plt.subplots(2, 1, figsize=(11, 10), dpi=100,
                                            gridspec_kw={"height_ratios": [1, 1.2]})
-    for axes, limits in ((whole, (x0, x1, y0, y1)), (centre, (-12, 12, y0 + 3, y1 - 3))):
+    for axes, limits in ((whole, (x0 - 9, x1, y0, y1)), (centre, (-12, 12, y0 + 3, y1 - 3))):
         for name, colour, alpha in colours:
             if name in ("licon", "via2") and axes is whole:
                 continue
@@ -297,10 +334,21 @@ def draw_png(cell, path):
         axes.set_xlim(*limits[:2])
         axes.set_ylim(*limits[2:])
         axes.set_aspect("equal")
+    # The left edge's ports are closer than a line of text, so their names are
+    # spread out beside the cell with a leader to each.
+    edge = sorted((label for label in cell.labels if label.origin[0] < x0 + 1), key=lambda label: -label.origin[1])
+    spread = []
+    for label in edge:
+        spread.append(min(label.origin[1], spread[-1] - 1.6) if spread else label.origin[1])
+    lift = sum(label.origin[1] - y for label, y in zip(edge, spread)) / max(1, len(edge))
+    for label, y in zip(edge, spread):
+        whole.annotate(label.text, label.origin, xytext=(x0 - 1.5, y + lift), fontsize=7, ha="right",
+                       va="center", arrowprops={"arrowstyle": "-", "linewidth": 0.5})
     for label in cell.labels:
-        whole.annotate(label.text, label.origin, fontsize=8, ha="center", va="center")
+        if label not in edge:
+            whole.annotate(label.text, label.origin, fontsize=8, ha="center", va="center")
     whole.set_title("jtp_out")
-    centre.set_title("centre: replica fingers, rep line and source channel")
+    centre.set_title("centre: replica group, replica lines and source channel")
     centre.set_xlabel("um")
     whole.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
     figure.tight_layout()
@@ -312,16 +360,17 @@ def main():
     parser.add_argument("--gds", default="build/gds/jtp_out.gds")
     parser.add_argument("--png")
     parser.add_argument("--fingers", type=int, default=OUTPUT_FINGERS)
-    parser.add_argument("--replica", type=int, default=REPLICA_FINGERS)
+    parser.add_argument("--fixed", type=int, default=FIXED_REPLICA_FINGERS)
+    parser.add_argument("--low", type=int, default=LOW_REPLICA_FINGERS)
     parser.add_argument("--width", type=float, default=WIDTH)
     parser.add_argument("--length", type=float, default=LENGTH)
     options = parser.parse_args()
-    library, cell = draw_array(options.fingers, options.replica, options.width, options.length)
+    library, cell = draw_array(options.fingers, options.fixed, options.low, options.width, options.length)
     library.write_gds(options.gds)
     if options.png:
         draw_png(cell, options.png)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"jtp_out: {options.fingers} + {options.replica} fingers of {options.width}/{options.length} um, "
+    print(f"jtp_out: {options.fingers} + {options.fixed} + {options.low} fingers of {options.width}/{options.length} um, "
           f"{x1 - x0:.2f} x {y1 - y0:.2f} um")
 
 

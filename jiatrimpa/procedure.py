@@ -27,6 +27,15 @@ POLY_SHEET_OHM = 48.0
 # Conduction angle counts the phases above this fraction of the peak current
 CONDUCTION_THRESHOLD = 0.01
 
+# Peak gate-source swing that the driver delivers at 3 dB compression, 0.371 V from
+# `python -m jiatrimpa.gate_swing` on the run folder of `signoff sim
+# signoff/jiatrimpa.toml power --corner tt`. The first cut assumed 0.5 V, 35 % more.
+GATE_SWING = 0.37
+
+# Channel load that the board network presents at 850 MHz (256 ohm, real, in the
+# power bench at tt)
+BUILT_LOAD = 250.0
+
 
 class ProcedureError(Exception):
     """The tables or design values cannot give a load-line."""
@@ -146,16 +155,25 @@ def find_knee(iv, fingers, vdd, gate, step=1e-3):
     return Knee(v_knee, float(at_vdd + slope * (v_knee - vdd)), gate, float(slope))
 
 
-def table_shape(iv, fingers, vdd, vq, swing, v_knee, points=720, harmonics=5):
-    """Drain current on the tuned-load line, gate and drain sinusoidal and in antiphase.
-
-    With the harmonics shorted the drain voltage is a pure sinusoid from V_knee to
-    2 VDD - V_knee, and the current at each phase is read from the table.
-    """
+def line_current(iv, fingers, vdd, vq, swing, drain_swing, points=720):
+    """Drain current along a tuned-load line, gate and drain sinusoidal and in antiphase."""
     phase = 2 * math.pi * np.arange(points) / points
     gate = vq + swing * np.cos(phase)
-    drain = vdd - (vdd - v_knee) * np.cos(phase)
-    current = array_current(iv, fingers, gate, drain)
+    drain = vdd - drain_swing * np.cos(phase)
+    return phase, array_current(iv, fingers, gate, drain)
+
+
+def fundamental_current(phase, current):
+    return 2 * float(np.mean(current * np.cos(phase)))
+
+
+def table_shape(iv, fingers, vdd, vq, swing, v_knee, points=720, harmonics=5):
+    """Drain current on the tuned-load line from V_knee to 2 VDD - V_knee.
+
+    With the harmonics shorted the drain voltage is a pure sinusoid, and the current
+    at each phase is read from the table.
+    """
+    phase, current = line_current(iv, fingers, vdd, vq, swing, vdd - v_knee, points)
 
     dc = float(np.mean(current))
     amplitudes = np.array(
@@ -176,6 +194,61 @@ def table_shape(iv, fingers, vdd, vq, swing, v_knee, points=720, harmonics=5):
         conduction_deg=360.0 * conducting / points,
         peak_current=peak,
     )
+
+
+@dataclass
+class Loaded:
+    """Drain fundamental that the gate swing drives into a tuned load of a given size."""
+    load: float
+    vdd: float
+    drain_swing: float
+    fundamental: float
+    peak_current: float
+
+    @property
+    def power(self):
+        return 0.5 * self.drain_swing * self.fundamental
+
+    @property
+    def peak_drain(self):
+        return self.vdd + self.drain_swing
+
+
+def drive_into_load(iv, fingers, vdd, vq, swing, load, points=720, iterations=60):
+    """Drain swing V that meets V = R I_1(V), with the harmonics shorted.
+
+    Above the optimum load the drain runs into the knee, which holds I_1 down until
+    the two sides meet. I_1 never rises with V, so the root is bracketed between 0
+    and the largest swing that stays inside the table, and found by bisection.
+    """
+    if load <= 0:
+        raise ProcedureError(f"the drain load must be positive, found {load:g} ohm")
+
+    def excess(drain_swing):
+        phase, current = line_current(iv, fingers, vdd, vq, swing, drain_swing, points)
+        return load * fundamental_current(phase, current) - drain_swing
+
+    low, high = 0.0, min(vdd - iv.vds[0], iv.vds[-1] - vdd)
+    if high <= 0:
+        raise ProcedureError(f"{iv.path}: the table's drain voltages do not reach {vdd:g} V")
+    if excess(low) <= 0:
+        raise ProcedureError("the drain current has no fundamental in phase with the gate")
+    if excess(high) > 0:
+        raise ProcedureError(
+            f"{iv.path}: {load:g} ohm at {vdd:g} V swings the drain outside the table "
+            f"({iv.vds[0]:g} to {iv.vds[-1]:g} V)"
+        )
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+
+    drain_swing = 0.5 * (low + high)
+    phase, current = line_current(iv, fingers, vdd, vq, swing, drain_swing, points)
+    return Loaded(load, vdd, drain_swing, fundamental_current(phase, current),
+                  float(current.max()))
 
 
 # Input power, Kushner section 3.1.1
@@ -285,9 +358,25 @@ def run(args, stream=sys.stdout):
     out.line("table shape output power", shape.power * 1e3, "mW")
     out.line("table shape output power", dbm(shape.power), "dBm")
     out.line("table shape drain efficiency", shape.efficiency * 100, "%")
-    out.line("output power at the load after the network", dbm(shape.power) - args.network_loss,
-             "dBm")
-    out.line(f"peak drain voltage at {args.vdd_max:g} V", 2 * args.vdd_max - knee.v_knee, "V")
+    out.line(f"peak drain voltage at {args.vdd_max:g} V with the full swing to the knee",
+             2 * args.vdd_max - knee.v_knee, "V")
+
+    # table shape load against the one built
+    out.line("built drain load", args.load, "ohm")
+    optimum = drive_into_load(iv, args.fingers, args.vdd, vq, args.swing, shape.load)
+    built = drive_into_load(iv, args.fingers, args.vdd, vq, args.swing, args.load)
+    for loaded in (optimum, built):
+        at_vdd_max = drive_into_load(iv, args.fingers, args.vdd_max, vq, args.swing, loaded.load)
+        at = f"at {loaded.load:.0f} ohm"
+        out.line(f"{at}, fundamental drain current for the full swing",
+                 (args.vdd - knee.v_knee) / loaded.load * 1e3, "mA")
+        out.line(f"{at}, fundamental drain current", loaded.fundamental * 1e3, "mA")
+        out.line(f"{at}, peak drain current", loaded.peak_current * 1e3, "mA")
+        out.line(f"{at}, drain swing", loaded.drain_swing, "V")
+        out.line(f"{at}, output power", dbm(loaded.power), "dBm")
+        out.line(f"{at}, output power after the network", dbm(loaded.power) - args.network_loss,
+                 "dBm")
+        out.line(f"{at}, peak drain voltage at {args.vdd_max:g} V", at_vdd_max.peak_drain, "V")
 
     # output array small-signal, at Iq and at the top of the swing
     quiescent = bias_point(output_table, args.length, args.vdd, iq / width,
@@ -296,7 +385,7 @@ def run(args, stream=sys.stdout):
     r_ds = 1 / (quiescent["gds_id_per_v"] * iq)
     c_gs = quiescent["cgs_f_per_um"] * width
     c_gd = quiescent["cgd_f_per_um"] * width
-    drain_load = parallel(shape.load, r_ds)
+    drain_load = parallel(args.load, r_ds)
     c_gate = c_gs + c_gd * (1 + g_m * drain_load)
 
     top = gate_point(output_table, args.length, args.vdd, knee.gate,
@@ -312,7 +401,7 @@ def run(args, stream=sys.stdout):
     # here are those at the top of the gate swing in saturation
     p_in = input_power_common_lead(omega, c_gs_top, args.swing, r_i, args.rs, g_m_top, args.ls)
     p_in_miller = input_power_miller(omega, c_gs_top, c_gd_top, args.swing, r_i, g_m_top,
-                                     parallel(shape.load, r_ds))
+                                     drain_load)
     out.line("output array g_m at Iq", g_m * 1e3, "mS")
     out.line("output array r_ds at Iq", r_ds, "ohm")
     out.line("output array C_gs at Iq", c_gs * 1e12, "pF")
@@ -324,9 +413,9 @@ def run(args, stream=sys.stdout):
     out.line("common-lead resistance r_s", args.rs, "ohm")
     out.line("common-lead inductance L_s", args.ls * 1e9, "nH")
     out.line("input power with common lead (eq. 3.3)", p_in * 1e3, "mW")
-    out.line("large-signal gain with common lead", 10 * math.log10(shape.power / p_in), "dB")
+    out.line("large-signal gain with common lead", 10 * math.log10(built.power / p_in), "dB")
     out.line("input power with Miller (eq. 3.7)", p_in_miller * 1e3, "mW")
-    out.line("large-signal gain with Miller", 10 * math.log10(shape.power / p_in_miller), "dB")
+    out.line("large-signal gain with Miller", 10 * math.log10(built.power / p_in_miller), "dB")
 
     # driver
     driver_drain = args.vdd18 - args.driver_current * args.driver_load
@@ -342,7 +431,7 @@ def run(args, stream=sys.stdout):
     c_driver = (driver["cdb_f_per_um"] + driver["cgd_f_per_um"]) * args.driver_width
     gain_driver = driver_gain_db(g_m_driver, args.driver_load, g_ds_driver, c_gate + c_driver,
                                  omega)
-    gain_output = output_gain_db(g_m, r_ds, shape.load, args.rload, args.network_loss)
+    gain_output = output_gain_db(g_m, r_ds, args.load, args.rload, args.network_loss)
 
     out.line("driver gate voltage", driver["vgs_v"], "V", 4)
     out.line("driver drain voltage", driver_drain, "V")
@@ -359,20 +448,23 @@ def parse(argv=None):
         description="Class A/B load-line, power, input power and gain of the output stage.")
     parser.add_argument("--iv", required=True, help="DC I-V table of one finger (vgs,vds,id)")
     parser.add_argument("--tables", required=True, help="folder with the gm/ID tables")
-    parser.add_argument("--fingers", type=int, default=128)
+    parser.add_argument("--fingers", type=int, default=160)
     parser.add_argument("--finger-width", type=float, default=5.0, help="um")
     parser.add_argument("--length", type=float, default=0.6, help="output gate length in um")
     parser.add_argument("--vdd", type=float, default=3.3, help="V")
     parser.add_argument("--vdd-max", type=float, default=3.6, help="V")
     parser.add_argument("--f0", type=float, default=850e6, help="Hz")
-    parser.add_argument("--iq", type=float, default=4e-3, help="quiescent current in A")
+    parser.add_argument("--iq", type=float, default=7e-3, help="quiescent current in A")
     parser.add_argument("--vq", type=float, default=None,
                         help="quiescent gate voltage in V (default: solved for Iq at VDD)")
-    parser.add_argument("--swing", type=float, default=0.5, help="peak gate swing in V")
+    parser.add_argument("--swing", type=float, default=GATE_SWING, help="peak gate swing in V")
     parser.add_argument("--ls", type=float, default=0.5e-9, help="source downbond in H")
     parser.add_argument("--ri", type=float, default=None,
                         help="gate input resistance in ohm (default: poly gate and channel)")
-    parser.add_argument("--rs", type=float, default=0.1, help="common-lead resistance in ohm")
+    parser.add_argument("--rs", type=float, default=0.0,
+                        help="common-lead resistance in ohm (the board's downbond has none)")
+    parser.add_argument("--load", type=float, default=BUILT_LOAD,
+                        help="drain load that the network presents, in ohm")
     parser.add_argument("--rload", type=float, default=50.0, help="load in ohm")
     parser.add_argument("--network-loss", type=float, default=1.2, help="dB")
     parser.add_argument("--vdd18", type=float, default=1.8, help="driver supply in V")
@@ -381,8 +473,8 @@ def parse(argv=None):
     parser.add_argument("--driver-width", type=float, default=400.0, help="um")
     parser.add_argument("--driver-length", type=float, default=0.15, help="um")
     args = parser.parse_args(argv)
-    if args.fingers < 1 or args.swing <= 0 or args.vdd <= 0 or args.f0 <= 0:
-        parser.error("fingers, swing, vdd and f0 must be positive")
+    if args.fingers < 1 or args.swing <= 0 or args.vdd <= 0 or args.f0 <= 0 or args.load <= 0:
+        parser.error("fingers, swing, vdd, f0 and load must be positive")
     return args
 
 

@@ -8,6 +8,7 @@ import pytest
 from jiatrimpa.procedure import (
     CASES as KUSHNER_CASES,
     ProcedureError,
+    drive_into_load,
     driver_gain_db,
     find_knee,
     input_power_common_lead,
@@ -26,7 +27,8 @@ from synthetic import write_iv_table
 CASES = Path(__file__).parent / "cases"
 
 # Both ideal devices carry 20 mA at vgs 2.0 V above a 1.0 V threshold, and reach their
-# flat current at vds 0.1 V, so the knee (90 %) is 0.09 V.
+# flat current at vds 0.1 V, so the knee (90 %) is 0.09 V. The tables run to 5 V of
+# drain, room for a full swing at 2.2 V.
 VDD = 2.0
 V_KNEE = 0.09
 I_MAX = 0.02
@@ -36,7 +38,7 @@ I_MAX = 0.02
 def iv_tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("procedure")
     for shape in ("constant_gm", "square_law", "ohmic"):
-        write_iv_table(folder / f"procedure_{shape}.csv", shape)
+        write_iv_table(folder / f"procedure_{shape}.csv", shape, vds_points=51)
     return folder
 
 
@@ -115,6 +117,67 @@ def test_quiescent_gate(iv_tables):
     assert quiescent_gate(iv, 4, VDD, 5e-3) == pytest.approx(1.25, abs=2e-3)
     with pytest.raises(ProcedureError, match="never reaches Iq"):
         quiescent_gate(iv, 1, VDD, 1.0)
+
+
+# drive into a given load
+
+def test_drive_below_the_optimum(iv_tables):
+    # 10 mA of fundamental from 1.5 +- 0.5 V, and the drain never falls to the 0.1 V
+    # flat point, so V = R I_1 exactly
+    iv = read_iv_table(iv_tables / "procedure_constant_gm.csv")
+    loaded = drive_into_load(iv, 1, VDD, 1.5, 0.5, 100.0)
+    assert loaded.drain_swing == pytest.approx(1.0, rel=1e-4)
+    assert loaded.fundamental == pytest.approx(0.01, rel=1e-4)
+    assert loaded.peak_current == pytest.approx(0.02, rel=1e-4)
+    assert loaded.power == pytest.approx(5e-3, rel=1e-4)
+    assert loaded.peak_drain == pytest.approx(3.0, rel=1e-4)
+
+    two = drive_into_load(iv, 2, VDD, 1.5, 0.5, 50.0)
+    assert two.drain_swing == pytest.approx(1.0, rel=1e-4)
+    assert two.fundamental == pytest.approx(0.02, rel=1e-4)
+
+
+def test_drive_above_the_optimum_stops_at_the_knee(iv_tables):
+    # 250 ohm asks for 2.5 V, more than the rail allows. The drain's trough meets the
+    # gate's crest, runs below the flat point and holds the swing just under VDD. A
+    # drain in phase with the gate would never reach the knee and leave the table.
+    iv = read_iv_table(iv_tables / "procedure_constant_gm.csv")
+    loaded = drive_into_load(iv, 1, VDD, 1.5, 0.5, 250.0)
+    assert VDD - V_KNEE < loaded.drain_swing < VDD
+    assert loaded.fundamental == pytest.approx(loaded.drain_swing / 250.0, rel=1e-4)
+    assert loaded.fundamental < 0.0085
+
+
+def test_drive_at_the_table_shape_load(iv_tables):
+    knee, shape = design(iv_tables, "procedure_square_law.csv", 1.5, 0.5)
+    iv = read_iv_table(iv_tables / "procedure_square_law.csv")
+    loaded = drive_into_load(iv, 1, VDD, 1.5, 0.5, shape.load)
+    assert loaded.drain_swing == pytest.approx(VDD - knee.v_knee, rel=1e-4)
+    assert loaded.power == pytest.approx(shape.power, rel=1e-4)
+
+
+def test_drive_peak_rises_with_the_load(iv_tables):
+    iv = read_iv_table(iv_tables / "procedure_square_law.csv")
+    small, large = (drive_into_load(iv, 1, 2.2, 1.5, 0.5, load) for load in (150.0, 250.0))
+    assert small.peak_drain == pytest.approx(2.2 + 1.5, rel=1e-3)
+    assert large.peak_drain > small.peak_drain + 0.3
+    assert small.fundamental > large.fundamental
+
+
+def test_drive_that_cannot_be_met(iv_tables):
+    iv = read_iv_table(iv_tables / "procedure_constant_gm.csv")
+    with pytest.raises(ProcedureError, match="1e.06 ohm at 2 V swings the drain outside the table"):
+        drive_into_load(iv, 1, VDD, 1.5, 0.5, 1e6)
+    with pytest.raises(ProcedureError, match="must be positive, found -250 ohm"):
+        drive_into_load(iv, 1, VDD, 1.5, 0.5, -250.0)
+    with pytest.raises(ProcedureError, match="no fundamental"):
+        drive_into_load(iv, 1, VDD, 0.5, 0.2, 250.0)
+
+
+@pytest.mark.parametrize("load", ["0", "-250", "250x"])
+def test_bad_load_argument(load, tmp_path):
+    with pytest.raises(SystemExit):
+        parse(["--iv", "iv.csv", "--tables", str(tmp_path), "--load", load])
 
 
 # tables that cannot give a load-line
@@ -210,5 +273,37 @@ def test_report_lines(iv_tables, tmp_path):
     assert values["I_max"] == "20.0 mA"
     assert values["quiescent gate voltage"] == "1.500 V"
     assert values["case 2b (linear gm, class A) drain load"] == "191 ohm"
-    assert values["peak drain voltage at 2.2 V"] == "4.31 V"
+    assert values["peak drain voltage at 2.2 V with the full swing to the knee"] == "4.31 V"
     assert values["driver drain voltage"] == "0.850 V"
+
+
+def test_report_lines_at_the_built_load(iv_tables, tmp_path):
+    args = parse([
+        "--iv", str(iv_tables / "procedure_constant_gm.csv"),
+        "--tables", str(gmid_folder(tmp_path)), "--fingers", "1", "--vdd", "2.0",
+        "--vdd-max", "2.2", "--vq", "1.5", "--swing", "0.5", "--load", "100",
+        "--network-loss", "1.0",
+    ])
+    stream = io.StringIO()
+    run(args, stream)
+    figures = {}
+    for line in stream.getvalue().splitlines():
+        label, _, value = line.partition(": ")
+        number, _, unit = value.partition(" ")
+        figures[label] = (float(number), unit) if label.startswith(("at ", "built", "table")) else value
+
+    # constant gm, 10 mA of fundamental into 100 ohm, and the knee at 0.09 V
+    expected = {
+        "built drain load": (100.0, "ohm"),
+        "at 100 ohm, fundamental drain current for the full swing": (19.1, "mA"),
+        "at 100 ohm, fundamental drain current": (10.0, "mA"),
+        "at 100 ohm, drain swing": (1.0, "V"),
+        "at 100 ohm, output power": (6.99, "dBm"),
+        "at 100 ohm, output power after the network": (5.99, "dBm"),
+        "at 100 ohm, peak drain voltage at 2.2 V": (3.2, "V"),
+    }
+    optimum = f"at {figures['table shape drain load'][0]:.0f} ohm"
+    expected[f"{optimum}, drain swing"] = (VDD - V_KNEE, "V")
+    for label, (value, unit) in expected.items():
+        assert figures[label][1] == unit, label
+        assert figures[label][0] == pytest.approx(value, rel=2e-3), label

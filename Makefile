@@ -6,6 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 POWER_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt
+POWER_LOW_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt_low_1
 
 .PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic flow records pytest signoff test clean
 
@@ -32,11 +33,13 @@ build/tables/iv_nfet_g5v0d10v5.csv: jiatrimpa/tables.py jiatrimpa/spicedata.py |
 procedure: tables
 	$(PYTHON) -m jiatrimpa.procedure --iv build/tables/iv_nfet_g5v0d10v5.csv --tables build/tables
 
-# main job: the typical-corner drive sweep and its table
+# main job: the typical-corner drive sweeps of both settings and their tables
 power: venv rtl layout
-	signoff sim signoff/jiatrimpa.toml power --corner tt
-	cat $(POWER_DIR)/post.log
-	$(PYTHON) -m jiatrimpa.powersweep $(POWER_DIR)/power_schedule.txt $(POWER_DIR)/power_sweep.txt --png doc/power_sweep.png
+	signoff sim signoff/jiatrimpa.toml power --corner tt -j 2
+	cat $(POWER_DIR)/post.log $(POWER_LOW_DIR)/post.log
+	$(PYTHON) -m jiatrimpa.powersweep $(POWER_DIR)/power_schedule.txt $(POWER_DIR)/power_sweep.txt \
+	  --png doc/power_sweep.png --low $(POWER_LOW_DIR)/power_schedule.txt $(POWER_LOW_DIR)/power_sweep.txt \
+	  --settings-png doc/power_settings.png
 
 # load-lines at saturation, from the same run
 # The window is the last three cycles of the -7 dBm level (level 27 of the

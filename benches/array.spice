@@ -3,7 +3,7 @@ jtp_out mirror ratio in both settings, output and replica drains at the replica'
 * fingers, and the replica's quiescent current at tt (core operating point, code 16)
 .param output_fingers = 160
 .param fixed_fingers = 4
-.param low_fingers = 8
+.param low_fingers = 16
 .param replica_current = 149u
 
 vsupply supply 0 {vdd}

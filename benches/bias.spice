@@ -14,7 +14,7 @@ blow low 0 v = v(vdd18) * v(step)
 
 * reference and driver
 xref vdd18 0 en low pbias pcas ibias jtp_ref
-xdrv vdd18_driver 0 rfin gate ibias jtp_drv
+xdrv vdd18_driver 0 rfin gate ibias low jtp_drv
 
 * source and the output gate's feed
 rsource rfin 0 50

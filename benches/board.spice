@@ -14,10 +14,10 @@ rloss a b {rp}
 
 * application circuit around the core
 * Core pins chip_vdd18 and chip_vss are exposed for the on-chip trim register.
-.subckt jtp_board vdd vdd18 gnd en t0 t1 t2 t3 t4 rfin out drain chip_vdd18 chip_vss
+.subckt jtp_board vdd vdd18 gnd en low t0 t1 t2 t3 t4 rfin out drain chip_vdd18 chip_vss
 + params: lchoke=100n cshunt=0.29p lseries=21.6n cblock=100p ltrap=18n ctrap=0.49p
 
-xcore chip_vdd18 chip_vss en t0 t1 t2 t3 t4 chip_rfin core_drain chip_src jtp_core
+xcore chip_vdd18 chip_vss en low t0 t1 t2 t3 t4 chip_rfin core_drain chip_src jtp_core
 
 * pads
 cpadin chip_rfin chip_vss 0.15p

@@ -13,7 +13,7 @@ vgate gate 0 dc {vgs} ac 0
 vsupply supply 0 dc {vds} ac 1
 vdrain supply drain dc 0
 vrep rep 0 0
-xout drain gate rep 0 0 jtp_out
+xout drain gate rep 0 0 0 0 jtp_out
 
 .control
 set num_threads=1

@@ -7,7 +7,9 @@
 vds drain 0 0
 vgs gate 0 0
 vrep rep 0 0
-xout drain gate rep 0 0 jtp_out
+xout drain gate rep 0 0 0 src_low jtp_out
+* low-setting replica fingers off, as in the high setting
+rlow src_low 0 1g
 
 .control
 set num_threads=1

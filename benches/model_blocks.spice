@@ -11,8 +11,9 @@ vvdd vdd 0 {vdd}
 vvdd18 vdd18 0 {vdd18}
 
 * amplifier in its application circuit, trimmed code
-xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
+xboard vdd vdd18 0 en low t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
 xtrim vdd18 0 t0 t1 t2 t3 t4 jtp_trim_drive sweep=0 code={{code}}
+rlow low 0 1k
 ven ens chip_vss {vdd18}
 ren ens en 1k
 

@@ -3,21 +3,25 @@
 .include {{header}}
 .include {{netlist}}
 
-* driver alone
-* The supply pin is tied to the drain, so the load resistor carries nothing and
-* the probe reads the channel. The gate is set through the bias pin.
+* driver alone, high setting
+* The drain is forced through the probe and the gate set through the bias pin.
+* The channel current is read off both parts' devices, because the loads carry
+* current from the 1.8 V pin, which also feeds the setting inverter.
+vdd18 vdd18 0 1.8
 vds supply 0 0
 vprobe supply xdrv.d1 0
 vgs ibias 0 0
 rin rfin 0 1meg
 rout gate 0 1meg
-xdrv supply 0 rfin gate ibias jtp_drv
+xdrv vdd18 0 rfin gate ibias 0 jtp_drv
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+save v(supply) v(ibias) @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[id]
 dc vds 0 {{vds_stop}} {{vds_step}} vgs 0 {{vgs_stop}} {{vgs_step}}
-wrdata model_driver.txt v(supply) v(ibias) i(vprobe)
+let ichannel = @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[id]
+wrdata model_driver.txt v(supply) v(ibias) ichannel
 .endc
 .end

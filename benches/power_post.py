@@ -7,7 +7,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from jiatrimpa.powersweep import PowerSweepError, analyse_files, report  # noqa: E402
+from jiatrimpa.powersweep import (  # noqa: E402
+    PowerSweepError, analyse_files, at_output, read_driver, read_schedule, report, report_output,
+)
 
 
 def main():
@@ -19,10 +21,12 @@ def main():
 
     try:
         result = analyse_files(folder / "power_schedule.txt", folder / "power_sweep.txt")
+        point = at_output(read_schedule(folder / "power_schedule.txt"), result,
+                          read_driver(folder / "power_driver.txt"))
     except PowerSweepError as error:
         print(f"power_post: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(result)))
+    print("\n".join(report(result) + report_output(point)))
     return 0
 
 

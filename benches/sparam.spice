@@ -8,6 +8,9 @@
 * trim point
 .param trimming=1 sweep=1 code=16 tstep=250n
 
+* setting, 1 for the low setting
+.param low=0
+
 * supplies
 * During the trim the rails sit at 3.3 V and 1.8 V whatever the corner.
 vvdd vdd 0 {trimming*3.3 + (1-trimming)*vdd}
@@ -18,8 +21,13 @@ btemp tn 0 v = temper
 rtemp tn 0 1k
 
 * amplifier in its application circuit
-xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin out drain chip_vdd18 chip_vss jtp_board
+xboard vdd vdd18 0 en low t0 t1 t2 t3 t4 rfin out drain chip_vdd18 chip_vss jtp_board
 xtrim vdd18 0 t0 t1 t2 t3 t4 jtp_trim_drive code={code} sweep={sweep} tstep={tstep}
+
+* setting, from the board's 1.8 V like the trim pins, the high setting during
+* the trim
+blow lows 0 v = v(vdd18) * ({(1-trimming)*low})
+rlow lows low 1k
 ven ens chip_vss {trimming*1.8 + (1-trimming)*vdd18}
 ren ens en 1k
 

@@ -17,7 +17,7 @@ vvdd vdd 0 dc {vdd} pwl(0 0 {tdd} 0 {tdd+100u} {vdd})
 vvdd18 vdd18 0 dc {vdd18} pwl(0 0 {t18} 0 {t18+100u} {vdd18})
 
 * amplifier in its application circuit, no drive
-xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
+xboard vdd vdd18 0 en low t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
 rsource rfin 0 50
 rload load 0 50
 
@@ -35,6 +35,7 @@ r1 s1 t1 1k
 r2 s2 t2 1k
 r3 s3 t3 1k
 r4 s4 t4 1k
+rlow low 0 1k
 venable enl 0 dc 1 pwl(0 {1-order} {ten} {1-order} {ten+100p} 1 240u 1 {240u+100p} 0 241u 0 {241u+100p} 1 270u 1 {270u+100p} 0 320u 0 {320u+100p} 1)
 ben ens 0 v = v(vdd18) * v(enl)
 ren ens en 1k

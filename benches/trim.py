@@ -68,6 +68,7 @@ def main():
     if trim.dead_reference(iq):
         print(f"trim failed: {failure}")
         figure("iq_err_pct", REJECTED_PCT)
+        figure("low_iq_err_pct", REJECTED_PCT)
         figure("iq_untrimmed_pct", untrimmed)
         figure("code", code)
         figure("iq_trimmed_ma", iq[code] * 1e3)
@@ -79,21 +80,29 @@ def main():
             trim.check_agreement(iq, grid, code)
         worst_pct, worst = trim.grid_error(grid)
         vdd18_pct, vdd_pct = trim.rail_shares(grid)
+        low_grid = trim.grid_iq(header, netlist, code, workdir, temp, setting=1)
+        low_worst_pct, low_worst = trim.grid_error(low_grid, trim.LOW_TARGET)
+        low_vdd18_pct, low_vdd_pct = trim.rail_shares(low_grid)
     except trim.TrimError as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
 
-    # supply grid
-    print(f"supply grid at code {code} and {temp:g} C")
-    print(" vdd V  vdd18 V   Iq mA    error %")
-    for index, ((vdd, vdd18), value) in enumerate(zip(trim.SUPPLY_PAIRS, grid)):
-        mark = "  worst" if index == worst else ""
-        print(f"{vdd:6.2f}  {vdd18:7.2f}  {value * 1e3:7.4f}  {trim.error_pct(value):+7.2f}{mark}")
+    # supply grid, both settings
+    for name, values, target, worst_index in (("high", grid, trim.TARGET, worst),
+                                              ("low", low_grid, trim.LOW_TARGET, low_worst)):
+        print(f"supply grid at code {code}, {temp:g} C, {name} setting "
+              f"(target {target * 1e3:g} mA)")
+        print(" vdd V  vdd18 V   Iq mA    error %")
+        for index, ((vdd, vdd18), value) in enumerate(zip(trim.SUPPLY_PAIRS, values)):
+            mark = "  worst" if index == worst_index else ""
+            print(f"{vdd:6.2f}  {vdd18:7.2f}  {value * 1e3:7.4f}  "
+                  f"{trim.error_pct(value, target):+7.2f}{mark}")
 
     nominal = trim.SUPPLY_PAIRS.index(trim.TRIM_SUPPLIES)
     if failure:
         print(f"trim failed: {failure}")
         worst_pct = REJECTED_PCT
+        low_worst_pct = REJECTED_PCT
     figure("iq_err_pct", worst_pct)
     figure("iq_untrimmed_pct", untrimmed)
     figure("code", code)
@@ -102,6 +111,10 @@ def main():
     figure("iq_max_ma", grid.max() * 1e3)
     figure("iq_vdd18_pct", vdd18_pct)
     figure("iq_vdd_pct", vdd_pct)
+    figure("low_iq_err_pct", low_worst_pct)
+    figure("low_iq_trimmed_ma", low_grid[nominal] * 1e3)
+    figure("low_iq_vdd18_pct", low_vdd18_pct)
+    figure("low_iq_vdd_pct", low_vdd_pct)
     return 0
 
 

@@ -16,7 +16,7 @@ btemp tn 0 v = temper
 rtemp tn 0 1k
 
 * amplifier in its application circuit, no drive
-xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
+xboard vdd vdd18 0 en low t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
 xtrim chip_vdd18 chip_vss t0 t1 t2 t3 t4 jtp_trim_drive sweep=0 code={{code}}
 xsource 0 rfin jtp_source
 xload load 0 jtp_load
@@ -26,6 +26,11 @@ xload load 0 jtp_load
 * chip_vdd18 stalled the timestep on code edges in some mismatch samples.
 ven ens chip_vss pwl({{vdd18_points}})
 ren ens en 1k
+
+* setting, like a register output
+* low has its own source for the same reason, at the rail in the low setting.
+vlow lows chip_vss pwl({{low_points}})
+rlow lows low 1k
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ btemp tn 0 v = temper
 rtemp tn 0 1k
 
 * amplifier in its application circuit, no drive
-xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
+xboard vdd vdd18 0 en low t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
 xtrim chip_vdd18 chip_vss t0 t1 t2 t3 t4 jtp_trim_drive sweep=1 tstart={{lead}} tstep={{step}}
 xsource 0 rfin jtp_source
 xload load 0 jtp_load
@@ -26,6 +26,11 @@ xload load 0 jtp_load
 * chip_vdd18 stalled the timestep on code edges in some mismatch samples.
 ven ens chip_vss pwl(0 0 100n 0 200n 1.8)
 ren ens en 1k
+
+* high setting
+* A source scaled by the chip rails here stalled the time step at the code
+* 15 to 16 edge (tt, drawn array).
+rlow low chip_vss 1k
 
 .control
 set num_threads=1

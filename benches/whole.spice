@@ -1,4 +1,4 @@
-* jiatrimpa whole: power-up, register load, enable, rated drive, disable under drive
+* jiatrimpa whole: power-up, register load, enable, rated drive, setting changes, disable under drive
 
 .include cells/jtp_core.spice
 .include benches/board.spice
@@ -19,16 +19,17 @@ vvdd vdd 0 pwl(0 0 0.5u {vdd})
 vvdd18 vdd18 0 pwl(0 0 0.5u {vdd18})
 
 * amplifier in its application circuit
-xboard vdd vdd18 0 en t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
+xboard vdd vdd18 0 en low t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
 
 * trim register and its host
 * The register sits on the chip rails and the host on the board supply. The
 * register starts at code 16 with en low. The host loads the complement of the
-* trimmed code with en low, then the trimmed code with en high, and clears en
-* again under drive.
-xreg chip_vdd18 chip_vss sclk sdi sle rst_n sdo t0 t1 t2 t3 t4 en jtp_trim_reg
+* trimmed code with en low (latched at 1.25 us), then the trimmed code with en
+* high (2.05 us). Under drive it selects the low setting (4.25 us), the high
+* setting again (5.05 us), and clears en (5.85 us).
+xreg chip_vdd18 chip_vss sclk sdi sle rst_n sdo t0 t1 t2 t3 t4 en low jtp_trim_reg
 xhost vdd18 0 sclk sdi sle rst_n jtp_trim_host code={code} load_code={31-code}
-+ t_load=0.6u t_enable=1.4u t_disable=4.2u
++ t_load=0.5u t_enable=1.3u t_low=3.5u t_high=4.3u t_disable=5.1u
 
 * rated drive, from a zero crossing at t_rf
 bdrive drive 0 v = (time > {t_rf}) * sqrt(0.4*pow(10, ({drive_dbm})/10)) * sin(2*pi*{f0}*time)
@@ -38,9 +39,9 @@ xload load 0 jtp_load
 
 .control
 set num_threads=1
-save v(load) i(vvdd) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
-tran 0.5n 5.2u 0 5n
+save v(load) v(drain) i(vvdd) i(v.xboard.vdrain) v(en) v(low) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
+tran 0.5n 6.2u 0 5n
 set wr_vecnames
-wrdata whole.txt v(load) i(vvdd) v(en) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
+wrdata whole.txt v(load) v(drain) i(vvdd) i(v.xboard.vdrain) v(en) v(low) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
 .endc
 .end

@@ -1,6 +1,6 @@
 * jtp_rep: replica feed to the output gate, with drain-supply compensation
 
-.subckt jtp_rep vdd18 vss rep gate en drain
+.subckt jtp_rep vdd18 vss rep gate en drain low src src_fixed src_low
 
 * enable inverter
 xenp enb en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,5 +48,14 @@ xcd ncx ncx ncsd vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.
 xcsink gate ncx ncss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcswd ncsd en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xcsws ncss en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* replica source switches, LVT 100/0.15 for every 4 fingers
+* The low group's 16 fingers get four times the fixed group's switch, so every
+* replica finger sees the same drop, about 1.3 mV at 166 uA (tt, code 16),
+* and the DAC current divides evenly over the fingers that are on. The fixed
+* group's switch is always on. Thin oxide is enough, because the gates sit at
+* vdd18, the sources at src and the drains never above rep.
+xswf src_fixed vdd18 src vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xswl src_low low src vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
 
 .ends jtp_rep

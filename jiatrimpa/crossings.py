@@ -21,10 +21,17 @@ def read_corners(config):
     return corners
 
 
-def read_rows(limits):
-    """Row names by their 'about' text, from the locked limits."""
-    data = tomllib.loads(Path(limits).read_text())
-    return {row["about"]: row["name"] for row in data.get("spec", [])}
+def read_rows(*configurations):
+    """Row names by their 'about' text, from the locked limits and the project's own rows."""
+    names = {}
+    for path in configurations:
+        data = tomllib.loads(Path(path).read_text())
+        for row in data.get("spec", []):
+            if row["about"] in names and names[row["about"]] != row["name"]:
+                raise CrossingsError(f"{path}: rows {names[row['about']]} and {row['name']} "
+                                     "share their text, so a table can't tell them apart")
+            names[row["about"]] = row["name"]
+    return names
 
 
 def split_row(line):
@@ -76,9 +83,9 @@ def describe(corner):
             f"resistors and capacitors {rc}")
 
 
-def report(config, limits, runs, notes_path=None, command="make crossings"):
+def report(config, limits, runs, notes_path=None, command="make crossings", rows=()):
     corners = read_corners(config)
-    names = read_rows(limits)
+    names = read_rows(limits, *rows)
     notes = read_notes(notes_path)
     known = {corner["name"] for corner in corners}
     for corner, row in notes:
@@ -113,11 +120,13 @@ def main(argv=None):
     parser.add_argument("config")
     parser.add_argument("runs")
     parser.add_argument("--limits", default="signoff/jiatrimpa.limits.toml")
+    parser.add_argument("--rows", nargs="*", default=["signoff/jiatrimpa.toml"],
+                        help="configurations whose own rows the tables may hold")
     parser.add_argument("--notes")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = report(args.config, args.limits, args.runs, args.notes)
+        text = report(args.config, args.limits, args.runs, args.notes, rows=args.rows)
     except (CrossingsError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

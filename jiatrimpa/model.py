@@ -99,7 +99,7 @@ def read_array_table(path):
 
 
 def read_driver_table(path):
-    return read_table(path, "v(supply)", "v(ibias)", "i(vprobe)", 1.0)
+    return read_table(path, "v(supply)", "v(ibias)", "ichannel", 1.0)
 
 
 def read_replica_table(path):

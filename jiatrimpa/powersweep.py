@@ -23,6 +23,11 @@ EDGE_TOLERANCE_CYCLES = 1e-3
 AVAILABLE_LIMIT_DB = 0.1
 
 SWEEP_VECTORS = ["time", "v(load)", "v(drain)", "i(vvdd)", "i(vvdd18)", "v(rfin)", "i(vrf)"]
+DRIVER_VECTORS = ["time", "idrv"]
+
+# Supply power and the driver's load are compared at this output power, which
+# the low setting must reach at 1 dB compression.
+REFERENCE_OUTPUT_DBM = 0.0
 
 FIGURES = [
     "p1db_dbm",
@@ -33,6 +38,7 @@ FIGURES = [
     "h2_rejection_db",
     "pae_sat_pct",
     "gain_ss_db",
+    "past_sat_db",
 ]
 
 
@@ -42,6 +48,7 @@ class PowerSweepError(Exception):
 
 @dataclass(frozen=True)
 class Schedule:
+    """Drive levels: coarse_levels steps of coarse_step_db from start_dbm, then steps of step_db."""
     f0: float
     start_dbm: float
     step_db: float
@@ -51,9 +58,12 @@ class Schedule:
     tau_cycles: int
     vdd: float
     vdd18: float
+    coarse_levels: int = 0
+    coarse_step_db: float = 0.0
 
     def available_dbm(self, level):
-        return self.start_dbm + level * self.step_db
+        coarse = np.minimum(level, self.coarse_levels)
+        return self.start_dbm + coarse * self.coarse_step_db + (level - coarse) * self.step_db
 
     def level_start(self, level):
         return (self.lead_cycles + level * self.level_cycles) / self.f0
@@ -62,7 +72,8 @@ class Schedule:
         return self.level_start(level + 1)
 
 
-INTEGER_KEYS = {"levels", "level_cycles", "lead_cycles", "tau_cycles"}
+INTEGER_KEYS = {"levels", "level_cycles", "lead_cycles", "tau_cycles", "coarse_levels"}
+OPTIONAL_KEYS = {"coarse_levels", "coarse_step_db"}
 
 
 def read_schedule(path):
@@ -96,7 +107,7 @@ def read_schedule(path):
             value = int(value)
         values[key] = value
 
-    missing = [key for key in keys if key not in values]
+    missing = [key for key in keys if key not in values and key not in OPTIONAL_KEYS]
     if missing:
         raise PowerSweepError(f"{path}: missing keys {', '.join(missing)}")
     schedule = Schedule(**values)
@@ -114,6 +125,12 @@ def check_schedule(schedule):
         raise PowerSweepError(f"at least 2 levels are needed, found {schedule.levels}")
     if schedule.tau_cycles < 1 or schedule.lead_cycles < 0:
         raise PowerSweepError("tau_cycles must be at least 1 and lead_cycles not negative")
+    if not 0 <= schedule.coarse_levels < schedule.levels:
+        raise PowerSweepError(
+            f"coarse_levels ({schedule.coarse_levels}) must lie from 0 to levels - 1"
+        )
+    if schedule.coarse_levels and schedule.coarse_step_db <= 0:
+        raise PowerSweepError("coarse_step_db must be positive where coarse_levels is given")
     if schedule.level_cycles < WINDOW_CYCLES + schedule.tau_cycles:
         raise PowerSweepError(
             f"level_cycles ({schedule.level_cycles}) must hold two {WINDOW_CYCLES}-cycle windows "
@@ -176,7 +193,7 @@ LevelResult = namedtuple(
 SweepResult = namedtuple(
     "SweepResult",
     "levels p1db_dbm psat_dbm eff_sat_pct pdc_sat_mw vd_peak_v h2_rejection_db pae_sat_pct "
-    "gain_ss_db sat_level",
+    "gain_ss_db sat_level past_sat_db",
 )
 
 
@@ -298,6 +315,13 @@ def analyse(schedule, sweep):
             "dBm available), so the sweep must be driven harder"
         )
 
+    # Interpolation between coarse steps would be too rough for a figure.
+    if p1db_level < schedule.coarse_levels:
+        raise PowerSweepError(
+            f"the gain falls by 1 dB at level {p1db_level:.2f}, among the first "
+            f"{schedule.coarse_levels} coarse levels, so the sweep must start its fine steps lower"
+        )
+
     # Every quantity at saturation is interpolated linearly at the same
     # fractional level as the 3 dB crossing, powers in dBm and DC powers in mW,
     # and the ratios are formed afterwards.
@@ -320,11 +344,77 @@ def analyse(schedule, sweep):
         pae_sat_pct=100 * (pout_mw - pin_mw) / pdc_total_mw,
         gain_ss_db=float(gain[0]),
         sat_level=sat_level,
+        past_sat_db=float(schedule.available_dbm(schedule.levels - 1)
+                          - at_level([level.available_dbm for level in levels], sat_level)),
     )
 
 
 def analyse_files(schedule_path, sweep_path):
     return analyse(read_schedule(schedule_path), read_sweep(sweep_path))
+
+
+OutputPoint = namedtuple("OutputPoint", "output_dbm pdc_mw driver_ma driver_share_pct")
+
+
+def read_driver(path):
+    """Read the power deck's driver current (idrv, the channel current of jtp_drv)."""
+    try:
+        driver = read_wrdata(path, DRIVER_VECTORS)
+    except SpiceDataError as error:
+        raise PowerSweepError(str(error)) from None
+    if np.iscomplexobj(driver["idrv"]):
+        raise PowerSweepError(f"{path}: vector 'idrv' is complex, expected a transient")
+    return driver
+
+
+def driver_level(schedule, driver, level):
+    """The driver's mean current and the peak of its fundamental over one level's window (A)."""
+    end = schedule.level_end(level)
+    mean, fundamental = fourier(driver["time"], driver["idrv"], end - WINDOW_CYCLES / schedule.f0,
+                                end, schedule.f0, (0, 1))
+    return float(mean.real), float(abs(fundamental))
+
+
+def at_output(schedule, result, driver, output_dbm=REFERENCE_OUTPUT_DBM):
+    """Supply power and the driver's current where Pout first reaches output_dbm.
+
+    The driver's share is the peak of its fundamental current over its mean
+    current, in percent: a class-A stage clips where it reaches 100 %. Every
+    quantity is interpolated linearly at the same fractional level.
+    """
+    pout = [level.pout_dbm for level in result.levels]
+    if pout[0] >= output_dbm:
+        raise PowerSweepError(
+            f"the output is already {pout[0]:.2f} dBm at the first level, above {output_dbm:g} dBm"
+        )
+    position = None
+    for index in range(1, len(pout)):
+        if pout[index] >= output_dbm:
+            position = index - 1 + (output_dbm - pout[index - 1]) / (pout[index] - pout[index - 1])
+            break
+    if position is None:
+        raise PowerSweepError(
+            f"the output never reaches {output_dbm:g} dBm (at most {max(pout):.2f} dBm)"
+        )
+
+    pdc = at_level([level.pdc_vdd_mw + level.pdc_vdd18_mw for level in result.levels], position)
+    currents = [driver_level(schedule, driver, index) for index in range(schedule.levels)]
+    mean = at_level([current[0] for current in currents], position)
+    fundamental = at_level([current[1] for current in currents], position)
+    if not mean > 0:
+        raise PowerSweepError(f"the driver's mean current is {mean * 1e3:.4g} mA, so it is off")
+    return OutputPoint(output_dbm, pdc, mean * 1e3, 100 * fundamental / mean)
+
+
+def report_output(point):
+    """The figures at the reference output power, as printed lines."""
+    return [
+        f"at {point.output_dbm:g} dBm out: {point.pdc_mw:.3f} mW from both rails, driver at "
+        f"{point.driver_ma:.3f} mA with {point.driver_share_pct:.1f} % of it as peak signal current",
+        f"pdc_0dbm_mw = {point.pdc_mw:.6g}",
+        f"drv_0dbm_ma = {point.driver_ma:.6g}",
+        f"drv_share_0dbm_pct = {point.driver_share_pct:.6g}",
+    ]
 
 
 def report(result):
@@ -383,6 +473,36 @@ def plot_sweep(result, png, title=None):
     plt.close(figure)
 
 
+def plot_settings(results, png, title=None):
+    """Pout and DC power from both rails against available input power, one pair of curves
+    for each setting in `results` (a dict of label to SweepResult)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, power_axes = plt.subplots(figsize=(5.2, 3.6), dpi=100)
+    supply_axes = power_axes.twinx()
+    colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+    for colour, (label, result) in zip(colours, results.items()):
+        available = [level.available_dbm for level in result.levels]
+        power_axes.plot(available, [level.pout_dbm for level in result.levels], color=colour,
+                        marker=".", label=f"Pout, {label} (dBm)")
+        supply_axes.plot(available, [level.pdc_vdd_mw + level.pdc_vdd18_mw for level in result.levels],
+                         color=colour, linestyle="--", label=f"supply, {label} (mW)")
+    power_axes.set_xlabel("available input power (dBm)")
+    power_axes.set_ylabel("Pout (dBm)")
+    supply_axes.set_ylabel("DC power, both rails (mW)")
+    power_axes.grid(linewidth=0.3)
+    handles, labels = power_axes.get_legend_handles_labels()
+    more_handles, more_labels = supply_axes.get_legend_handles_labels()
+    power_axes.legend(handles + more_handles, labels + more_labels, fontsize=7, loc="upper left")
+    power_axes.set_title(title or "both settings", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m jiatrimpa.powersweep",
@@ -391,16 +511,29 @@ def main(argv=None):
     parser.add_argument("schedule", help="schedule file written by the power deck")
     parser.add_argument("sweep", help="wrdata file of the sweep")
     parser.add_argument("--png", help="also plot Pout, gain and efficiency into this PNG")
+    parser.add_argument("--low", nargs=2, metavar=("SCHEDULE", "SWEEP"),
+                        help="the same bench's low-setting run, for --settings-png")
+    parser.add_argument("--settings-png",
+                        help="plot Pout and supply power of both settings into this PNG (needs --low)")
     arguments = parser.parse_args(argv)
+    if arguments.settings_png and not arguments.low:
+        parser.error("--settings-png needs --low")
 
     try:
         result = analyse_files(arguments.schedule, arguments.sweep)
+        low = analyse_files(*arguments.low) if arguments.low else None
     except PowerSweepError as error:
         print(f"powersweep: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(result)))
+    if low is not None:
+        print("low setting")
+        print("\n".join(report(low)))
     if arguments.png:
         plot_sweep(result, arguments.png)
+    if arguments.settings_png:
+        plot_settings({"high": result, "low": low}, arguments.settings_png,
+                      "both settings at the typical corner")
     return 0
 
 

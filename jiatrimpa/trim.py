@@ -53,23 +53,24 @@ class TrimError(Exception):
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6}
 
 
-def read_target(path=TARGET_DECK):
-    """The trim target in A, from the .param line that the decks include."""
-    found = re.findall(r"^\.param\s+iq_target\s*=\s*([0-9.eE+-]+)([mu]?)\s*$",
+def read_target(path=TARGET_DECK, name="iq_target"):
+    """A trim target in A, from the .param line that the decks include."""
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)([mu]?)\s*$",
                        Path(path).read_text(), flags=re.MULTILINE)
     if len(found) != 1:
-        raise TrimError(f"{path}: expected one '.param iq_target=' line, found {len(found)}")
+        raise TrimError(f"{path}: expected one '.param {name}=' line, found {len(found)}")
     number, unit = found[0]
     try:
         value = float(number) * SCALE[unit]
     except ValueError:
-        raise TrimError(f"{path}: iq_target '{number}{unit}' is not a number") from None
+        raise TrimError(f"{path}: {name} '{number}{unit}' is not a number") from None
     if not value > 0:
-        raise TrimError(f"{path}: iq_target must be positive, got {value:g}")
+        raise TrimError(f"{path}: {name} must be positive, got {value:g}")
     return value
 
 
 TARGET = read_target()
+LOW_TARGET = read_target(name="iq_target_low")
 
 
 # decks
@@ -115,9 +116,9 @@ def pair_ends():
     return [GRID_LEAD + index * PAIR_HOLD for index in range(len(SUPPLY_PAIRS))]
 
 
-def supply_points(level):
-    """PWL points of one rail: a ramp from zero, then one 100 ns ramp per pair."""
-    levels = [pair[level] for pair in SUPPLY_PAIRS]
+def supply_points(level, scale=1.0):
+    """PWL points of one rail, times scale: a ramp from zero, then one 100 ns ramp per pair."""
+    levels = [scale * pair[level] for pair in SUPPLY_PAIRS]
     points = [(0.0, 0.0), (100e-9, 0.0), (200e-9, levels[0])]
     for end, previous, value in zip(pair_ends(), levels, levels[1:]):
         points.append((end, previous))
@@ -125,14 +126,17 @@ def supply_points(level):
     return " ".join(f"{_seconds(time)} {value:g}" for time, value in points)
 
 
-def grid_deck(header, netlist, code, temp=TRIM_TEMP, output="trim_grid.txt"):
+def grid_deck(header, netlist, code, temp=TRIM_TEMP, output="trim_grid.txt", setting=0):
     if not 0 <= int(code) < CODES:
         raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
+    if setting not in (0, 1):
+        raise TrimError(f"setting {setting} is neither 0 (high) nor 1 (low)")
     return render(GRID_TEMPLATE, {
         "header": Path(header).resolve(),
         "netlist": Path(netlist).resolve(),
         "root": ROOT,
         "code": int(code),
+        "low_points": supply_points(1, setting),
         "temp": f"{temp:g}",
         "vdd_points": supply_points(0),
         "vdd18_points": supply_points(1),
@@ -175,13 +179,13 @@ def _check_supplies(path, waves, start, stop, vdd, vdd18, label):
             raise TrimError(f"{path}: {name} is {level:.4f} V at {label}, expected {nominal:g} V")
 
 
-def _settled_mean(path, waves, early, late, label):
+def _settled_mean(path, waves, early, late, label, target=TARGET):
     """Iq over the late window, after checking that it agrees with the early one."""
     time = waves["time"]
     drawn = -waves[CURRENT]
     before = window_mean(time, drawn, *early)
     after = window_mean(time, drawn, *late)
-    if abs(after - before) > SETTLE_TOLERANCE * TARGET:
+    if abs(after - before) > SETTLE_TOLERANCE * target:
         raise TrimError(
             f"{path}: Iq has not settled at {label} "
             f"({before * 1e3:.4f} mA, then {after * 1e3:.4f} mA)"
@@ -204,7 +208,7 @@ def read_search(path, temp=TRIM_TEMP):
     return np.array(iq)
 
 
-def read_grid(path, temp=TRIM_TEMP):
+def read_grid(path, temp=TRIM_TEMP, target=TARGET):
     """Iq (A) for each supply pair from the grid run's table, in SUPPLY_PAIRS order."""
     waves = _read_run(path, temp)
     iq = []
@@ -213,14 +217,14 @@ def read_grid(path, temp=TRIM_TEMP):
         late = (end - PAIR_WINDOW, end)
         early = (end - PAIR_EARLY, end - PAIR_EARLY + PAIR_WINDOW)
         _check_supplies(path, waves, *late, vdd, vdd18, label)
-        iq.append(_settled_mean(path, waves, early, late, label))
+        iq.append(_settled_mean(path, waves, early, late, label, target))
     return np.array(iq)
 
 
 # decisions
 
-def error_pct(iq):
-    return (np.asarray(iq) - TARGET) / TARGET * 100
+def error_pct(iq, target=TARGET):
+    return (np.asarray(iq) - target) / target * 100
 
 
 def choose_code(iq):
@@ -256,9 +260,9 @@ def trim_failure(iq, code):
     return None
 
 
-def grid_error(iq):
+def grid_error(iq, target=TARGET):
     """Worst |Iq - target| in percent over the pairs, and the index of that pair."""
-    errors = np.abs(error_pct(iq))
+    errors = np.abs(error_pct(iq, target))
     if errors.shape != (len(SUPPLY_PAIRS),) or not np.all(np.isfinite(errors)):
         raise TrimError(f"expected {len(SUPPLY_PAIRS)} finite Iq values, one per supply pair")
     worst = int(np.argmax(errors))
@@ -302,10 +306,12 @@ def search_code(header, netlist, workdir, timeout=None, temp=TRIM_TEMP):
     return choose_code(iq), iq
 
 
-def grid_iq(header, netlist, code, workdir, temp=TRIM_TEMP, timeout=None):
-    """Iq (A) at the given code for every supply pair, in SUPPLY_PAIRS order."""
-    output = _simulate(grid_deck(header, netlist, code, temp), "trim_grid", workdir, timeout)
-    return read_grid(output, temp)
+def grid_iq(header, netlist, code, workdir, temp=TRIM_TEMP, timeout=None, setting=0):
+    """Iq (A) at the given code and setting for every supply pair, in SUPPLY_PAIRS order."""
+    name = "trim_grid_low" if setting else "trim_grid"
+    deck = grid_deck(header, netlist, code, temp, f"{name}.txt", setting)
+    output = _simulate(deck, name, workdir, timeout)
+    return read_grid(output, temp, LOW_TARGET if setting else TARGET)
 
 
 def check_agreement(search_iq, grid_iq_values, code):

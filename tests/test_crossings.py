@@ -60,3 +60,22 @@ def test_note_for_an_unknown_crossing_fails(tmp_path):
     notes.write_text("unknown_typ gain text\n")
     with pytest.raises(CrossingsError, match="unknown crossing"):
         crossings.report(config, LIMITS, runs, notes)
+
+
+def test_rows_of_the_project_join_the_locked_ones(tmp_path):
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "low_gain"\nfigure = "sparam.gain_db"\nmin = 10\n'
+                   'about = "small-signal gain in the low setting"\n')
+    names = crossings.read_rows(LIMITS, own)
+    assert names["small-signal gain in the low setting"] == "low_gain"
+    assert "p1db" in names.values()
+
+
+def test_two_rows_with_one_text_raise(tmp_path):
+    own = tmp_path / "own.toml"
+    about = crossings.read_rows(LIMITS)
+    text, name = next(iter(about.items()))
+    own.write_text(f'[[spec]]\nname = "other_{name}"\nfigure = "power.p1db_dbm"\nmin = 0\n'
+                   f'about = "{text}"\n')
+    with pytest.raises(CrossingsError, match="share their text"):
+        crossings.read_rows(LIMITS, own)

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 POWER_FIGURES = [
     "p1db_dbm", "psat_dbm", "eff_sat_pct", "pdc_sat_mw",
-    "vd_peak_v", "h2_rejection_db", "pae_sat_pct", "gain_ss_db",
+    "vd_peak_v", "h2_rejection_db", "pae_sat_pct", "gain_ss_db", "past_sat_db",
+    "pdc_0dbm_mw", "drv_0dbm_ma", "drv_share_0dbm_pct",
 ]
 
 
@@ -140,6 +141,9 @@ def power_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("power")
     (folder / "power_schedule.txt").write_text(sweep_cases.SCHEDULE_TEXT)
     sweep_cases.write_sweep(folder / "power_sweep.txt", sweep_cases.synthetic())
+    driver = sweep_cases.synthetic_driver()
+    np.savetxt(folder / "power_driver.txt", np.column_stack([driver["time"], driver["idrv"]]),
+               fmt="%.10e", header=" time            idrv", comments="")
     return folder, sweep_cases
 
 
@@ -155,6 +159,17 @@ def test_power_figures(power_folder):
     assert found["psat_dbm"] == pytest.approx(sweep_cases.dbm(psat), abs=0.03)
     assert found["p1db_dbm"] == pytest.approx(sweep_cases.dbm(p1db), abs=0.03)
     assert found["vd_peak_v"] == pytest.approx(3.3 + 0.5 + 1.6, abs=1e-3)
+    position = sweep_cases.position_at_output(0.0)
+    assert found["drv_0dbm_ma"] == pytest.approx(1e3 * sweep_cases.driver_mean(position), rel=2e-3)
+
+
+def test_power_without_driver_file(power_folder, tmp_path):
+    folder, _ = power_folder
+    for name in ("power_schedule.txt", "power_sweep.txt"):
+        (tmp_path / name).write_text((folder / name).read_text())
+    result = run_post("power_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "power_driver.txt" in result.stderr
 
 
 def test_power_unsettled(power_folder, tmp_path):

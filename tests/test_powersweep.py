@@ -11,13 +11,16 @@ from jiatrimpa.powersweep import (
     SWEEP_VECTORS,
     analyse,
     analyse_files,
+    at_output,
     crossing,
     fourier,
     main,
     measure_level,
+    read_driver,
     read_schedule,
     read_sweep,
     report,
+    report_output,
 )
 from jiatrimpa.spicedata import run_ngspice
 
@@ -84,9 +87,9 @@ def synthetic(schedule=SCHEDULE, samples_per_cycle=32, jitter=0.0, seed=3, limit
     }
 
 
-def expected_at(compression):
+def expected_at(compression, start_dbm=SCHEDULE.start_dbm):
     """Closed-form available power (W) and Pout (W) where the gain is `compression` dB below level 0."""
-    first = 1e-3 * 10 ** (SCHEDULE.start_dbm / 10)
+    first = 1e-3 * 10 ** (start_dbm / 10)
     offset = 10 * math.log10(1 + GAIN * first / P_LIMIT)
     ratio = 10 ** ((compression + offset) / 10) - 1
     return ratio * P_LIMIT / GAIN, P_LIMIT * ratio / (1 + ratio)
@@ -139,6 +142,8 @@ def test_figures_at_saturation(result):
     assert result.pae_sat_pct == pytest.approx(100 * (psat - pin) / pdc_total, rel=0.006)
     assert result.h2_rejection_db == pytest.approx(20 + position, abs=0.03)
     assert result.vd_peak_v == pytest.approx(3.3 + 0.5 + 0.1 * (SCHEDULE.levels - 1), abs=1e-3)
+    last = SCHEDULE.available_dbm(SCHEDULE.levels - 1)
+    assert result.past_sat_db == pytest.approx(last - dbm(available), abs=0.05)
 
 
 def test_uneven_time_grid(result):
@@ -383,3 +388,156 @@ def test_ngspice_conventions(tmp_path):
     assert level.pdc_vdd_mw == pytest.approx(33, rel=1e-3)
     assert level.pdc_vdd18_mw == pytest.approx(18, rel=1e-3)
     assert level.vd_peak_v == pytest.approx(1.65 + 0.25, abs=0.01)
+
+
+# figures at a given output power
+
+def driver_mean(level):
+    return 4e-3 + 0.1e-3 * level
+
+
+def driver_fundamental(level):
+    return 1e-3 * (1 + 0.5 * level)
+
+
+def synthetic_driver(schedule=SCHEDULE, samples_per_cycle=32):
+    f0 = schedule.f0
+    count = int(round(schedule.level_end(schedule.levels - 1) * f0 * samples_per_cycle)) + 1
+    time = np.arange(count) / (f0 * samples_per_cycle)
+    level = np.clip(
+        np.ceil((time * f0 - schedule.lead_cycles) / schedule.level_cycles) - 1, 0, schedule.levels - 1
+    )
+    omega = 2 * math.pi * f0 * time
+    return {"time": time,
+            "idrv": driver_mean(level) + driver_fundamental(level) * np.cos(omega - 0.7)}
+
+
+def position_at_output(output_dbm):
+    """Fractional level at which the soft limiter gives output_dbm."""
+    pout = 1e-3 * 10 ** (output_dbm / 10)
+    available = pout / (GAIN * (1 - pout / P_LIMIT))
+    return (dbm(available) - SCHEDULE.start_dbm) / SCHEDULE.step_db
+
+
+@pytest.mark.parametrize("output_dbm", [0.0, 10.0])
+def test_output_point_known_answer(result, output_dbm):
+    position = position_at_output(output_dbm)
+    point = at_output(SCHEDULE, result, synthetic_driver(), output_dbm)
+    # Pout is interpolated in dBm between whole levels, so the crossing moves a little.
+    assert point.pdc_mw == pytest.approx(1e3 * (3.3 * vdd_current(position) + 1.8 * 8e-3), rel=2e-3)
+    assert point.driver_ma == pytest.approx(1e3 * driver_mean(position), rel=2e-3)
+    assert point.driver_share_pct == pytest.approx(
+        100 * driver_fundamental(position) / driver_mean(position), rel=3e-3)
+
+
+def test_output_point_default_is_zero_dbm(result):
+    point = at_output(SCHEDULE, result, synthetic_driver())
+    assert point.output_dbm == 0.0
+    assert point.driver_ma == pytest.approx(1e3 * driver_mean(position_at_output(0.0)), rel=2e-3)
+
+
+def test_output_point_report(result):
+    lines = report_output(at_output(SCHEDULE, result, synthetic_driver()))
+    names = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert names == ["pdc_0dbm_mw", "drv_0dbm_ma", "drv_share_0dbm_pct"]
+
+
+def test_output_never_reached(result):
+    with pytest.raises(PowerSweepError, match="never reaches 20 dBm"):
+        at_output(SCHEDULE, result, synthetic_driver(), 20.0)
+
+
+def test_output_above_target_at_the_first_level(result):
+    with pytest.raises(PowerSweepError, match="already .* at the first level"):
+        at_output(SCHEDULE, result, synthetic_driver(), -10.0)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+def test_driver_off_or_reversed(result, scale):
+    driver = synthetic_driver()
+    driver["idrv"] = scale * driver["idrv"]
+    with pytest.raises(PowerSweepError, match="driver's mean current"):
+        at_output(SCHEDULE, result, driver)
+
+
+def test_driver_file(tmp_path, result):
+    driver = synthetic_driver()
+    path = tmp_path / "power_driver.txt"
+    np.savetxt(path, np.column_stack([driver["time"], driver["idrv"]]), fmt="%.10e",
+               header=" time            idrv", comments="")
+    point = at_output(SCHEDULE, result, read_driver(path))
+    assert point.driver_ma == pytest.approx(1e3 * driver_mean(position_at_output(0.0)), rel=2e-3)
+
+
+def test_driver_file_missing(tmp_path):
+    with pytest.raises(PowerSweepError, match="no such wrdata file"):
+        read_driver(tmp_path / "absent.txt")
+
+
+def test_driver_file_garbled(tmp_path):
+    path = write(tmp_path / "power_driver.txt", " time idrv\n0 1e-3\n1e-9 x2\n")
+    with pytest.raises(PowerSweepError, match="not a number"):
+        read_driver(path)
+
+
+# coarse steps ahead of the fine ones
+
+COARSE = Schedule(**{**SCHEDULE.__dict__, "start_dbm": -28, "levels": 19, "coarse_levels": 2,
+                     "coarse_step_db": 4})
+
+
+def test_coarse_levels_known_answer():
+    assert [COARSE.available_dbm(level) for level in range(5)] == [-28, -24, -20, -19, -18]
+    assert COARSE.available_dbm(18) == -4
+
+
+def test_coarse_sweep_gives_the_same_figures(result):
+    coarse = analyse(COARSE, synthetic(COARSE))
+    assert coarse.levels[2].available_dbm == result.levels[0].available_dbm
+    # Level 0 sits 8 dB lower, where the limiter is less compressed.
+    first = 1e-3 * 10 ** (COARSE.start_dbm / 10)
+    assert coarse.gain_ss_db == pytest.approx(dbm(output_power(first)) - COARSE.start_dbm, abs=0.01)
+    assert coarse.p1db_dbm == pytest.approx(dbm(expected_at(1.0, COARSE.start_dbm)[1]), abs=0.03)
+    assert coarse.psat_dbm == pytest.approx(dbm(expected_at(3.0, COARSE.start_dbm)[1]), abs=0.03)
+
+
+def test_compression_inside_the_coarse_steps():
+    # 9 dB of coarse steps from -20 dBm puts the 1 dB point among them
+    early = Schedule(**{**SCHEDULE.__dict__, "coarse_levels": 3, "coarse_step_db": 3})
+    with pytest.raises(PowerSweepError, match="among the first 3 coarse levels"):
+        analyse(early, synthetic(early))
+
+
+def test_schedule_with_coarse_keys(tmp_path):
+    text = SCHEDULE_TEXT.replace("start_dbm -20\n", "start_dbm -28\n").replace(
+        "levels 17\n", "levels 19\ncoarse_levels 2\ncoarse_step_db 4\n")
+    assert read_schedule(write(tmp_path / "schedule.txt", text)) == COARSE
+
+
+@pytest.mark.parametrize("keys, message", [
+    ("coarse_levels 17\ncoarse_step_db 4\n", "must lie from 0 to levels - 1"),
+    ("coarse_levels -1\ncoarse_step_db 4\n", "must lie from 0 to levels - 1"),
+    ("coarse_levels 2\ncoarse_step_db 0\n", "coarse_step_db must be positive"),
+    ("coarse_levels 1.5\ncoarse_step_db 4\n", "'coarse_levels' must be a whole number"),
+])
+def test_schedule_with_bad_coarse_keys(tmp_path, keys, message):
+    text = SCHEDULE_TEXT + keys
+    with pytest.raises(PowerSweepError, match=message):
+        read_schedule(write(tmp_path / "schedule.txt", text))
+
+
+# plots
+
+def test_settings_plot_is_written(tmp_path, result):
+    from jiatrimpa.powersweep import plot_settings
+
+    low = analyse(SCHEDULE, synthetic(limit=P_LIMIT / 4))
+    png = tmp_path / "settings.png"
+    plot_settings({"high": result, "low": low}, png)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_settings_plot_needs_the_low_run(sweep_files, tmp_path):
+    with pytest.raises(SystemExit):
+        main([str(sweep_files / "power_schedule.txt"), str(sweep_files / "power_sweep.txt"),
+              "--settings-png", str(tmp_path / "settings.png")])

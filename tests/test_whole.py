@@ -13,14 +13,17 @@ CASES = Path(__file__).parent / "cases"
 
 F0 = whole.F0
 STEP = 1 / (40 * F0)
-RUN_END = 5.2e-6
+RUN_END = 6.2e-6
 RF_START = 3.9e-6
 EN_RISE = 2.0e-6
-EN_FALL = 4.8e-6
+TO_LOW = 4.25e-6
+TO_HIGH = 5.05e-6
+EN_FALL = 5.85e-6
 DRIVEN_A = 0.030
 OFF_A = 50e-6
 BUMP_SIGMA = 5e-9
 REFERENCE_V = 0.070
+LOW_AMPLITUDE = 0.25
 
 
 def pulse(time, start, stop):
@@ -31,12 +34,22 @@ def bump(time, at, height):
     return height * np.exp(-0.5 * ((time - at) / BUMP_SIGMA) ** 2)
 
 
+def settling(time, edge, tau, start, final):
+    """A level that moves from start to final after edge, exponentially with tau."""
+    return np.where(time < edge, start,
+                    final + (start - final) * np.exp(-np.clip(time - edge, 0, None) / tau))
+
+
 def bench(code=21, preload=None, rail=1.8, vss=0.0, amplitude=1.0, growth_db=0.0,
-          bumps=((4.85e-6, 0.08), (5.0e-6, 0.12)), run_end=RUN_END, reference_shift=0.0):
+          bumps=((5.9e-6, 0.08), (6.05e-6, 0.12)), run_end=RUN_END, reference_shift=0.0,
+          tau_low=20e-9, tau_high=20e-9, drain_peaks=(), current_peaks=()):
     """Waves as the whole deck writes them, with growth_db of output change per 16 cycles.
 
     The reference resistor's drop moves by the fraction reference_shift once
-    the drive starts, and carries the carrier and its second harmonic.
+    the drive starts, and carries the carrier and its second harmonic. The
+    output falls to LOW_AMPLITUDE at TO_LOW with tau_low and comes back at
+    TO_HIGH with tau_high. drain_peaks and current_peaks are (time, value)
+    spikes on the drain and the array current.
     """
     time = np.arange(int(round(run_end / STEP)) + 1) * STEP
     preload = 31 - code if preload is None else preload
@@ -48,12 +61,24 @@ def bench(code=21, preload=None, rail=1.8, vss=0.0, amplitude=1.0, growth_db=0.0
     for bit in range(5):
         waves[f"v(t{bit})"] = vss + (vdd18 - vss) * ((words >> bit) & 1)
     waves["v(en)"] = vss + (vdd18 - vss) * pulse(time, EN_RISE, EN_FALL)
+    waves["v(low)"] = vss + (vdd18 - vss) * pulse(time, TO_LOW, TO_HIGH)
 
     # drive and supply
     cycles = (time - whole.MEASURE_END) * F0
-    envelope = amplitude * 10 ** (growth_db / 20 * cycles / whole.TAU_CYCLES)
+    growth = 10 ** (growth_db / 20 * np.minimum(cycles, 0.0) / whole.TAU_CYCLES)
+    setting = settling(time, TO_LOW, tau_low, 1.0, LOW_AMPLITUDE)
+    setting = np.where(time < TO_HIGH, setting, settling(time, TO_HIGH, tau_high, LOW_AMPLITUDE, 1.0))
+    envelope = amplitude * growth * setting
     driven = time >= RF_START
-    waves["v(load)"] = np.where(driven, envelope * np.sin(2 * math.pi * F0 * (time - RF_START)), 0)
+    carrier = np.sin(2 * math.pi * F0 * (time - RF_START))
+    waves["v(load)"] = np.where(driven, envelope * carrier, 0)
+    waves["v(drain)"] = 3.3 + np.where(driven, 3 * envelope * carrier, 0)
+    waves["i(v.xboard.vdrain)"] = np.where(driven, 0.01 * envelope * (1 + carrier), 0.007)
+    for at, value in drain_peaks:
+        waves["v(drain)"] = np.where(np.abs(time - at) < STEP / 2, value, waves["v(drain)"])
+    for at, value in current_peaks:
+        waves["i(v.xboard.vdrain)"] = np.where(np.abs(time - at) < STEP / 2, value,
+                                               waves["i(v.xboard.vdrain)"])
     ripple = 0.01 * np.sin(4 * math.pi * F0 * time)
     supply = np.where(time < EN_FALL, np.where(driven, DRIVEN_A + ripple, 0.002), OFF_A)
     for at, height in bumps:
@@ -173,7 +198,7 @@ def test_en_that_never_falls_raises():
 
 @pytest.mark.parametrize("first, second", [(0.08, 0.12), (0.12, 0.08)])
 def test_disable_peak_is_the_larger_bump(first, second):
-    bumps = ((3.8e-6, 0.3), (4.5e-6, 0.3), (4.85e-6, first), (5.0e-6, second))
+    bumps = ((3.8e-6, 0.3), (4.5e-6, 0.3), (5.9e-6, first), (6.05e-6, second))
     result = whole.analyse(bench(bumps=bumps))
     assert result.idd_disable_peak_ma == pytest.approx(120.05, abs=0.01)
     assert result.idd_driven_ma == pytest.approx(30.0, abs=0.05)
@@ -365,3 +390,89 @@ def test_deck_that_includes_itself_raises(corner, tmp_path):
     deck.write_text("* deck\n.include loop.spice\n.param code=1\n")
     with pytest.raises(WholeError, match="includes nest too deep"):
         whole.whole_deck(*corner, 5, deck=deck, root=tmp_path)
+
+
+# setting changes under drive
+
+def settle_to_low_us(tau):
+    # |20 log10(level / LOW_AMPLITUDE)| reaches 0.1 dB
+    excess = LOW_AMPLITUDE * (10 ** (0.1 / 20) - 1)
+    return 1e6 * tau * math.log((1 - LOW_AMPLITUDE) / excess)
+
+
+def settle_to_high_us(tau):
+    shortfall = 1 - 10 ** (-0.1 / 20)
+    return 1e6 * tau * math.log((1 - LOW_AMPLITUDE) / shortfall)
+
+
+@pytest.mark.parametrize("tau_low, tau_high", [(50e-9, 30e-9), (30e-9, 50e-9)])
+def test_settling_known_answers(tau_low, tau_high):
+    result = whole.analyse(bench(tau_low=tau_low, tau_high=tau_high))
+    # a cycle is 1.18 ns and the one-cycle level smooths the edge a little
+    assert result.to_low.settle_us == pytest.approx(settle_to_low_us(tau_low), abs=0.003)
+    assert result.to_high.settle_us == pytest.approx(settle_to_high_us(tau_high), abs=0.003)
+    assert result.to_low.edge == pytest.approx(TO_LOW, abs=1.5 * STEP)
+    assert result.to_high.edge == pytest.approx(TO_HIGH, abs=1.5 * STEP)
+
+
+def test_settled_levels_of_both_settings():
+    result = whole.analyse(bench())
+    assert result.to_low.pout_dbm == pytest.approx(10 + 20 * math.log10(LOW_AMPLITUDE), abs=0.01)
+    assert result.to_high.pout_dbm == pytest.approx(10.0, abs=0.01)
+    assert result.settings == (0, 1, 0)
+
+
+def test_instant_change_settles_at_once():
+    result = whole.analyse(bench(tau_low=1e-12, tau_high=1e-12))
+    assert result.to_low.settle_us < 0.0025
+    assert result.to_high.settle_us < 0.0025
+
+
+@pytest.mark.parametrize("low_peak, high_peak", [(7.7, 7.2), (7.2, 7.7)])
+def test_drain_peak_in_each_direction(low_peak, high_peak):
+    result = whole.analyse(bench(drain_peaks=((4.6e-6, low_peak), (5.5e-6, high_peak))))
+    assert result.to_low.vd_peak_v == pytest.approx(low_peak)
+    assert result.to_high.vd_peak_v == pytest.approx(high_peak)
+
+
+@pytest.mark.parametrize("low_peak, high_peak", [(0.05, 0.035), (0.035, 0.05)])
+def test_array_current_peak_in_each_direction(low_peak, high_peak):
+    result = whole.analyse(bench(current_peaks=((4.4e-6, low_peak), (5.3e-6, high_peak))))
+    assert result.to_low.id_peak_ma == pytest.approx(1e3 * low_peak)
+    assert result.to_high.id_peak_ma == pytest.approx(1e3 * high_peak)
+
+
+def test_array_cycle_mean_peak():
+    # the settled high setting's cycle mean is 10 mA, the low one's 2.5 mA
+    result = whole.analyse(bench())
+    assert result.to_high.id_cycle_peak_ma == pytest.approx(10.0, abs=0.05)
+    fast = whole.analyse(bench(tau_low=1e-12))
+    assert fast.to_low.id_cycle_peak_ma == pytest.approx(2.5, abs=0.05)
+
+
+@pytest.mark.parametrize("tau_low, tau_high, label", [(300e-9, 20e-9, "low"), (20e-9, 300e-9, "high")])
+def test_change_that_never_settles_raises(tau_low, tau_high, label):
+    with pytest.raises(WholeError, match=f"change to the {label} setting the output still moves"):
+        whole.analyse(bench(tau_low=tau_low, tau_high=tau_high))
+
+
+def test_low_pin_that_never_rises_raises():
+    waves = bench()
+    waves["v(low)"] = waves["v(chip_vss)"].copy()
+    with pytest.raises(WholeError, match="low sits at|low never rises"):
+        whole.analyse(waves)
+
+
+def test_low_pin_between_rails_raises():
+    waves = bench()
+    read_level(waves, "v(low)", whole.LOW_READ, 0.5)
+    with pytest.raises(WholeError, match="low sits at 0.50 of the rail at 5.000 us"):
+        whole.analyse(waves)
+
+
+@pytest.mark.parametrize("name", ["v(low)", "v(drain)", "i(v.xboard.vdrain)"])
+def test_missing_switch_vector_raises(name):
+    waves = bench()
+    del waves[name]
+    with pytest.raises(WholeError, match=rf"vector {re.escape(name)} missing"):
+        whole.analyse(waves)

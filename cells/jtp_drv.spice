@@ -14,33 +14,34 @@ xbyb ibias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * bias diode, 1/80 of the driver
 * ibias is 125 uA at tt and 27 C in both settings, so the whole driver runs at
-* 10 mA and the fixed part alone at 5.75 mA.
+* 10 mA and the fixed part alone at 5.9 mA.
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* fixed part, 46 x 5/0.15
+* fixed part, 47 x 5/0.15
 * In the low setting 0 dBm at the load needs about 3.2 mA peak from the driver
-* at tt with the drawn array, two thirds into the gate's capacitance with
-* Miller and a third into the loads. The bias is flat over temperature but
-* follows the resistor corner, so ss sets the size. 41 fingers left 60.8 %
-* of the bias as signal at tt (power bench, drawn array).
-xdrvf d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=230 l=0.15 nf=46 ad=33.35 as=34.8 pd=243.3 ps=253.9
+* at tt with the drawn array, mostly into the gate's capacitance with Miller
+* (19 mS against 9.4 mS of load conductance, referred to the gate). The bias is flat over temperature but
+* follows the resistor corner, so ss_cold sets the size: 46 fingers left
+* 61.0 % of the bias as signal there and 48 left 58.9 % (power bench, drawn
+* array). Each finger costs about 0.22 mW at tt in the low setting.
+xdrvf d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=235 l=0.15 nf=47 ad=34.8 as=34.8 pd=253.9 ps=253.9
 
-* switched part, 34 x 5/0.15
+* switched part, 33 x 5/0.15
 * Its source switch opens in the low setting.
-xdrvs d1 g1 ds vss sky130_fd_pr__nfet_01v8 w=170 l=0.15 nf=34 ad=24.65 as=26.1 pd=179.9 ps=190.4
+xdrvs d1 g1 ds vss sky130_fd_pr__nfet_01v8 w=165 l=0.15 nf=33 ad=24.65 as=24.65 pd=179.9 ps=179.9
 
 * source switch of the switched part, LVT 1200/0.15
-* 0.65 ohm at 1.8 V. The 4.25 mA it carries drops 2.8 mV, and the degeneration
+* 0.65 ohm at 1.8 V. The 4.1 mA it carries drops 2.7 mV, and the degeneration
 * costs the high setting's driver about 0.15 dB of gain.
 xsws ds lowb vss vss sky130_fd_pr__nfet_01v8_lvt w=1200 l=0.15 nf=240 ad=174 as=175.45 pd=1269.6 ps=1280.18
 
-* loads, 165 ohm fixed and 224 ohm switched
+* loads, 162 ohm fixed and 230 ohm switched
 * Each carries its own part's current at the same 0.95 V drop, so d1 stays near
-* 0.85 V in both settings. The switched branch is 213 ohm of poly plus its PMOS
+* 0.85 V in both settings. The switched branch is 220 ohm of poly plus its PMOS
 * switch, and opens on the same edge as the source switch.
-xloadf vdd18 d1 sky130_fd_pr__res_generic_po w=12 l=41.2
+xloadf vdd18 d1 sky130_fd_pr__res_generic_po w=12 l=40.3
 xswl ls low vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-xloads ls d1 sky130_fd_pr__res_generic_po w=8 l=35.5
+xloads ls d1 sky130_fd_pr__res_generic_po w=8 l=36.6
 
 * setting select
 * low comes from a register output. The inverter drives about 3 pF of switch

@@ -81,19 +81,20 @@ def main():
         worst_pct, worst = trim.grid_error(grid)
         vdd18_pct, vdd_pct = trim.rail_shares(grid)
         low_grid = trim.grid_iq(header, netlist, code, workdir, temp, setting=1)
-        low_worst_pct, low_worst = trim.grid_error(low_grid, trim.LOW_TARGET)
-        low_vdd18_pct, low_vdd_pct = trim.rail_shares(low_grid)
+        low_worst_pct, low_worst = trim.grid_error(low_grid, trim.LOW_TARGET, trim.LOW_PAIRS)
+        low_vdd18_pct, low_vdd_pct = trim.rail_shares(low_grid, trim.LOW_PAIRS)
     except trim.TrimError as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
 
     # supply grid, both settings
-    for name, values, target, worst_index in (("high", grid, trim.TARGET, worst),
-                                              ("low", low_grid, trim.LOW_TARGET, low_worst)):
+    for name, values, target, worst_index, pairs in (
+            ("high", grid, trim.TARGET, worst, trim.SUPPLY_PAIRS),
+            ("low", low_grid, trim.LOW_TARGET, low_worst, trim.LOW_PAIRS)):
         print(f"supply grid at code {code}, {temp:g} C, {name} setting "
               f"(target {target * 1e3:g} mA)")
         print(" vdd V  vdd18 V   Iq mA    error %")
-        for index, ((vdd, vdd18), value) in enumerate(zip(trim.SUPPLY_PAIRS, values)):
+        for index, ((vdd, vdd18), value) in enumerate(zip(pairs, values)):
             mark = "  worst" if index == worst_index else ""
             print(f"{vdd:6.2f}  {vdd18:7.2f}  {value * 1e3:7.4f}  "
                   f"{trim.error_pct(value, target):+7.2f}{mark}")
@@ -112,7 +113,7 @@ def main():
     figure("iq_vdd18_pct", vdd18_pct)
     figure("iq_vdd_pct", vdd_pct)
     figure("low_iq_err_pct", low_worst_pct)
-    figure("low_iq_trimmed_ma", low_grid[nominal] * 1e3)
+    figure("low_iq_trimmed_ma", low_grid[trim.LOW_PAIRS.index(trim.TRIM_SUPPLIES)] * 1e3)
     figure("low_iq_vdd18_pct", low_vdd18_pct)
     figure("low_iq_vdd_pct", low_vdd_pct)
     return 0

@@ -40,7 +40,7 @@ xload load 0 jtp_load
 .control
 set num_threads=1
 save v(load) v(drain) i(vvdd) i(v.xboard.vdrain) v(en) v(low) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
-tran 0.5n 6.2u 0 5n
+tran 0.5n 6.05u 0 5n
 set wr_vecnames
 wrdata whole.txt v(load) v(drain) i(vvdd) i(v.xboard.vdrain) v(en) v(low) v(t0) v(t1) v(t2) v(t3) v(t4) v(chip_vdd18) v(chip_vss) v(xboard.xcore.xref.nres)
 .endc

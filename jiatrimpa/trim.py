@@ -19,6 +19,11 @@ TRIM_TEMP = 27.0
 TRIM_SUPPLIES = (3.3, 1.8)
 SUPPLY_PAIRS = [(vdd, vdd18) for vdd in (3.0, 3.3, 3.6) for vdd18 in (1.62, 1.8, 1.98)]
 
+# The low setting is read at the trim supplies and the grid's four corners.
+# Iq is monotonic in each rail, so the corners hold its extremes, and the
+# rail shares come from the same pairs.
+LOW_PAIRS = [TRIM_SUPPLIES] + [(vdd, vdd18) for vdd in (3.0, 3.6) for vdd18 in (1.62, 1.98)]
+
 # search schedule
 SEARCH_LEAD = 4e-6
 CODE_STEP = 250e-9
@@ -27,8 +32,9 @@ MEASURED_SHARE = 0.4
 # grid schedule
 GRID_LEAD = 4e-6
 # Iq settles to 0.001 % within 1 us of a supply step (ss_hot sample runs of
-# the trim bench), so 2.5 us a pair leaves the early window a full 1 us after it.
-PAIR_HOLD = 2.5e-6
+# the trim bench), so 2 us a pair leaves the early window 0.5 us after it and
+# the late one 1.5 us after it.
+PAIR_HOLD = 2.0e-6
 PAIR_RAMP = 100e-9
 PAIR_WINDOW = 0.5e-6
 PAIR_EARLY = 1.5e-6
@@ -112,15 +118,15 @@ def search_deck(header, netlist, temp=TRIM_TEMP, output="trim_search.txt"):
     })
 
 
-def pair_ends():
-    return [GRID_LEAD + index * PAIR_HOLD for index in range(len(SUPPLY_PAIRS))]
+def pair_ends(pairs=SUPPLY_PAIRS):
+    return [GRID_LEAD + index * PAIR_HOLD for index in range(len(pairs))]
 
 
-def supply_points(level, scale=1.0):
+def supply_points(level, scale=1.0, pairs=SUPPLY_PAIRS):
     """PWL points of one rail, times scale: a ramp from zero, then one 100 ns ramp per pair."""
-    levels = [scale * pair[level] for pair in SUPPLY_PAIRS]
+    levels = [scale * pair[level] for pair in pairs]
     points = [(0.0, 0.0), (100e-9, 0.0), (200e-9, levels[0])]
-    for end, previous, value in zip(pair_ends(), levels, levels[1:]):
+    for end, previous, value in zip(pair_ends(pairs), levels, levels[1:]):
         points.append((end, previous))
         points.append((end + PAIR_RAMP, value))
     return " ".join(f"{_seconds(time)} {value:g}" for time, value in points)
@@ -131,20 +137,25 @@ def grid_deck(header, netlist, code, temp=TRIM_TEMP, output="trim_grid.txt", set
         raise TrimError(f"code {code} is outside 0 to {CODES - 1}")
     if setting not in (0, 1):
         raise TrimError(f"setting {setting} is neither 0 (high) nor 1 (low)")
+    pairs = grid_pairs(setting)
     return render(GRID_TEMPLATE, {
         "header": Path(header).resolve(),
         "netlist": Path(netlist).resolve(),
         "root": ROOT,
         "code": int(code),
-        "low_points": supply_points(1, setting),
+        "low_points": supply_points(1, setting, pairs),
         "temp": f"{temp:g}",
-        "vdd_points": supply_points(0),
-        "vdd18_points": supply_points(1),
+        "vdd_points": supply_points(0, 1.0, pairs),
+        "vdd18_points": supply_points(1, 1.0, pairs),
         "tstep": "1n",
         "tmax": "20n",
-        "stop": _seconds(pair_ends()[-1]),
+        "stop": _seconds(pair_ends(pairs)[-1]),
         "output": output,
     })
+
+
+def grid_pairs(setting):
+    return LOW_PAIRS if setting else SUPPLY_PAIRS
 
 
 # waveforms
@@ -208,11 +219,11 @@ def read_search(path, temp=TRIM_TEMP):
     return np.array(iq)
 
 
-def read_grid(path, temp=TRIM_TEMP, target=TARGET):
-    """Iq (A) for each supply pair from the grid run's table, in SUPPLY_PAIRS order."""
+def read_grid(path, temp=TRIM_TEMP, target=TARGET, pairs=SUPPLY_PAIRS):
+    """Iq (A) for each supply pair from the grid run's table, in the order of pairs."""
     waves = _read_run(path, temp)
     iq = []
-    for (vdd, vdd18), end in zip(SUPPLY_PAIRS, pair_ends()):
+    for (vdd, vdd18), end in zip(pairs, pair_ends(pairs)):
         label = f"{vdd:g} V and {vdd18:g} V"
         late = (end - PAIR_WINDOW, end)
         early = (end - PAIR_EARLY, end - PAIR_EARLY + PAIR_WINDOW)
@@ -260,29 +271,36 @@ def trim_failure(iq, code):
     return None
 
 
-def grid_error(iq, target=TARGET):
+def grid_error(iq, target=TARGET, pairs=SUPPLY_PAIRS):
     """Worst |Iq - target| in percent over the pairs, and the index of that pair."""
     errors = np.abs(error_pct(iq, target))
-    if errors.shape != (len(SUPPLY_PAIRS),) or not np.all(np.isfinite(errors)):
-        raise TrimError(f"expected {len(SUPPLY_PAIRS)} finite Iq values, one per supply pair")
+    if errors.shape != (len(pairs),) or not np.all(np.isfinite(errors)):
+        raise TrimError(f"expected {len(pairs)} finite Iq values, one per supply pair")
     worst = int(np.argmax(errors))
     return float(errors[worst]), worst
 
 
-def rail_shares(iq):
-    """Worst span of Iq over vdd18, then over vdd, in % of Iq at the trim supplies."""
+def rail_shares(iq, pairs=SUPPLY_PAIRS):
+    """Worst span of Iq over vdd18, then over vdd, in % of Iq at the trim supplies.
+
+    A span is taken over the pairs that share the other rail's level and hold
+    at least two of this one's.
+    """
     iq = np.asarray(iq, dtype=float)
-    if iq.shape != (len(SUPPLY_PAIRS),) or not np.all(np.isfinite(iq)):
-        raise TrimError(f"expected {len(SUPPLY_PAIRS)} finite Iq values, one per supply pair")
-    nominal = iq[SUPPLY_PAIRS.index(TRIM_SUPPLIES)]
+    if iq.shape != (len(pairs),) or not np.all(np.isfinite(iq)):
+        raise TrimError(f"expected {len(pairs)} finite Iq values, one per supply pair")
+    nominal = iq[pairs.index(TRIM_SUPPLIES)]
     if not nominal > 0:
         raise TrimError(f"Iq at the trim supplies is {nominal:g} A, so no share can be given")
     shares = []
     for fixed in (0, 1):
         spans = []
-        for level in sorted({pair[fixed] for pair in SUPPLY_PAIRS}):
-            values = [value for pair, value in zip(SUPPLY_PAIRS, iq) if pair[fixed] == level]
-            spans.append(max(values) - min(values))
+        for level in sorted({pair[fixed] for pair in pairs}):
+            values = [value for pair, value in zip(pairs, iq) if pair[fixed] == level]
+            if len(values) > 1:
+                spans.append(max(values) - min(values))
+        if not spans:
+            raise TrimError("no two pairs share a level of either rail, so no share can be given")
         shares.append(max(spans) / nominal * 100)
     return tuple(shares)
 
@@ -311,7 +329,7 @@ def grid_iq(header, netlist, code, workdir, temp=TRIM_TEMP, timeout=None, settin
     name = "trim_grid_low" if setting else "trim_grid"
     deck = grid_deck(header, netlist, code, temp, f"{name}.txt", setting)
     output = _simulate(deck, name, workdir, timeout)
-    return read_grid(output, temp, LOW_TARGET if setting else TARGET)
+    return read_grid(output, temp, LOW_TARGET if setting else TARGET, grid_pairs(setting))
 
 
 def check_agreement(search_iq, grid_iq_values, code):

@@ -51,6 +51,11 @@ SWITCH_GUARD = 50e-9
 SWITCH_EARLIEST = MEASURE_END
 SWITCH_LATEST = 5.5e-6
 
+# The low pin rises over about 15 ns with the carrier on it (ss_cold), so it
+# crosses mid-rail several times on one edge. The next edge is sought only
+# this long after the last.
+PIN_HOLDOFF = 100e-9
+
 DRAIN = "v(drain)"
 ARRAY_CURRENT = "i(v.xboard.vdrain)"
 VECTORS = ["time", "v(load)", DRAIN, "i(vvdd)", ARRAY_CURRENT, "v(en)", "v(low)", "v(t0)", "v(t1)",
@@ -313,7 +318,7 @@ def analyse(waves):
 
     # setting changes under drive
     to_low_edge = pin_edge(waves, "low", True, SWITCH_EARLIEST, SWITCH_LATEST)
-    to_high_edge = pin_edge(waves, "low", False, to_low_edge, en_fall)
+    to_high_edge = pin_edge(waves, "low", False, to_low_edge + PIN_HOLDOFF, en_fall)
     to_low = setting_change(waves, to_low_edge, to_high_edge, "low")
     to_high = setting_change(waves, to_high_edge, en_fall, "high")
 

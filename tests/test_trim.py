@@ -310,7 +310,7 @@ def test_search_deck_text(tmp_path):
 
 
 def pwl_levels(text, source, times):
-    points = re.search(rf"^{source} \S+ 0 pwl\(([^)]*)\)", text, re.MULTILINE).group(1)
+    points = re.search(rf"^{source} \S+ \S+ pwl\(([^)]*)\)", text, re.MULTILINE).group(1)
     values = np.array([float(value) for value in points.split()])
     return np.interp(times, values[0::2], values[1::2])
 
@@ -418,3 +418,60 @@ def test_missing_or_garbled_target_fails(tmp_path, text):
     deck.write_text(text)
     with pytest.raises(TrimError):
         trim.read_target(deck)
+
+
+# low setting
+
+def low_plane(vdd18_slope, vdd_slope):
+    pairs = np.array(trim.LOW_PAIRS)
+    return trim.LOW_TARGET * (1 + vdd18_slope * (pairs[:, 1] - 1.8) + vdd_slope * (pairs[:, 0] - 3.3))
+
+
+def test_low_pairs_hold_the_trim_supplies_and_the_corners():
+    assert trim.LOW_PAIRS[0] == trim.TRIM_SUPPLIES
+    assert set(trim.LOW_PAIRS[1:]) == {(3.0, 1.62), (3.0, 1.98), (3.6, 1.62), (3.6, 1.98)}
+
+
+def test_low_rail_shares_of_a_plane():
+    vdd18_pct, vdd_pct = trim.rail_shares(low_plane(0.1, -0.02), trim.LOW_PAIRS)
+    assert vdd18_pct == pytest.approx(3.6)
+    assert vdd_pct == pytest.approx(1.2)
+
+
+def test_low_grid_error_both_orders():
+    iq = np.full(len(trim.LOW_PAIRS), trim.LOW_TARGET)
+    iq[1], iq[4] = 1.03 * trim.LOW_TARGET, 0.95 * trim.LOW_TARGET
+    assert trim.grid_error(iq, trim.LOW_TARGET, trim.LOW_PAIRS) == pytest.approx((5.0, 4))
+    iq[1], iq[4] = 0.95 * trim.LOW_TARGET, 1.03 * trim.LOW_TARGET
+    assert trim.grid_error(iq, trim.LOW_TARGET, trim.LOW_PAIRS) == pytest.approx((5.0, 1))
+
+
+def test_low_grid_against_the_high_target_is_far_off():
+    iq = np.full(len(trim.LOW_PAIRS), trim.LOW_TARGET)
+    assert trim.grid_error(iq, trim.TARGET, trim.LOW_PAIRS)[0] > 50
+
+
+def test_rail_shares_need_a_shared_level():
+    pairs = [(3.3, 1.8), (3.0, 1.62), (3.6, 1.98)]
+    with pytest.raises(TrimError, match="no two pairs share a level"):
+        trim.rail_shares(np.full(3, 1e-3), pairs)
+
+
+def test_low_grid_deck_steps_five_pairs_in_the_low_setting(tmp_path):
+    text = trim.grid_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 12, setting=1)
+    middles = np.array(trim.pair_ends(trim.LOW_PAIRS)) - trim.PAIR_EARLY / 2
+    pairs = list(zip(pwl_levels(text, "vvdd", middles), pwl_levels(text, "vvdd18", middles)))
+    np.testing.assert_allclose(pairs, trim.LOW_PAIRS)
+    # the low pin follows the 1.8 V rail
+    np.testing.assert_allclose(pwl_levels(text, "vlow", middles), [pair[1] for pair in trim.LOW_PAIRS])
+
+
+def test_high_grid_deck_holds_the_low_pin_at_zero(tmp_path):
+    text = trim.grid_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 12)
+    middles = np.array(trim.pair_ends()) - trim.PAIR_EARLY / 2
+    np.testing.assert_allclose(pwl_levels(text, "vlow", middles), 0.0)
+
+
+def test_grid_deck_refuses_an_unknown_setting(tmp_path):
+    with pytest.raises(TrimError, match="neither 0"):
+        trim.grid_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 12, setting=2)

@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 
 F0 = whole.F0
 STEP = 1 / (40 * F0)
-RUN_END = 6.2e-6
+RUN_END = 6.05e-6
 RF_START = 3.9e-6
 EN_RISE = 2.0e-6
 TO_LOW = 4.25e-6
@@ -41,7 +41,7 @@ def settling(time, edge, tau, start, final):
 
 
 def bench(code=21, preload=None, rail=1.8, vss=0.0, amplitude=1.0, growth_db=0.0,
-          bumps=((5.9e-6, 0.08), (6.05e-6, 0.12)), run_end=RUN_END, reference_shift=0.0,
+          bumps=((5.9e-6, 0.08), (5.98e-6, 0.12)), run_end=RUN_END, reference_shift=0.0,
           tau_low=20e-9, tau_high=20e-9, drain_peaks=(), current_peaks=()):
     """Waves as the whole deck writes them, with growth_db of output change per 16 cycles.
 
@@ -198,7 +198,7 @@ def test_en_that_never_falls_raises():
 
 @pytest.mark.parametrize("first, second", [(0.08, 0.12), (0.12, 0.08)])
 def test_disable_peak_is_the_larger_bump(first, second):
-    bumps = ((3.8e-6, 0.3), (4.5e-6, 0.3), (5.9e-6, first), (6.05e-6, second))
+    bumps = ((3.8e-6, 0.3), (4.5e-6, 0.3), (5.9e-6, first), (5.98e-6, second))
     result = whole.analyse(bench(bumps=bumps))
     assert result.idd_disable_peak_ma == pytest.approx(120.05, abs=0.01)
     assert result.idd_driven_ma == pytest.approx(30.0, abs=0.05)
@@ -476,3 +476,15 @@ def test_missing_switch_vector_raises(name):
     del waves[name]
     with pytest.raises(WholeError, match=rf"vector {re.escape(name)} missing"):
         whole.analyse(waves)
+
+
+def test_ripple_on_the_low_edge_is_one_edge():
+    waves = bench()
+    time = waves["time"]
+    # the carrier rides on a slow edge and crosses mid-rail three times
+    near = (time > TO_LOW) & (time < TO_LOW + 20e-9)
+    rail = waves["v(chip_vdd18)"] - waves["v(chip_vss)"]
+    ramp = np.clip((time - TO_LOW) / 20e-9, 0, 1) + 0.08 * np.sin(2 * math.pi * F0 * time)
+    waves["v(low)"] = np.where(near, waves["v(chip_vss)"] + rail * ramp, waves["v(low)"])
+    result = whole.analyse(waves)
+    assert result.to_high.edge == pytest.approx(TO_HIGH, abs=1.5 * STEP)

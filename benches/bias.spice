@@ -6,14 +6,25 @@
 vref18 vdd18 0 pwl(0 0 1u {vdd18})
 vdrv18 vdd18_driver 0 pwl(0 0 1u {vdd18})
 
-* enable and setting from 1.8 V register outputs
-* en follows the rail. low is set at 4 us, well after the start.
+* enable, setting and trim code from 1.8 V register outputs
+* en and the code follow the rail. low is set at 4 us, well after the start.
+.param code=16
 ben en 0 v = v(vdd18)
 vstep step 0 pwl(0 0 4u 0 4.001u 1)
 blow low 0 v = v(vdd18) * v(step)
+b0 s0 0 v = v(vdd18) * ({floor(code/1)-2*floor(code/2)})
+b1 s1 0 v = v(vdd18) * ({floor(code/2)-2*floor(code/4)})
+b2 s2 0 v = v(vdd18) * ({floor(code/4)-2*floor(code/8)})
+b3 s3 0 v = v(vdd18) * ({floor(code/8)-2*floor(code/16)})
+b4 s4 0 v = v(vdd18) * ({floor(code/16)-2*floor(code/32)})
+r0 s0 t0 1k
+r1 s1 t1 1k
+r2 s2 t2 1k
+r3 s3 t3 1k
+r4 s4 t4 1k
 
 * reference and driver
-xref vdd18 0 en low pbias pcas ibias jtp_ref
+xref vdd18 0 en low t0 t1 t2 t3 t4 pbias pcas ibias jtp_ref
 xdrv vdd18_driver 0 rfin gate ibias low jtp_drv
 
 * source and the output gate's feed

@@ -9,7 +9,7 @@
 xrf vdd18 vdd18_filtered sky130_fd_pr__res_generic_po w=10 l=10.3
 xcf vdd18_filtered vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 
-xref vdd18_filtered vss en low pbias pcas ibias jtp_ref
+xref vdd18_filtered vss en low t0 t1 t2 t3 t4 pbias pcas ibias jtp_ref
 xdac vdd18_filtered vss pbias pcas t0 t1 t2 t3 t4 rep jtp_dac
 xrep vdd18 vss rep gate en drain low src src_fixed src_low jtp_rep
 xdrv vdd18 vss rfin gate ibias low jtp_drv

@@ -13,25 +13,29 @@ xterm g1 ibias sky130_fd_pr__res_generic_po w=10 l=10.3
 xbyb ibias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * bias diode, 1/80 of the driver
-* ibias is 125 uA at tt and 27 C in both settings, so the whole driver runs at
-* 10 mA and the fixed part alone at 5.9 mA.
+* ibias is 125 uA at tt and 27 C at code 16 in both settings, so the whole
+* driver runs at 10 mA and the fixed part alone at 5.9 mA.
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* fixed part, 47 x 5/0.15
-* In the low setting 0 dBm at the load needs about 3.2 mA peak from the driver
-* at tt with the drawn array, mostly into the gate's capacitance with Miller
-* (19 mS against 9.4 mS of load conductance, referred to the gate). The bias is flat over temperature but
-* follows the resistor corner, so ss_cold sets the size: 46 fingers left
-* 61.0 % of the bias as signal there and 48 left 58.9 % (power bench, drawn
-* array). Each finger costs about 0.22 mW at tt in the low setting.
-xdrvf d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=235 l=0.15 nf=47 ad=34.8 as=34.8 pd=253.9 ps=253.9
+* fixed part, 45 x 5/0.15
+* In the low setting 0 dBm at the load needs 3.1 to 3.4 mA peak from the
+* driver at every corner with the drawn array, mostly into the gate's
+* capacitance with Miller (19 mS against 9.4 mS of load conductance, referred
+* to the gate). The low bias is flat over temperature and scaled by the trim
+* code, so the driver's current is within a few % at tt, ss_hot and ss_cold,
+* and the size sits between two rows: 47 fingers took 20.02 mW at tt against
+* the 20 mW row, and ss_hot needs about 5.6 mA for 60 % of it as signal
+* (power bench, drawn array). Each finger costs about 0.22 mW at tt in the
+* low setting.
+xdrvf d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=225 l=0.15 nf=45 ad=33.35 as=33.35 pd=243.34 ps=243.34
 
-* switched part, 33 x 5/0.15
-* Its source switch opens in the low setting.
-xdrvs d1 g1 ds vss sky130_fd_pr__nfet_01v8 w=165 l=0.15 nf=33 ad=24.65 as=24.65 pd=179.9 ps=179.9
+* switched part, 35 x 5/0.15
+* Its source switch opens in the low setting. With the fixed part it makes the
+* high setting's 80 fingers.
+xdrvs d1 g1 ds vss sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=35 ad=26.1 as=26.1 pd=190.44 ps=190.44
 
 * source switch of the switched part, LVT 1200/0.15
-* 0.65 ohm at 1.8 V. The 4.1 mA it carries drops 2.7 mV, and the degeneration
+* 0.65 ohm at 1.8 V. The 4.4 mA it carries drops 2.9 mV, and the degeneration
 * costs the high setting's driver about 0.15 dB of gain.
 xsws ds lowb vss vss sky130_fd_pr__nfet_01v8_lvt w=1200 l=0.15 nf=240 ad=174 as=175.45 pd=1269.6 ps=1280.18
 

@@ -131,13 +131,18 @@ def read_trace(path):
     if len(time) < 2:
         raise StartupError(f"{path}: a single time point, expected a transient trace")
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        row = int(np.argmax(steps <= 0)) + 2
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 2
         raise StartupError(
-            f"{path}: time does not increase at data row {row} "
+            f"{path}: time goes back at data row {row} "
             f"({time[row - 2]:.6g} s then {time[row - 1]:.6g} s)"
         )
-    return time, current
+    # ngspice steps a few fs at a breakpoint, which wrdata's 11 digits print
+    # as one time; the last sample of each printed time stands for it.
+    last = np.append(steps > 0, True)
+    if np.count_nonzero(last) < 2:
+        raise StartupError(f"{path}: a single time point, expected a transient trace")
+    return time[last], current[last]
 
 
 def _section(time, current, start, stop):

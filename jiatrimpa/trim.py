@@ -32,9 +32,11 @@ MEASURED_SHARE = 0.4
 # grid schedule
 GRID_LEAD = 4e-6
 # Iq settles to 0.001 % within 1 us of a supply step (ss_hot sample runs of
-# the trim bench), so 2 us a pair leaves the early window 0.5 us after it and
-# the late one 1.5 us after it.
-PAIR_HOLD = 2.0e-6
+# the trim bench), so 2.5 us a pair leaves the early window a full 1 us after
+# it. With 2 us a pair the early window came 0.5 us after the step, and one
+# ss_hot sample of CI still moved 0.2 % between the windows after the step
+# from 1.98 V to 1.62 V.
+PAIR_HOLD = 2.5e-6
 PAIR_RAMP = 100e-9
 PAIR_WINDOW = 0.5e-6
 PAIR_EARLY = 1.5e-6

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from jiatrimpa import startup
 from jiatrimpa.startup import FIGURES, StartupError, analyse_folder, report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -238,10 +239,17 @@ def test_bad_events(tmp_path, case, message):
 @pytest.mark.parametrize("case, message", [
     ("startup_trace_garbled.txt", "line 4: not a number"),
     ("startup_trace_no_names.txt", "without wr_vecnames"),
-    ("startup_trace_backwards.txt", "time does not increase at data row 4"),
+    ("startup_trace_backwards.txt", "time goes back at data row 4"),
     ("startup_trace_empty.txt", "header only"),
 ])
 def test_bad_trace(tmp_path, case, message):
     write_events(tmp_path, [("start", 1e-6, "order0")])
     shutil.copy(CASES / case, tmp_path / "startup_order0.txt")
     assert_fails(tmp_path, message)
+
+
+def test_repeated_time_keeps_the_last_sample():
+    # wrdata prints ngspice's fs steps at a breakpoint as one time
+    time, current = startup.read_trace(CASES / "startup_trace_repeated.txt")
+    np.testing.assert_allclose(time, [0.0, 10e-6, 32.00001e-6, 40e-6])
+    np.testing.assert_allclose(current, [0.0, 4.9, 4.0, 4.9])

@@ -5,7 +5,9 @@ chip on SKY130. It delivers +10 dBm into 50 ohms from a 3.3 V rail, with a
 1.8 V driver and bias rail. A thick-oxide NMOS array (nfet_g5v0d10v5) drives an
 off-core tuned network, and its quiescent current is set by replica fingers in
 the array and trimmed in production by a 5-bit current DAC, so gain and
-efficiency hold over process.
+efficiency hold over process. A low power setting, selected through the same
+register, gives 0 dBm and more at 1 dB compression for under 20 mW from both
+rails, through the same pins, board network and trim.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The
 output array is drawn (`layout/jtp_out.py`) and every bench simulates its
@@ -20,29 +22,29 @@ CI, and doc/datasheet.md describes the IP for its users.
 ```
             vdd18 (1.62 to 1.98 V)                                 vdd (3.0 to 3.6 V)
                |                                                       |
- en ------> [jtp_ref] --pbias--> [jtp_dac] --idac/rep--> [jtp_rep]    choke (board)
+ en, low -> [jtp_ref] --pbias--> [jtp_dac] --idac/rep--> [jtp_rep]    choke (board)
  (1.8 V)    weak-inversion      5-bit, steered          feed R,         |
             beta multiplier,    trim[4:0]               RF bypass,      |
-            start-up               ^                    gate pull-down  |
-               |                   |                       |            |
-               +--ibias--+         |                      gate          |
-                         v         |                       v            |
- rfin --pad--> [jtp_drv] --MIM-----+----------------> [jtp_out] --drain pad--> network --> 50 ohm
- 50 ohm        class A, 10 mA,                        160 + 4 replica fingers   (Q = 10 coils)
- source        50 ohm termination                     of 5/0.6 um, dummies
+            start-up, low       ^                       gate pull-down, |
+            setting bias        |                       replica switches|
+               +--ibias--+      |                          |            |
+                         v      |                         gate          |
+ rfin --pad--> [jtp_drv] --MIM--+-------------------> [jtp_out] --drain pad--> network --> 50 ohm
+ 50 ohm        class A, 10 mA,                        160 + 4 + 16 replica      (Q = 10 coils)
+ source        5.9 mA low                             fingers of 5/0.6 um
                                                            |
- [jtp_trim_reg] (1.8 V logic) -> trim[4:0], en            src pad -- 0.5 nH downbond -- ground
+ [jtp_trim_reg] (1.8 V logic) -> trim[4:0], en, low       src pad -- 0.5 nH downbond -- ground
 ```
 
 | Cell | Function | Ports |
 |---|---|---|
-| jtp_ref | cascoded beta multiplier with its pair in weak inversion, start-up and enable, PMOS gate lines for the DAC | vdd18 vss en pbias pcas ibias |
+| jtp_ref | cascoded beta multiplier with its pair in weak inversion, start-up and enable, PMOS gate lines for the DAC, the driver's bias in both settings (PTAT in the high one; PTAT and CTAT, scaled by the trim code, in the low one) | vdd18 vss en low t0 t1 t2 t3 t4 pbias pcas ibias |
 | jtp_dac | 5-bit binary DAC, I_dac = I_u (24 + code), cascoded PMOS units copied off the reference's mirror and steered to the output or a dump | vdd18 vss pbias pcas t0 t1 t2 t3 t4 idac |
-| jtp_rep | replica feed resistor to the output gate, RF bypass, pull-downs at the gate and the replica, drain-supply compensation | vdd18 vss rep gate en drain |
-| jtp_drv | class-A common-source driver, input coupling, 50 ohm termination, coupling to the output gate | vdd18 vss rfin gate ibias |
-| jtp_out | 160 output fingers, 4 replica fingers (N = 40), end dummies (drawn) | drain gate rep src vss |
-| jtp_core | the five blocks, the 50 ohm and 50 pF filter on the bias supply, estimated wire loads | vdd18 vss en t0 t1 t2 t3 t4 rfin drain src |
-| jtp_trim_reg | serial trim register (SystemVerilog), reset to code 16 with en low | sclk sdi sle rst_n sdo trim[4:0] en |
+| jtp_rep | replica feed resistor to the output gate, RF bypass, pull-downs at the gate and the replica, drain-supply compensation, the replica fingers' source switches (fixed group always on, low group on in the low setting) | vdd18 vss rep gate en drain low src src_fixed src_low |
+| jtp_drv | class-A common-source driver of 45 fixed and 35 switched fingers, each part with its own load, the switched part off in its sources in the low setting; input coupling, 50 ohm termination, coupling to the output gate | vdd18 vss rfin gate ibias low |
+| jtp_out | 160 output fingers, 4 fixed and 16 low-setting replica fingers (N = 40 and N = 8), end dummies (drawn) | drain gate rep src vss src_fixed src_low |
+| jtp_core | the five blocks, the 50 ohm and 50 pF filter on the bias supply, estimated wire loads | vdd18 vss en low t0 t1 t2 t3 t4 rfin drain src |
+| jtp_trim_reg | serial register (SystemVerilog) of the word {en, low, trim[4:0]}, reset to code 16 in the high setting with en low | sclk sdi sle rst_n sdo trim[4:0] en low |
 
 jtp_rep has a vdd18 port, which the architecture's port list lacks, because
 its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
@@ -96,6 +98,27 @@ corners are in doc/crossings.md, and the drive sweep that chose 160 fingers
 at 7 mA is in doc/failures.md. The one row not met, the PAE stretch target,
 stands in `signoff/pending`.
 
+## Register map and production trim
+
+jtp_trim_reg holds the 7-bit word {en, low, trim[4:0]}, shifted in on sdi at
+rising sclk, MSB first, while sle is low, and latched by a rising sclk with
+sle high. sdo reads back all 7 bits. rst_n resets it to en = 0, low = 0 and
+code 16.
+
+| Bit | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|---|
+| Function | en | low | trim[4] | trim[3] | trim[2] | trim[1] | trim[0] |
+| Reset | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+
+The production trim is one search, in the high setting, at 27 C, 3.3 V and
+1.8 V with no drive: write {1, 0, code} for each code, wait 2 us, and keep
+the code whose 3.3 V current is nearest 7 mA (the lower code on a tie).
+Reject the part if that code is 0 or 31 and still more than half a step
+from 7 mA, or if the current stays near zero. The low setting takes the same
+code and has no search of its own: write {1, 1, code} and reject the part if
+its Iq is more than 8 % from 1.57 mA, the low-setting Iq of the nominal part
+at its code (trim bench at tt). doc/datasheet.md gives the steps in full.
+
 ## Trim register layout
 
 jtp_trim_reg is placed and routed by the stock OpenROAD-flow-scripts flow on
@@ -121,33 +144,48 @@ The output stage follows the quasi-static class A/B procedure of Kushner
 MOS. `make procedure` reads the DC I-V table of one 5/0.6 um finger from
 `make tables` and prints the knee, I_max at the driver's gate swing, the
 tuned-load drain resistance for the constant-gm and linear-gm cases and for
-the table's own shape, the peak drain voltage at 3.6 V, and the input power
-from Kushner's equations 3.3 and 3.7. Its output on the current tables
-includes these lines:
+the table's own shape, the peak drain voltage at 3.6 V, the figures at the
+built 250 ohm, and the input power from Kushner's equations 3.3 and 3.7. It
+takes the built design's 160 fingers at 7 mA and the gate swing of 0.37 V
+that the driver gives at 3 dB compression (jiatrimpa/gate_swing.py reads it
+from the power bench at tt). Its output on the current tables includes
+these lines:
 
 ```
-quiescent gate voltage: 0.9696 V
-knee voltage: 0.588 V
-I_max: 28.6 mA
-table shape drain load: 198 ohm
-table shape output power: 12.7 dBm
-table shape drain efficiency: 60.3 %
-peak drain voltage at 3.6 V: 6.61 V
-input power with common lead (eq. 3.3): 0.105 mW
-input power with Miller (eq. 3.7): 0.481 mW
-driver gain into the output gate: 14.3 dB
-output stage gain into the load: 9.00 dB
-small-signal gain estimate: 23.3 dB
+output array: 160 fingers of 5 um by 0.6 um, nfet_g5v0d10v5
+quiescent gate voltage: 1.011 V
+quiescent drain current: 7.00 mA
+peak gate swing |V|: 0.370 V
+knee voltage: 0.565 V
+I_max: 28.5 mA
+table shape drain load: 197 ohm
+table shape output power: 12.8 dBm
+table shape drain efficiency: 55.2 %
+peak drain voltage at 3.6 V with the full swing to the knee: 6.64 V
+at 250 ohm, output power: 12.7 dBm
+at 250 ohm, output power after the network: 11.5 dBm
+at 250 ohm, peak drain voltage at 3.6 V: 6.86 V
+output gate capacitance with Miller at Iq: 3.65 pF
+input power with common lead (eq. 3.3): 0.0842 mW
+input power with Miller (eq. 3.7): 0.626 mW
+driver gain into the output gate: 12.0 dB
+output stage gain into the load: 12.7 dB
+small-signal gain estimate: 24.7 dB
 ```
 
-These numbers sized the first array (128 fingers, 0.5 V of gate swing for
-about 28 mA), which the drive sweep of the corner work took to 160 fingers
-at 7 mA and the driver (10 mA, for the Miller-inclusive input power). The
-network is set to 250 ohm rather than the procedure's 198 ohm, because the
-power bench gave P1dB 5.80 dBm at 200 ohm and 6.34 dBm at 300 ohm against
-6.16 dBm at 250 ohm (runs of the power bench at tt with the network retuned,
-before the shunt correction below), and the peak drain voltage rises with the
-load.
+The first array (128 fingers at 4 mA) came from the same procedure with
+the first cut's defaults; the drive sweep of the corner work took it to 160
+fingers at 7 mA and the driver to 10 mA, for the Miller-inclusive input
+power (doc/failures.md, "Array size and bias point"). The network is set to
+250 ohm rather than the procedure's optimum of 197 ohm. The procedure puts
+the two within 0.1 dB of output power (12.7 against 12.8 dBm at the drain),
+and the power bench gave P1dB 5.80 dBm at 200 ohm and 6.34 dBm at 300 ohm
+against 6.16 dBm at 250 ohm (runs of the power bench at tt with the network
+retuned, before the shunt correction below), because the higher load needs
+less fundamental current (12.2 against 13.9 mA) from an array whose
+compression is its own gm3 rather than the knee. 300 ohm was not taken
+because the peak drain voltage rises with the load, and at 250 ohm the
+procedure already gives 6.86 V at 3.6 V against the 7.5 V limit.
 
 The internal load-line, from `make loadline`, is the drain current with
 C_gd d(v_ds - v_gs)/dt and C_db dv_ds/dt removed, with both capacitances from
@@ -189,7 +227,7 @@ over the corners. Only a run that ends in SIGNOFF PASS is signed off.
 On a fresh machine these two commands do all the set-up:
 
 ```
-make power   # main job: the typical-corner drive sweep, its table and plot
+make power   # main job: the typical-corner drive sweeps of both settings, their tables and plots
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -202,7 +240,7 @@ on SIGNOFF FAIL.
 | `make tables` | gm/ID tables and the I-V table of one output finger, in build/tables |
 | `make procedure` | the class A/B procedure on those tables |
 | `make rtl` | the trim register for d_cosim (Icarus) |
-| `make power` | the power bench at tt, its table and doc/power_sweep.png |
+| `make power` | the power bench at tt in both settings, its tables, doc/power_sweep.png and doc/power_settings.png |
 | `make loadline` | the load-lines at saturation, doc/loadline.png |
 | `make layout` | build/gds/jtp_out.gds and doc/jtp_out.png |
 | `make drive-sweep` | the power bench at tt, ss_hot and ss_cold with the trim target at 5 to 9 mA |
@@ -213,20 +251,22 @@ on SIGNOFF FAIL.
 | `make pytest` | unit tests only |
 
 Single benches run as `signoff sim signoff/jiatrimpa.toml BENCH --corner tt`,
-with BENCH one of power, sparam, trim, startup, whole, logic and flow.
+with BENCH one of power, sparam, trim, startup, whole, model, bias, logic and
+flow, and `--at low=1` for the low setting of power and sparam.
 
 ## Benches
 
 | Bench | What it runs |
 |---|---|
-| power | trim at 27 C over all 32 codes in one transient, then one transient that steps the source in 1 dB steps from -34 to -4 dBm, 60 cycles a level; each level is judged on its last 10 cycles against 10 cycles 30 cycles earlier |
+| power | trim at 27 C over all 32 codes in one transient, then one transient that steps the source from -33 dBm in three 4 dB steps and then 1 dB steps, to -2 dBm in 60-cycle levels (high setting) or +1 dBm in 80-cycle levels (low setting, `low=1`); each level is judged on its last 10 cycles against 10 cycles a half level earlier. It prints the supply power, the driver's current and its signal share with 0 dBm at the load, and how far the sweep runs past 3 dB compression |
 | sparam | trim, then a transient and an operating point whose Iq must agree within 2 %, then .sp from 100 MHz to 3 GHz; mu from scikit-rf's S matrix |
-| trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code, 20 mismatch samples |
+| trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code in the high setting and five (the trim supplies and the four extremes) in the low one, each rail's share of Iq in both, 20 mismatch samples |
 | startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |
 | model | command: trim search and grid, block runs (DC tables of the driver, the array and the replica; small-signal responses of the amplifier at DC, f0, 2 f0 and 3 f0; .noise), the model's sweep, and a transistor sweep of 1 dB steps around the model's 1 dB point |
 | flow | command: the OpenROAD flow on the trim register in $SIGNOFF_DIR, then OpenSTA at each corner; no corner of the amplifier applies |
-| whole | command: trim search, then power-up, the register in d_cosim loading the complement of the code and then the code with en high, rated drive (-8 dBm available), and en cleared under drive |
-| logic | command, no corners: the trim register in Icarus against a reference model (every code with en low and high, read-back on sdo, 3000 random cycles with asynchronous resets), and a reset test from unknown inputs with sclk idle and toggling |
+| whole | command: trim search, then power-up, the register in d_cosim loading the complement of the code and then the code with en high, rated drive (-8 dBm available), the low setting and the high one again under drive (settling to 0.1 dB, drain peak and the array's peak current for each change), and en cleared under drive |
+| bias | jtp_ref into jtp_drv alone: the driver's current in both settings at -40, 27 and 85 C, at code 16 (`code=` for another) |
+| logic | command, no corners: the trim register in Icarus against a reference model (every code in both settings with en low and high, read-back of all 7 bits on sdo, random cycles with asynchronous resets), and a reset test from unknown inputs with sclk idle and toggling |
 
 The amplifier sits in the application circuit of `benches/board.spice` in
 every bench: a 50 ohm source and load, 0.15 pF pads, 1 nH and 0.1 ohm supply

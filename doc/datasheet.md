@@ -4,13 +4,19 @@ jiatrimpa is an 850 MHz class-AB transmit amplifier for a sensor-node chip on
 SKY130. It delivers +10 dBm into 50 ohms from a 3.3 V drain supply, with its
 driver and bias on the chip's 1.8 V rail. The quiescent current of the
 output stage is trimmed in production through a 5-bit serial register, so
-that gain and efficiency hold over process.
+that gain and efficiency hold over process. A low power setting, selected by
+a bit of the same register, gives at least 0 dBm at 1 dB compression for at
+most 20 mW from both rails, through the same pins, board network and trim
+code.
 
 The output stage is an array of 160 thick-oxide NMOS fingers (nfet_g5v0d10v5,
 5/0.6 um) in common source, driving a tuned network on the board. Its gate is
 fed by a 1.8 V class-A driver through 10 pF, and its DC bias comes from 4
 replica fingers inside the array, fed by a current DAC off a weak-inversion
-beta-multiplier reference. Every figure below is from ngspice on the kit's
+beta-multiplier reference. In the low setting 16 more replica fingers take
+the same DAC current, so the array runs at about a fifth of its high-setting
+current density, and the driver runs on 45 of its 80 fingers from a bias
+that holds over temperature. Every figure below is from ngspice on the kit's
 models with the output array drawn and extracted and the other blocks as
 schematics, unless the row says otherwise.
 
@@ -19,15 +25,16 @@ schematics, unless the row says otherwise.
 ```
             vdd18 (1.62 to 1.98 V)                                 vdd (3.0 to 3.6 V)
                |                                                       |
- en ------> [jtp_ref] --pbias--> [jtp_dac] --idac/rep--> [jtp_rep]    choke (board)
-            reference            5-bit trim              feed, bypass,  |
-               |                   ^                     pull-downs     |
-               +--ibias--+         |                       |            |
-                         v         |                      gate          |
- rfin --pad--> [jtp_drv] --10 pF---+----------------> [jtp_out] --drain pad--> network --> 50 ohm
-               class A, 10 mA                         160 + 4 replica fingers
-                                                           |
- [jtp_trim_reg] -> trim[4:0], en                          src pad -- 0.5 nH downbond -- ground
+ en, low -> [jtp_ref] --pbias--> [jtp_dac] --idac/rep--> [jtp_rep]    choke (board)
+            reference,           5-bit trim              feed, bypass,  |
+            driver bias             ^                    pull-downs,    |
+               |                    |                    replica        |
+               +--ibias--+          |                    switches       |
+                         v          |                     gate          |
+ rfin --pad--> [jtp_drv] --10 pF----+---------------> [jtp_out] --drain pad--> network --> 50 ohm
+               class A, 10 mA high,                   160 + 4 + 16 replica fingers
+               about 5.9 mA low                            |
+ [jtp_trim_reg] -> trim[4:0], en, low                     src pad -- 0.5 nH downbond -- ground
 ```
 
 ## Pins
@@ -119,27 +126,34 @@ the drain; every thin-oxide device sits on the 1.8 V rail.
 
 ## Serial trim interface
 
-jtp_trim_reg is a 6-bit shift register clocked by sclk (at most 10 MHz).
-A word is shifted in on sdi at rising sclk, MSB first, while sle is low. A
-rising sclk with sle high copies the word to the outputs and leaves it in
-the shift register, so the next six clocks shift it out on sdo for
-read-back. rst_n is an asynchronous, active-low reset of every flop to code
-16 with en low.
+jtp_trim_reg is a 7-bit shift register clocked by sclk (at most 10 MHz).
+A word {en, low, trim[4:0]} is shifted in on sdi at rising sclk, MSB (en)
+first, while sle is low. A rising sclk with sle high copies the word to the
+outputs and leaves it in the shift register, so the next seven clocks shift
+it out on sdo for read-back. rst_n is an asynchronous, active-low reset of
+every flop to code 16 in the high setting with en low.
 
-| Bit | 5 | 4 | 3 | 2 | 1 | 0 |
-|---|---|---|---|---|---|---|
-| Function | en | trim[4] | trim[3] | trim[2] | trim[1] | trim[0] |
+| Bit | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|---|
+| Function | en | low | trim[4] | trim[3] | trim[2] | trim[1] | trim[0] |
+| Reset | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
 
-The constraints of the flow (flow/constraint.sdc) give the host's timing: it
-changes sdi, sle and the release of rst_n no later than 20 ns after a rising
-sclk and holds them at least 2 ns past it, and sdo is valid 20 ns after the
-edge. The benches change sdi on the falling edge, 50 ns from either rising
-edge. After the word that sets en, the reference settles to 0.1 % within
-about 1.9 us at tt, and the stage should not be driven before then.
+en = 1 enables the reference and with it the whole stage; low = 1 selects
+the low power setting; trim[4:0] is the quiescent-current code of both
+settings. The constraints of the flow (flow/constraint.sdc) give the host's
+timing: it changes sdi, sle and the release of rst_n no later than 20 ns
+after a rising sclk and holds them at least 2 ns past it, and sdo is valid
+20 ns after the edge. The benches change sdi on the falling edge, 50 ns from
+either rising edge. After the word that sets en, the reference settles to
+0.1 % within about 1.9 us at tt, and the stage should not be driven before
+then. A word that changes only low may be written under drive: the output
+settles within 0.1 dB of its new level in the time given under "Low power
+setting", and the drain stays under 7.5 V.
 
 ## Production trim
 
-The trim sets the output array's quiescent current to 7 mA.
+The trim sets the output array's quiescent current to 7 mA in the high
+setting, and with the same code to 1.57 mA in the low one.
 
 1. Conditions: 27 C, vdd at 3.3 V, vdd18 at 1.8 V, no RF drive, rfin and the
    output terminated in 50 ohm.
@@ -154,6 +168,13 @@ The trim sets the output array's quiescent current to 7 mA.
 5. Reject the part if the chosen code is 0 or 31 and its Iq is still more
    than half a step from 7 mA, or if the current stays near zero (a
    reference that never started).
+6. Low setting: the same code serves it, and it has no search of its own.
+   Write {en = 1, low = 1, code}, wait at least 2 us and measure the 3.3 V
+   supply's mean current. Reject the part if it is more than 8 % from
+   1.57 mA, the low-setting Iq of the nominal part at its code (trim bench
+   at tt, 27 C, 3.3 V and 1.8 V).
+7. Store the code. The host writes {1, low, code} at every start, with low
+   as the link needs.
 
 Untrimmed (code 16), the 60 mismatch samples of the trim bench lie between
 -20.0 % (ss_hot) and +25.1 % (ff_cold) of the target, and the trimmed codes

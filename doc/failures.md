@@ -321,3 +321,94 @@ peak current at tt. The deck now includes the extracted jtp_out from the power
 bench's run and biases it at 1.01 V and 3.26 V. With C_gd 0.293 pF and C_db
 0.230 pF the internal loop closes to 0.19, against 0.71 for the terminal
 current (`make loadline`, tt).
+
+## Low setting: how the current comes down
+
+The low setting had to give 0 dBm at 1 dB compression for at most 20 mW from
+both rails, against about 42 mW that the high setting burns at 0 dBm out.
+Two ways were weighed, by hand from the procedure's figures for the built
+array (`make procedure`: 3.65 pF of gate with Miller at 7 mA) and the power
+bench's high-setting run at tt; the second was not simulated.
+
+1. Scale the array's Iq through the replica ratio, output fingers and
+   network untouched (built). 16 more replica fingers beside the 4, switched
+   in their sources, take the replica from N = 40 to N = 8, so the same DAC
+   current sets a fifth of the current density and the trim target becomes
+   1.57 mA. One trim search and one network serve both settings. The cost is
+   the gate: all 160 fingers stay on it, so the driver still sees about
+   3.5 pF and 0 dBm out needs 3.1 to 3.4 mA of its peak current at every
+   corner (power bench, low setting).
+2. Hold part of the output fingers off (the alternative the plan names).
+   With 40 of 160 fingers on, Iq and the gate capacitance both fall by four
+   with the replica ratio unchanged, and the driver's current could fall
+   with them. But the fingers held off need a gate node of their own, held
+   at ground in the low setting and coupled to the driver in the high one.
+   A grounded gate behind its coupling capacitor would load the driver's
+   drain with that capacitor, so the coupling needs a series switch in the
+   RF path of the high setting, whose resistance and junctions cost the high
+   setting gain and P1dB that it has little of to spare (0.3 dB against its
+   README table). jtp_out would also need a second gate net through its
+   common centroid. It was not taken.
+
+## Second feed for the low replica group
+
+The first cut fed the 16 low replica fingers through a second feed
+resistor, switched with them, so that the rep node's time constant held in
+both settings. It raised the low Iq by 8 % at the same code and put 3.7 % of
+the low Iq on the 3.3 V rail (trim bench, tt); its cause was not traced
+further. Both groups now share the one feed,
+and the low Iq's share of the 3.3 V rail came to about 2 % (trim bench at
+tt and ff_cold with 4 + 16 fingers).
+
+## Low setting pin in the trim search
+
+The trim search first drove the low pin from a source scaled by the chip's
+1.8 V rail, like the register's outputs, and ngspice stalled on the time
+step at the search's step from code 15 to 16. This is the loop through the
+bond inductance of "Rail-scaled sources stall the time step". The search
+holds the low pin at the chip's ground through 1 kohm, the trim grid drives
+it from a source on the chip ground, and the power and sparam benches scale
+it by the board's 1.8 V supply.
+
+## Low driver: the supply row against the signal share
+
+Two rows pull the low setting's driver current apart: low_supply_power wants
+it small at tt, and low_driver_share (L1: at most 60 % of the bias as peak
+signal current at 0 dBm out) wants it large at the corner with the least
+gain. Each driver finger costs about 0.22 mW at tt. The signal current is
+3.1 to 3.4 mA at every corner, so the row can only be held by a driver
+current that stays put over process.
+
+1. A bias flat over temperature (26 PTAT and 34 CTAT fingers in jtp_ref),
+   fixed part of 46 and 48 fingers: 61.0 % and 58.9 % of the bias as signal
+   at ss_cold (power bench, drawn array).
+2. 47 fingers (clean-clone CI of the commit that sized it): 20.02 mW at tt,
+   just over the row, and 65.1 % at ss_hot, 59.9 % at ss_cold, 42.4 % at
+   ff_cold. The flat bias follows the resistor corner, and the driver's
+   current moved by -15 % at ss_hot and +27 % at ff_cold at code 16 (bias
+   bench).
+3. The low bias scaled by the trim code as the DAC scales I_u,
+   (24 + code) / 40 of 60 fingers, because the code that trims Iq (16 at tt,
+   21 at ss, 10 at ff) carries the resistor corner: 20.02 mW at tt and
+   60.96 % at ss_hot, still over both rows (`signoff sim` of the power bench
+   in the low setting at each corner). The driver's current follows its
+   bias only as its 0.58th power (bias bench at tt, codes 0 to 31), because
+   its 162 ohm load takes back part of each step through the fingers' output
+   conductance.
+4. A steeper scale, (4 + code) / 20 of the same 60 fingers at code 16, and a
+   fixed part of 45 fingers with 35 switched, so that the high setting keeps
+   its 80: 19.73 mW at tt, and 56.4 % (tt), 58.7 % (ss_hot), 53.6 %
+   (ss_cold) and 52.0 % (ff_cold) as signal. Both rows are met.
+
+The specification's aim of 15 mW is not reached: the driver alone takes
+about 10.5 mW at tt, and the array about 8 mW. Holding output fingers off
+would lower both (above), at the high setting's cost.
+
+## Whole bench: a false return edge at ss_cold
+
+The whole bench finds each change of setting on the low pin itself. At
+ss_cold the pin carried enough of the carrier's ripple, just after the edge
+to the low setting, to cross the threshold again, and the search for the
+edge back to the high setting took that ripple for it; the bench then
+failed. The search for the return edge now starts 100 ns after the first
+edge (tests/test_whole.py), well inside the 0.8 us between latches.

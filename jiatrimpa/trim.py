@@ -121,7 +121,9 @@ def search_deck(header, netlist, temp=TRIM_TEMP, output="trim_search.txt"):
 
 
 def pair_ends(pairs=SUPPLY_PAIRS):
-    return [GRID_LEAD + index * PAIR_HOLD for index in range(len(pairs))]
+    # whole ns, so that the last end is the deck's printed stop time: 4 us +
+    # 4 x 2.5 us came to 1.4000000000000001e-05 s, past a run ending at 1.4e-05
+    return [round((GRID_LEAD + index * PAIR_HOLD) * 1e9) / 1e9 for index in range(len(pairs))]
 
 
 def supply_points(level, scale=1.0, pairs=SUPPLY_PAIRS):

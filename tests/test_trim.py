@@ -475,3 +475,10 @@ def test_high_grid_deck_holds_the_low_pin_at_zero(tmp_path):
 def test_grid_deck_refuses_an_unknown_setting(tmp_path):
     with pytest.raises(TrimError, match="neither 0"):
         trim.grid_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 12, setting=2)
+
+
+@pytest.mark.parametrize("pairs", [trim.SUPPLY_PAIRS, trim.LOW_PAIRS])
+def test_last_pair_ends_at_the_printed_stop(pairs):
+    # the grid deck stops at the printed last end; a window ending past it fails
+    last = trim.pair_ends(pairs)[-1]
+    assert float(trim._seconds(last)) == last

@@ -412,3 +412,47 @@ to the low setting, to cross the threshold again, and the search for the
 edge back to the high setting took that ripple for it; the bench then
 failed. The search for the return edge now starts 100 ns after the first
 edge (tests/test_whole.py), well inside the 0.8 us between latches.
+
+## CI time with the low setting
+
+The low setting adds a power sweep and an S-parameter run at every corner,
+a low-setting grid to each of the 60 trim runs, two changes of setting to
+the whole bench's drive and a bias bench. The clean-clone CI of the commit
+that sized the low setting spent 1772 s in its spec stage alone. Two cuts
+followed: the low-setting trim grid reads five supply pairs (the trim
+supplies and the four extremes, where a monotonic Iq has its extremes) in
+place of nine, and the whole bench ends 0.2 us after the disabling word
+latches. The next clean-clone CI spent 772 s in the spec stage and 20 min
+6 s in all. How much of the drop each cut gave was not measured apart.
+
+That run also shortened each supply pair of the trim grid from 2.5 to 2 us,
+and one ss_hot sample then moved 0.2 % between the two windows after the
+step from 1.98 to 1.62 V, over the 0.2 % that the bench accepts. The pairs
+are back at 2.5 us.
+
+## Startup trace with a repeated time
+
+The same CI run stopped the startup bench at tt: ngspice took steps of a
+few fs at the enable edge at 320 us, which wrdata's eleven digits print as
+one time, and the post script refused the trace as not increasing. It now
+keeps the last sample of each printed time and fails only on time that
+goes back (tests/test_startup.py).
+
+## Planted slip that its row did not catch
+
+The driver's source switch wired to low in place of its inverse was planted
+against low_gain when the low bias was flat over process. With the bias
+scaled by the trim code the low gain under the slip came to 16.07 dB at tt
+and 10.56 dB at ss_hot (faults stage of the same CI run), above the 10 dB
+row, with the whole driver running into the fixed load. The case stays in,
+listed in signoff/pending as a miss. Its real symptom is the extra
+driver current, and the same patch is planted against low_supply_power too
+(23.65 mW at tt under the slip, `signoff sim` of the power bench in the low
+setting on a patched copy). A second slip in the setting's switching, the
+driver-bias gate select swapped in jtp_ref, is caught by low_driver_bias on
+the bias bench (17.5 % at tt, 21.6 % at ss_hot and 11.1 % at ff_cold against
+at most 10 %, `signoff sim` on a patched copy). The driver's load switch
+wired to lowb was tried first and moved the low gain by under 0.1 dB (13.38
+against 13.47 dB at tt), because in the low setting the gate's capacitance,
+not the load resistor, sets the driver's gain. It stays in as a case against
+low_gain, listed in signoff/pending as a miss.

@@ -68,7 +68,9 @@ CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' benches/crossings.toml)
 
 crossings: venv rtl layout
 	rm -rf build/crossings
-	printf '%s\n' $(CROSSINGS) | xargs -P 8 -I{} sh -c \
+	# a crossing that misses a row still writes its table; crossings.py fails
+	# on any crossing whose table is missing
+	-printf '%s\n' $(CROSSINGS) | xargs -P 8 -I{} sh -c \
 	  'signoff sim benches/crossings.toml power trim startup sparam --corner {} --samples 0 -j 1 \
 	   --out build/crossings/{} > build/crossings.{}.log 2>&1'
 	$(PYTHON) -m jiatrimpa.crossings benches/crossings.toml build/crossings \

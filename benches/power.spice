@@ -89,17 +89,19 @@ echo "trim code $code, error $&best_err"
 * 4 dB steps up to 8 dB below the first 1 dB point at any corner. The gate bias
 * recovers from each drive step with about 20 ns at tt and 30 ns at ss_cold
 * (26 cycles), so the two 10-cycle windows sit 30 cycles apart in a 60-cycle
-* level.
+* level. The high setting ends at -1 dBm and the low one at +2 dBm: one level
+* less in each left ff, 3.0 V and 1.62 V, 85 C only 1.95 and 1.74 dB past 3 dB
+* compression (make crossings).
 set f0 = 850e6
 set start_dbm = -33
 set step_db = 1
 set coarse_levels = 3
 set coarse_step_db = 4
-set levels = 23
+set levels = 24
 set level_cycles = 60
 set tau_cycles = 30
 if $low_setting > 0.5
-  set levels = 26
+  set levels = 27
   set level_cycles = 80
   set tau_cycles = 40
 end

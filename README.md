@@ -54,49 +54,92 @@ its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
 ## Results
 
 The figures come from `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a
-clean clone of the commit that caches the model's channel figures
-(build/signoff/jiatrimpa/spec/values.csv, CI 25 min 21 s), with the drawn and extracted jtp_out and the other blocks as
-schematics. That run ended in SIGNOFF PASS for both configurations, with the
-three planted faults of signoff/jiatrimpa.toml and the layout fault caught. The trim target is
-7 mA, and iq_trim covers 20 mismatch samples at each of tt, ss_hot and
-ff_cold. The schematic-array column (`make schematic`) was not run for this
-table.
+clean clone of @CICOMMIT@ (build/signoff/jiatrimpa/spec/values.csv and the
+benches' logs, CI @CITIME@ on 8 cores), with the drawn and extracted
+jtp_out and the other blocks as schematics. That run ended in @VERDICT@.
+The trim target is 7 mA in the high setting, and iq_trim and low_iq_trim
+cover 20 mismatch samples at each of tt, ss_hot and ff_cold. The
+schematic-array column (`make schematic`) was not run for these tables.
+
+### High setting
 
 | Row | Limit | Worst | Worst corner | Margin | tt |
 |---|---|---|---|---|---|
-| p1db | at least 6 dBm | 7.21 dBm | ss_cold | 1.21 dB | 8.28 dBm |
-| psat | at least 10 dBm | 11.43 dBm | tt | 1.43 dB | 11.43 dBm |
-| drain_efficiency | at least 30 % | 35.5 % | ss_hot | 5.5 % | 41.9 % |
-| gain | at least 15 dB | 20.83 dB | ss_hot | 5.83 dB | 20.91 dB |
-| iq_trim | at most 8 % | 1.99 % | ff_cold, sample 18 | 6.0 % | 1.74 % (20 samples) |
-| stability | mu at least 1 | 1.104 | ff_cold | 0.104 | 1.109 |
-| supply_power | at most 70 mW | 53.4 mW | tt | 16.6 mW | 53.4 mW |
-| drain_peak | at most 7.5 V | 6.81 V | ff_cold | 0.69 V | 6.21 V |
-| harmonic2 (stretch) | at least 30 dB | 39.9 dB | ff_cold | 9.9 dB | 42.5 dB |
-| pae (stretch) | at least 25 % | 22.3 % | ss_hot | missed by 2.7 % | 25.6 % |
-| function_typical | at least 10 dBm | 10.72 dBm | tt | 0.72 dB | 10.72 dBm |
-| function | at least 6 dBm | 9.90 dBm | ss_hot | 3.90 dB | 10.72 dBm |
-| startup_time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
+| p1db | at least 6 dBm | 7.12 dBm | ss_cold | 1.12 dB | 8.28 dBm |
+| psat | at least 10 dBm | 11.40 dBm | tt | 1.40 dB | 11.40 dBm |
+| drain_efficiency | at least 30 % | 35.1 % | ss_hot | 5.1 % | 41.4 % |
+| gain | at least 15 dB | 20.63 dB | ss_hot | 5.63 dB | 20.77 dB |
+| iq_trim | at most 8 % | @IQ_WORST@ | @IQ_WHERE@ | @IQ_MARGIN@ | @IQ_TT@ |
+| stability | mu at least 1 | 1.106 | ff_cold | 0.106 | 1.111 |
+| supply_power | at most 70 mW | 53.3 mW | tt | 16.7 mW | 53.3 mW |
+| drain_peak | at most 7.5 V | 6.86 V | ff_cold | 0.64 V | 6.25 V |
+| harmonic2 (stretch) | at least 30 dB | 40.0 dB | ff_cold | 10.0 dB | 42.5 dB |
+| pae (stretch) | at least 25 % | 22.1 % | ss_hot | missed by 2.9 % | 25.5 % |
+| function_typical | at least 10 dBm | 10.64 dBm | tt | 0.64 dB | 10.64 dBm |
+| function | at least 6 dBm | 9.78 dBm | ss_hot | 3.78 dB | 10.64 dBm |
+| startup_time | at most 20 us | 0.72 us | ss_cold | 19.3 us | 0.42 us |
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
-| reference_settled | at most 1 % | 6.7e-9 % | ff_cold | 1 % | 3.2e-9 % |
-| model_p1db | at most 1 dB | 0.71 dB | ss_cold | 0.29 dB | 0.57 dB |
-| logic_bench | 0 failures | 0 of 4337 checks | | | |
+| reference_settled | at most 1 % | 6.2e-9 % | ss_hot | 1 % | 4.8e-9 % |
+| model_p1db | at most 1 dB | 0.73 dB | ss_cold | 0.27 dB | 0.59 dB |
+| sweep_reach | at least 2 dB past 3 dB compression | 4.34 dB | tt | 2.34 dB | 4.34 dB |
+| logic_bench | 0 failures | 0 of 5535 checks | | | |
 | logic_reset | 0 unknown outputs | 0 of 24 | | | |
-| flow rows | no violation, no negative slack, 5 % derate | 0, 0.309 ns | fast corner, hold | 0.309 ns | |
+| flow rows | no violation, no negative slack, 5 % derate | 0, 0.308 ns | fast corner, hold | 0.308 ns | |
 
-The model's row took four forms of the model, each recorded in
-doc/failures.md. Every binding row is met; the PAE stretch row is not.
+Against the README table before the low setting, the high setting's
+worst-corner P1dB fell by 0.09 dB (7.21 to 7.12 dBm), Psat by 0.03 dB, gain
+by 0.20 dB (the driver's source switch degenerates its switched part) and
+drain efficiency by 0.4 points, each inside the 0.3 dB or 1 point allowed.
+The rated output at tt fell from 10.72 to 10.64 dBm.
+
+### Low setting
+
+Selected by the register's low bit (`low=1` on the power and sparam
+benches). Each row holds at tt, ss_hot, ss_cold and ff_cold unless it names
+its corner.
+
+| Row | Limit | Worst | Worst corner | Margin | tt |
+|---|---|---|---|---|---|
+| low_p1db | at least 0 dBm | 2.93 dBm | ss_hot | 2.93 dB | 6.69 dBm |
+| low_gain | at least 10 dB | 13.19 dB | ss_hot | 3.19 dB | 13.47 dB |
+| low_stability | mu above 1, 100 MHz to 3 GHz | 1.105 | ss_hot | 0.105 | 1.110 |
+| low_drain_peak | at most 7.5 V | 6.04 V | ff_cold | 1.46 V | 5.40 V |
+| low_supply_power | at most 20 mW with 0 dBm at the load, tt | 19.73 mW | tt | 0.27 mW | 19.73 mW |
+| low_iq_trim | at most 8 % | @LIQ_WORST@ | @LIQ_WHERE@ | @LIQ_MARGIN@ | @LIQ_TT@ |
+| low_driver_share | at most 60 % of the driver's bias as peak signal current at 0 dBm out | 58.7 % | ss_hot | 1.3 % | 56.4 % |
+| low_driver_bias | at most 10 % over -40 to 85 C | 4.71 % | ff_cold | 5.29 % | 2.56 % |
+| mode_switch | within 0.1 dB in at most 2 us, both directions | 0.158 us | ff_cold, to high | 1.84 us | 0.090 us |
+| mode_switch_drain | at most 7.5 V through each change | 6.46 V | ff_cold | 1.04 V | 5.88 V |
+| low_sweep_reach | at least 2 dB past 3 dB compression | 2.96 dB | tt | 0.96 dB | 2.96 dB |
+
+The supply power with 0 dBm at the load is printed at every corner: 19.73 mW
+at tt, 17.84 mW at ss_hot, 17.00 mW at ss_cold and 21.86 mW at ff_cold, from
+42.3 mW in the high setting at tt, and the driver's current there is 5.87,
+5.75, 5.77 and 6.27 mA. The aim of 15 mW is not reached: the driver alone
+takes about 10.5 mW at tt (doc/failures.md, "Low driver: the supply row
+against the signal share"). A change of setting under rated drive settles
+within 0.1 dB in 0.067 to 0.141 us to the low setting and 0.090 to 0.158 us
+back, and the array's current peaks at 17.5 to 20.0 mA and 23.6 to 27.0 mA
+through the two changes (whole bench, all four corners).
+
+![output and supply power in both settings](doc/power_settings.png)
+
+The plot comes from `make power` (the power bench at tt in both settings).
+
+### Both settings
 
 The trim bench also prints each rail's share of Iq at the trimmed code:
-at most 0.80 % over 1.62 to 1.98 V and 0.55 % over 3.0 to 3.6 V over the 60
-samples. The whole bench prints the reference current's shift under rated
-drive (`iref_drive_pct`, at most 0.0002 % in size) and the sparam bench S11
-at 850 MHz (-8.8 dB at ff_cold to -13.0 dB at ss_cold). `signoff run
-signoff/jtp_out.toml` ends in SIGNOFF PASS (drc, lvs, extraction and the
-replica ratio of the drawn array, 2403 um^2). The crossings outside the four
-corners are in doc/crossings.md, and the drive sweep that chose 160 fingers
-at 7 mA is in doc/failures.md. The one row not met, the PAE stretch target,
-stands in `signoff/pending`.
+@SHARES@. The whole bench prints the reference current's shift under rated
+drive (`iref_drive_pct`, at most 0.0021 % in size) and the sparam bench S11
+at 850 MHz (-8.9 dB at ff_cold to -13.2 dB at ss_cold in the high setting,
+-8.7 to -11.9 dB in the low one). `signoff run signoff/jtp_out.toml` ends in
+@JTPOUT@ (drc, lvs, extraction and the replica ratios of the drawn array,
+98.49 by 27.74 um, 2732 um^2). The crossings outside the four corners are in
+doc/crossings.md, and the drive sweep that chose 160 fingers at 7 mA is in
+doc/failures.md. The rows not met stand in `signoff/pending`: the PAE
+stretch target, and two planted slips of the low setting's switching that
+their row, low_gain, does not catch (doc/failures.md, "Planted slip that its
+row did not catch").
 
 ## Register map and production trim
 
@@ -126,15 +169,15 @@ sky130hd (`flow/config.mk`, `flow/constraint.sdc`) in a 70 by 70 um block
 whose 50 um core is 28 % filled. The flow repairs at the slow and fast
 corners together. `flow/run.py` then times the routed netlist with the
 flow's extracted SPEF in OpenSTA, one corner's Liberty at a time, with the
-5 % derate (early 0.95, late 1.05) of the SDC. The figures below come from
-`signoff sim signoff/jiatrimpa.toml flow --corner tt` and `make flow`, which
-gave the same values. The whole run took about 100 s on two threads.
+5 % derate (early 0.95, late 1.05) of the SDC. The figures below are those
+of the 7-bit register, from the flow bench of the same CI run as the
+Results (its final_slow.rpt and final_fast.rpt).
 
 | Row | Limit | Value | Liberty |
 |---|---|---|---|
 | flow_route | at most 0 | 0 violations | |
-| flow_slack_slow | at least 0 | 0.999 ns (hold; setup 77.38 ns) | ss, -40 C, 1.60 V |
-| flow_slack_fast | at least 0 | 0.309 ns (hold; setup 79.24 ns) | ff, -40 C, 1.95 V |
+| flow_slack_slow | at least 0 | 0.997 ns (hold; setup 77.39 ns) | ss, -40 C, 1.60 V |
+| flow_slack_fast | at least 0 | 0.308 ns (hold; setup 79.24 ns) | ff, -40 C, 1.95 V |
 | flow_derate | at least 5 % | 5 % | |
 
 ## Design procedure
@@ -244,7 +287,7 @@ on SIGNOFF FAIL.
 | `make loadline` | the load-lines at saturation, doc/loadline.png |
 | `make layout` | build/gds/jtp_out.gds and doc/jtp_out.png |
 | `make drive-sweep` | the power bench at tt, ss_hot and ss_cold with the trim target at 5 to 9 mA |
-| `make crossings` | the power, trim, startup and sparam benches at the crossings of benches/crossings.toml, doc/crossings.md |
+| `make crossings` | the power, trim, startup and sparam benches at the crossings of benches/crossings.toml, in both settings, doc/crossings.md |
 | `make schematic` | the power and sparam benches on the schematic array |
 | `make flow` | the trim register through the OpenROAD flow and both timing corners, in build/flow |
 | `make records` | the model at tt, ss_hot and ff_cold and the power bench there: doc/records.md and the datasheet's curves |
@@ -258,7 +301,7 @@ flow, and `--at low=1` for the low setting of power and sparam.
 
 | Bench | What it runs |
 |---|---|
-| power | trim at 27 C over all 32 codes in one transient, then one transient that steps the source from -33 dBm in three 4 dB steps and then 1 dB steps, to -2 dBm in 60-cycle levels (high setting) or +1 dBm in 80-cycle levels (low setting, `low=1`); each level is judged on its last 10 cycles against 10 cycles a half level earlier. It prints the supply power, the driver's current and its signal share with 0 dBm at the load, and how far the sweep runs past 3 dB compression |
+| power | trim at 27 C over all 32 codes in one transient, then one transient that steps the source from -33 dBm in three 4 dB steps and then 1 dB steps, to -1 dBm in 60-cycle levels (high setting) or +2 dBm in 80-cycle levels (low setting, `low=1`); each level is judged on its last 10 cycles against 10 cycles a half level earlier. It prints the supply power, the driver's current and its signal share with 0 dBm at the load, and how far the sweep runs past 3 dB compression |
 | sparam | trim, then a transient and an operating point whose Iq must agree within 2 %, then .sp from 100 MHz to 3 GHz; mu from scikit-rf's S matrix |
 | trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code in the high setting and five (the trim supplies and the four extremes) in the low one, each rail's share of Iq in both, 20 mismatch samples |
 | startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |

@@ -52,7 +52,8 @@ schematics, unless the row says otherwise.
 The drain supply is 3.0 to 3.6 V and the temperature range -40 to 85 C. The
 drain must not exceed 7.5 V peak for reliability, well inside the device's
 10.5 V rating. Over the whole drive sweep, which runs past saturation, the
-highest drain peak is 6.81 V (ff_cold, 3.6 V).
+highest drain peak is 6.86 V (ff_cold, 3.6 V) in the high setting and 6.04 V
+in the low one.
 
 ## Application circuit
 
@@ -79,31 +80,32 @@ held: mu stays above 1.10 from 100 MHz to 3 GHz at every corner.
 
 ## Results
 
-From `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a clean clone
-(build/signoff/jiatrimpa/spec/values.csv, the same run as the README's table). The trim target is 7 mA, trimmed
-at 27 C, 3.3 V and 1.8 V.
+From `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a clean clone of
+@CICOMMIT@ (build/signoff/jiatrimpa/spec/values.csv, the same run as the
+README's tables). The trim target is 7 mA in the high setting, trimmed at
+27 C, 3.3 V and 1.8 V.
 
 | Row | Limit | Worst | Worst corner | Margin | tt |
 |---|---|---|---|---|---|
-| Output power at 1 dB compression | at least 6 dBm | 7.21 dBm | ss_cold | 1.21 dB | 8.28 dBm |
-| Saturated power (3 dB compression) | at least 10 dBm, tt | 11.43 dBm | tt | 1.43 dB | 11.43 dBm |
-| Drain efficiency at saturation | at least 30 % | 35.5 % | ss_hot | 5.5 % | 41.9 % |
-| Small-signal gain, 50 ohm to 50 ohm | at least 15 dB | 20.83 dB | ss_hot | 5.83 dB | 20.91 dB |
-| Trimmed Iq error, 60 mismatch samples | at most 8 % | 1.99 % | ff_cold | 6.0 % | 1.74 % |
-| Stability mu, 100 MHz to 3 GHz | above 1 | 1.104 | ff_cold | 0.104 | 1.109 |
-| Supply power at saturation | at most 70 mW, tt | 53.4 mW | tt | 16.6 mW | 53.4 mW |
-| Drain peak over the sweep | at most 7.5 V | 6.81 V | ff_cold | 0.69 V | 6.21 V |
-| Second harmonic (stretch) | at least 30 dBc | 39.9 dBc | ff_cold | 9.9 dB | 42.5 dBc |
-| PAE at saturation (stretch) | at least 25 % | 22.3 % | ss_hot | missed by 2.7 % | 25.6 % |
-| Output at rated drive, whole circuit | at least 10 dBm, tt | 10.72 dBm | tt | 0.72 dB | 10.72 dBm |
-| Output at rated drive, every corner | at least 6 dBm | 9.90 dBm | ss_hot | 3.90 dB | 10.72 dBm |
-| Reference start-up time | at most 20 us | 0.59 us | ss_cold | 19.4 us | 0.52 us |
-| Model P1dB against transistors | at most 1 dB | 0.71 dB | ss_cold | 0.29 dB | 0.57 dB |
-| Register bench and reset test | 0 failures, 0 unknown | 0 and 0 | | | |
-| Register timing with 5 % derate | no negative slack | 0.309 ns | fast (hold) | 0.309 ns | |
+| Output power at 1 dB compression | at least 6 dBm | 7.12 dBm | ss_cold | 1.12 dB | 8.28 dBm |
+| Saturated power (3 dB compression) | at least 10 dBm, tt | 11.40 dBm | tt | 1.40 dB | 11.40 dBm |
+| Drain efficiency at saturation | at least 30 % | 35.1 % | ss_hot | 5.1 % | 41.4 % |
+| Small-signal gain, 50 ohm to 50 ohm | at least 15 dB | 20.63 dB | ss_hot | 5.63 dB | 20.77 dB |
+| Trimmed Iq error, 60 mismatch samples | at most 8 % | @IQ_WORST@ | @IQ_WHERE@ | @IQ_MARGIN@ | @IQ_TT@ |
+| Stability mu, 100 MHz to 3 GHz | above 1 | 1.106 | ff_cold | 0.106 | 1.111 |
+| Supply power at saturation | at most 70 mW, tt | 53.3 mW | tt | 16.7 mW | 53.3 mW |
+| Drain peak over the sweep | at most 7.5 V | 6.86 V | ff_cold | 0.64 V | 6.25 V |
+| Second harmonic (stretch) | at least 30 dBc | 40.0 dBc | ff_cold | 10.0 dB | 42.5 dBc |
+| PAE at saturation (stretch) | at least 25 % | 22.1 % | ss_hot | missed by 2.9 % | 25.5 % |
+| Output at rated drive, whole circuit | at least 10 dBm, tt | 10.64 dBm | tt | 0.64 dB | 10.64 dBm |
+| Output at rated drive, every corner | at least 6 dBm | 9.78 dBm | ss_hot | 3.78 dB | 10.64 dBm |
+| Reference start-up time | at most 20 us | 0.72 us | ss_cold | 19.3 us | 0.42 us |
+| Model P1dB against transistors | at most 1 dB | 0.73 dB | ss_cold | 0.27 dB | 0.59 dB |
+| Register bench and reset test | 0 failures, 0 unknown | 0 of 5535 and 0 of 24 | | | |
+| Register timing with 5 % derate | no negative slack | 0.308 ns | fast (hold) | 0.308 ns | |
 
 The rated drive is -8 dBm available from the source. S11 at 850 MHz is
--8.8 dB (ff_cold) to -13.0 dB (ss_cold). The output noise floor at the load is
+-8.9 dB (ff_cold) to -13.2 dB (ss_cold). The output noise floor at the load is
 about -146 dBm/Hz, an estimate from .noise at the operating point
 (doc/records.md), because ngspice has no periodic noise analysis.
 
@@ -116,11 +118,63 @@ currents of C_gd and C_db removed from the drain current, is the output of
 
 ![load-lines at saturation](loadline.png)
 
+## Low power setting
+
+The register's low bit selects it, at any time after en: 16 more replica
+fingers take the DAC's current, so the trimmed code sets a fifth of the
+array's current density (1.57 mA of Iq at tt), and the driver runs on its 45
+fixed fingers from a bias that holds within 10 % from -40 to 85 C and
+follows the trim code. Pins, board and network are the same. From the same
+CI run:
+
+| Row | Limit | Worst | Worst corner | Margin | tt |
+|---|---|---|---|---|---|
+| Output power at 1 dB compression | at least 0 dBm | 2.93 dBm | ss_hot | 2.93 dB | 6.69 dBm |
+| Small-signal gain, 50 ohm to 50 ohm | at least 10 dB | 13.19 dB | ss_hot | 3.19 dB | 13.47 dB |
+| Stability mu, 100 MHz to 3 GHz | above 1 | 1.105 | ss_hot | 0.105 | 1.110 |
+| Drain peak over the sweep | at most 7.5 V | 6.04 V | ff_cold | 1.46 V | 5.40 V |
+| Supply power, both rails, 0 dBm at the load | at most 20 mW, tt | 19.73 mW | tt | 0.27 mW | 19.73 mW |
+| Trimmed Iq error, 60 mismatch samples | at most 8 % | @LIQ_WORST@ | @LIQ_WHERE@ | @LIQ_MARGIN@ | @LIQ_TT@ |
+| Driver's peak signal current at 0 dBm out, of its bias | at most 60 % | 58.7 % | ss_hot | 1.3 % | 56.4 % |
+| Driver bias over -40 to 85 C | at most 10 % | 4.71 % | ff_cold | 5.29 % | 2.56 % |
+| Change of setting under rated drive, to 0.1 dB | at most 2 us, both ways | 0.158 us | ff_cold, to high | 1.84 us | 0.090 us |
+| Drain peak through a change of setting | at most 7.5 V | 6.46 V | ff_cold | 1.04 V | 5.88 V |
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Supply power with 0 dBm at the load, both rails | 19.73 mW | 17.84 mW | 17.00 mW | 21.86 mW |
+| Driver current with 0 dBm at the load | 5.87 mA | 5.75 mA | 5.77 mA | 6.27 mA |
+| Saturated power (3 dB compression) | 8.49 dBm | 5.57 dBm | 7.67 dBm | 9.12 dBm |
+| Settling to 0.1 dB, high to low | 0.075 us | 0.067 us | 0.141 us | 0.068 us |
+| Settling to 0.1 dB, low to high | 0.090 us | 0.107 us | 0.158 us | 0.158 us |
+| Array's peak current, high to low | 19.2 mA | 17.5 mA | 20.0 mA | 18.9 mA |
+| Array's peak current, low to high | 24.9 mA | 23.6 mA | 25.8 mA | 27.0 mA |
+
+The high setting takes 42.3 mW at tt for the same 0 dBm. Only the 20 mW
+limit at tt is specified; the other corners are printed. The design aimed
+at 15 mW and did not reach it, because the driver needs 3.1 to 3.4 mA of
+peak current at 0 dBm out into the output gate's capacitance with Miller,
+and holds that below 60 % of its bias. S11 at 850 MHz is -8.7 dB (ff_cold)
+to -11.9 dB (ss_cold).
+
+Outside the four corners (doc/crossings.md, `make crossings`), the low
+setting's P1dB stays at 3.18 dBm or more, but the driver's bias follows the
+trim code, which carries the resistor corner and the array's threshold
+together. Where they part, slow transistors with low resistors and the
+1.62 V rail at 85 C, the driver's peak signal current at 0 dBm out reaches
+64 to 69 % of its bias, over the 60 % that the four corners hold.
+
+![output and supply power in both settings](power_settings.png)
+
+The curves come from `make power` (the power bench at tt in both
+settings).
+
 ## Reliability
 
 The drain of the output array swings to about twice the supply at
 saturation. Its peak must stay below 7.5 V, which the network holds to
-6.81 V at 3.6 V and -40 C with the drive 3 dB past saturation. The thick-oxide
+6.86 V at 3.6 V and -40 C with the drive 3 dB past saturation, and to 6.46 V
+through a change of setting under rated drive. The thick-oxide
 array and the compensation mirror in jtp_rep are the only devices that see
 the drain; every thin-oxide device sits on the 1.8 V rail.
 
@@ -192,7 +246,7 @@ doc/records.md; the reference is PTAT, so Iq falls at -40 C and rises at
 jiatrimpa/model.py predicts compression, efficiency, AM-PM, trim error and
 the output noise floor from block runs at the same corner: the DC tables of
 the driver, the array and the replica, and the amplifier's small-signal
-responses at DC, f0, 2 f0 and 3 f0. It holds the 1 dB point within 0.71 dB of
+responses at DC, f0, 2 f0 and 3 f0. It holds the 1 dB point within 0.73 dB of
 the transistors at every corner (doc/failures.md gives the four forms that
 were tried).
 AM-AM and AM-PM at three corners are in doc/records.md:
@@ -204,7 +258,8 @@ AM-AM and AM-PM at three corners are in doc/records.md:
 The array is drawn by layout/jtp_out.py: 160 fingers in two mirrored rows,
 the replica fingers at the centroid, dummies at the row ends, a substrate tap
 ring, gate feeds from both ends and the drain bus on metal 2 and above. It
-is clean in DRC, matches its schematic in LVS, and covers 89.4 x 26.9 um
-(`signoff run signoff/jtp_out.toml`).
+is clean in DRC, matches its schematic in LVS, and covers 98.49 x 27.74 um
+(`signoff run signoff/jtp_out.toml`). The 4 fixed and 16 low-setting replica
+fingers share the centroid, each group with its own source line.
 
 ![jtp_out layout](jtp_out.png)

@@ -404,6 +404,22 @@ The specification's aim of 15 mW is not reached: the driver alone takes
 about 10.5 mW at tt, and the array about 8 mW. Holding output fingers off
 would lower both (above), at the high setting's cost.
 
+The trim code carries the resistor corner and the output array's threshold
+together, and the scale relies on the two moving the same way, as they do
+at the four corners. At the crossings where they part (`make crossings`:
+slow transistors with low resistors, and 1.62 V at 85 C, all at code 10) the
+driver runs at 5.15 to 5.23 mA and its signal share reaches 63.9 to 68.9 %,
+while low_p1db holds at 3.18 dBm or more. A driver bias that follows the
+driver's own process, not the code, would mend it; it was not built here.
+
+## Sweep reach at a crossing
+
+With the high setting's sweep ending at -2 dBm and the low one's at +1 dBm,
+the crossing at ff, 3.0 V and 1.62 V, 85 C ran only 1.95 and 1.74 dB past 3 dB
+compression (`make crossings`), short of the 2 dB that G2 asks. One more
+level in each (to -1 and +2 dBm) gave 2.95 and 2.74 dB there, and every
+other crossing and corner more.
+
 ## Whole bench: a false return edge at ss_cold
 
 The whole bench finds each change of setting on the low pin itself. At

@@ -8,9 +8,9 @@ no periodic noise analysis.
 
 | Corner | Model P1dB dBm | Transistor P1dB dBm | Error dB | Model Psat dBm | Model efficiency % | Small-signal gain dB | Noise floor dBm/Hz |
 |---|---|---|---|---|---|---|---|
-| tt | 8.80 | 8.22 | 0.57 | 11.67 | 44.7 | 20.91 | -146.9 |
-| ss_hot | 7.75 | 7.35 | 0.40 | 10.17 | 37.6 | 20.83 | -146.5 |
-| ff_cold | 8.38 | 7.70 | 0.67 | 12.25 | 48.5 | 22.15 | -146.3 |
+| tt | 8.82 | 8.22 | 0.59 | 11.65 | 44.4 | 20.77 | -147.0 |
+| ss_hot | 7.72 | 7.32 | 0.40 | 10.13 | 37.4 | 20.63 | -146.7 |
+| ff_cold | 8.36 | 7.65 | 0.71 | 12.23 | 48.1 | 22.05 | -146.5 |
 
 ## AM-PM
 
@@ -18,9 +18,9 @@ Phase of the output at 3 dB compression against small signal (model).
 
 | Corner | AM-PM at Psat, degrees |
 |---|---|
-| tt | +3.9 |
-| ss_hot | +6.5 |
-| ff_cold | +1.2 |
+| tt | +4.0 |
+| ss_hot | +6.7 |
+| ff_cold | +1.4 |
 
 ## Trim transfer
 
@@ -28,6 +28,6 @@ Iq at each code, trim search deck at tt, code 16 and the codes at the ends.
 
 | Temperature C | Code 0 mA | Code 16 mA | Code 31 mA | I_u uA per code |
 |---|---|---|---|---|
-| -40 | 3.169 | 5.643 | 7.914 | 153.0 |
-| 27 | 4.012 | 7.004 | 9.748 | 185.0 |
-| 85 | 4.723 | 8.145 | 11.281 | 211.5 |
+| -40 | 3.190 | 5.695 | 7.999 | 155.1 |
+| 27 | 4.042 | 7.075 | 9.863 | 187.7 |
+| 85 | 4.761 | 8.234 | 11.425 | 214.9 |

@@ -301,3 +301,101 @@ each is run again in CI.
        so the logic and flow benches carry none.
      - ``no_corners`` with its reason on each.
      - ``signoff run signoff/jiatrimpa.toml`` reads and runs both in CI.
+
+Review of the second power setting
+----------------------------------
+
+The review of the plan's second power setting worked the low setting through
+its corners, its mode changes and its budgets by hand; the review of the
+corner work, the model and the logic gave G1 to G3 to the same issue. Each
+row names the fix as built and the run that shows it closed. The CI figures
+are from the clean-clone ``.ci/run`` of commit 7bdb91b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The low setting's P1dB is set by the driver: with the Miller-inclusive
+       gate (about 3.5 pF), 0 dBm at the load needs about 2.5 mA peak, 76 %
+       of a 3.3 mA driver at tt and about 105 % at ss_cold.
+     - serious
+     - jtp_drv split into 45 fixed and 35 switched fingers; the fixed part
+       sized from the gate's load with Miller and the power bench's driver
+       current at 0 dBm out, which is 3.1 to 3.4 mA peak at every corner.
+       The low bias scales with the trim code so that the driver's current
+       holds over process (doc/failures.md, "Low driver: the supply row
+       against the signal share").
+     - low_p1db at every corner (worst 2.93 dBm at ss_hot); low_driver_share, at most
+       60 % (worst 58.7 % at ss_hot); the power bench prints drv_0dbm_ma and
+       drv_share_0dbm_pct in the low setting.
+   * - L2
+     - Extra replica fingers switched in their drains can't be switched on
+       from vdd18 (threshold about 1.15 V against 0.88 V of drive), and low
+       Iq would move about 6 % over the 1.8 V rail.
+     - serious
+     - The 16 low replica fingers are switched in their sources by an LVT
+       switch with the full vdd18 drive, and the 4 fixed fingers have a
+       matching switch that is always on (jtp_rep, jtp_out's src_fixed and
+       src_low).
+     - low_iq_trim over 20 mismatch samples at tt, ss_hot and ff_cold
+       (worst 7.47 % at ss_hot, sample 18); the trim bench prints each rail's share of the low Iq
+       (at most 0.59 % of the low Iq over 1.62 to 1.98 V and 2.41 % over 3.0 to 3.6 V).
+   * - L3
+     - Supply power: a PTAT driver sized for ss_cold runs about 5.9 mA at
+       tt and puts the low setting near 21 mW against 20 mW.
+     - serious
+     - The low driver bias mixes PTAT and CTAT (V_GS / R) fingers in
+       jtp_ref and holds within 10 % from -40 to 85 C; the unused driver
+       fingers are off in their sources, not steered.
+     - low_supply_power at tt (19.73 mW), printed at every corner;
+       low_driver_bias (bias bench, at most 10 % over -40 to 85 C, worst
+       4.71 % at ff_cold).
+   * - L4
+     - A change of setting steps the driver's drain: high to low the gate
+       falls about 0.5 V, low to high the array draws about 30 mA.
+     - minor
+     - The switched part of the driver is turned off in its sources on the
+       same edge as its load branch, from one inverter in jtp_drv, with
+       ibias stepping in jtp_ref on the same register bit.
+     - mode_switch (at most 2 us, worst 0.158 us at ff_cold) and mode_switch_drain
+       (at most 7.5 V, worst 6.46 V at ff_cold) at every corner; the whole bench
+       prints the array's peak current through each change (17.5 to 27.0 mA).
+   * - L5
+     - CPU time: a separate mode-change run would take about 15 minutes a
+       corner, and low power sweeps add about 6 CPU minutes a corner.
+     - serious
+     - The setting changes inside the whole bench's drive and is judged on
+       two windows within 0.6 us each way; one trim search serves both
+       settings; the low trim grid reads five supply pairs, not nine.
+     - .ci/run prints its time: 23 min 59 s on a clean clone, 8 cores.
+   * - G1
+     - ``make procedure`` printed the first array (128 fingers at 4 mA) and
+       the README quoted it.
+     - minor
+     - The procedure takes 160 fingers at 7 mA and the driver's gate swing
+       of 0.37 V; the README quotes its lines and gives the reason for
+       250 ohm against its 197 ohm.
+     - ``make procedure`` on the tables of ``make tables``, its lines quoted
+       in the README, "Design procedure" (160 fingers at 7 mA, 197 ohm,
+       12.8 dBm at the drain).
+   * - G2
+     - The power sweep reached 3 dB compression only on its last level at
+       one crossing; a corner with less compression would give no figure.
+     - minor
+     - A coarse start and a longer range in each setting; every run prints
+       how far it went past 3 dB compression, and sweep_reach and
+       low_sweep_reach hold it to at least 2 dB.
+     - sweep_reach (worst 5.34 dB at tt) and low_sweep_reach (worst 3.96 dB at tt) at
+       every corner in CI; every crossing of ``make crossings`` in
+       doc/crossings.md (least 2.95 dB in the high setting and 2.74 dB in the low one, both at ff_3v0_hot).
+   * - G3
+     - jiatrimpa/whole.py.orig was committed.
+     - minor
+     - Removed; patches apply only to copies.
+     - ``git ls-files`` holds no ``*.orig`` file.

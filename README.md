@@ -6,8 +6,9 @@ chip on SKY130. It delivers +10 dBm into 50 ohms from a 3.3 V rail, with a
 off-core tuned network, and its quiescent current is set by replica fingers in
 the array and trimmed in production by a 5-bit current DAC, so gain and
 efficiency hold over process. A low power setting, selected through the same
-register, gives 0 dBm and more at 1 dB compression for under 20 mW from both
-rails, through the same pins, board network and trim.
+register, gives at least 0 dBm at 1 dB compression at every corner and takes
+under 20 mW from both rails with 0 dBm at the load at tt, against 42 mW in
+the high setting, through the same pins, board network and trim.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The
 output array is drawn (`layout/jtp_out.py`) and every bench simulates its
@@ -54,10 +55,14 @@ its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
 ## Results
 
 The figures come from `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a
-clean clone of @CICOMMIT@ (build/signoff/jiatrimpa/spec/values.csv and the
-benches' logs, CI @CITIME@ on 8 cores), with the drawn and extracted
-jtp_out and the other blocks as schematics. That run ended in @VERDICT@.
-The trim target is 7 mA in the high setting, and iq_trim and low_iq_trim
+clean clone of commit 7bdb91b (build/signoff/jiatrimpa/spec/values.csv and the
+benches' logs, CI 23 min 59 s on 8 cores), with the drawn and extracted
+jtp_out and the other blocks as schematics. That run ended in SIGNOFF OPEN
+for signoff/jiatrimpa.toml: all 32 items of its spec check passed at every
+corner (the PAE stretch target, which gates nothing, is missed at ss_hot),
+and five of its seven planted faults were caught; the two that their row
+does not catch stand in signoff/pending. signoff/jtp_out.toml ended in
+SIGNOFF PASS. The trim target is 7 mA in the high setting, and iq_trim and low_iq_trim
 cover 20 mismatch samples at each of tt, ss_hot and ff_cold. The
 schematic-array column (`make schematic`) was not run for these tables.
 
@@ -69,10 +74,10 @@ schematic-array column (`make schematic`) was not run for these tables.
 | psat | at least 10 dBm | 11.40 dBm | tt | 1.40 dB | 11.40 dBm |
 | drain_efficiency | at least 30 % | 35.1 % | ss_hot | 5.1 % | 41.4 % |
 | gain | at least 15 dB | 20.63 dB | ss_hot | 5.63 dB | 20.77 dB |
-| iq_trim | at most 8 % | @IQ_WORST@ | @IQ_WHERE@ | @IQ_MARGIN@ | @IQ_TT@ |
+| iq_trim | at most 8 % | 2.03 % | ff_cold, sample 6 | 5.97 % | 1.54 % (20 samples) |
 | stability | mu at least 1 | 1.106 | ff_cold | 0.106 | 1.111 |
 | supply_power | at most 70 mW | 53.3 mW | tt | 16.7 mW | 53.3 mW |
-| drain_peak | at most 7.5 V | 6.86 V | ff_cold | 0.64 V | 6.25 V |
+| drain_peak | at most 7.5 V | 6.86 V | ff_cold | 0.64 V | 6.26 V |
 | harmonic2 (stretch) | at least 30 dB | 40.0 dB | ff_cold | 10.0 dB | 42.5 dB |
 | pae (stretch) | at least 25 % | 22.1 % | ss_hot | missed by 2.9 % | 25.5 % |
 | function_typical | at least 10 dBm | 10.64 dBm | tt | 0.64 dB | 10.64 dBm |
@@ -81,7 +86,7 @@ schematic-array column (`make schematic`) was not run for these tables.
 | startup_current | 0.9 to 1.1 | 1.000 | every corner | 0.1 | 1.000 |
 | reference_settled | at most 1 % | 6.2e-9 % | ss_hot | 1 % | 4.8e-9 % |
 | model_p1db | at most 1 dB | 0.73 dB | ss_cold | 0.27 dB | 0.59 dB |
-| sweep_reach | at least 2 dB past 3 dB compression | 4.34 dB | tt | 2.34 dB | 4.34 dB |
+| sweep_reach | at least 2 dB past 3 dB compression | 5.34 dB | tt | 3.34 dB | 5.34 dB |
 | logic_bench | 0 failures | 0 of 5535 checks | | | |
 | logic_reset | 0 unknown outputs | 0 of 24 | | | |
 | flow rows | no violation, no negative slack, 5 % derate | 0, 0.308 ns | fast corner, hold | 0.308 ns | |
@@ -103,14 +108,14 @@ its corner.
 | low_p1db | at least 0 dBm | 2.93 dBm | ss_hot | 2.93 dB | 6.69 dBm |
 | low_gain | at least 10 dB | 13.19 dB | ss_hot | 3.19 dB | 13.47 dB |
 | low_stability | mu above 1, 100 MHz to 3 GHz | 1.105 | ss_hot | 0.105 | 1.110 |
-| low_drain_peak | at most 7.5 V | 6.04 V | ff_cold | 1.46 V | 5.40 V |
+| low_drain_peak | at most 7.5 V | 6.06 V | ff_cold | 1.44 V | 5.41 V |
 | low_supply_power | at most 20 mW with 0 dBm at the load, tt | 19.73 mW | tt | 0.27 mW | 19.73 mW |
-| low_iq_trim | at most 8 % | @LIQ_WORST@ | @LIQ_WHERE@ | @LIQ_MARGIN@ | @LIQ_TT@ |
+| low_iq_trim | at most 8 % | 7.47 % | ss_hot, sample 18 | 0.53 % | 5.16 % (20 samples) |
 | low_driver_share | at most 60 % of the driver's bias as peak signal current at 0 dBm out | 58.7 % | ss_hot | 1.3 % | 56.4 % |
 | low_driver_bias | at most 10 % over -40 to 85 C | 4.71 % | ff_cold | 5.29 % | 2.56 % |
 | mode_switch | within 0.1 dB in at most 2 us, both directions | 0.158 us | ff_cold, to high | 1.84 us | 0.090 us |
 | mode_switch_drain | at most 7.5 V through each change | 6.46 V | ff_cold | 1.04 V | 5.88 V |
-| low_sweep_reach | at least 2 dB past 3 dB compression | 2.96 dB | tt | 0.96 dB | 2.96 dB |
+| low_sweep_reach | at least 2 dB past 3 dB compression | 3.96 dB | tt | 1.96 dB | 3.96 dB |
 
 The supply power with 0 dBm at the load is printed at every corner: 19.73 mW
 at tt, 17.84 mW at ss_hot, 17.00 mW at ss_cold and 21.86 mW at ff_cold, from
@@ -129,11 +134,12 @@ The plot comes from `make power` (the power bench at tt in both settings).
 ### Both settings
 
 The trim bench also prints each rail's share of Iq at the trimmed code:
-@SHARES@. The whole bench prints the reference current's shift under rated
+at most 0.62 % over 1.62 to 1.98 V and 0.51 % over 3.0 to 3.6 V in the
+high setting, and 0.59 % and 2.41 % in the low one, over the 60 samples. The whole bench prints the reference current's shift under rated
 drive (`iref_drive_pct`, at most 0.0021 % in size) and the sparam bench S11
 at 850 MHz (-8.9 dB at ff_cold to -13.2 dB at ss_cold in the high setting,
 -8.7 to -11.9 dB in the low one). `signoff run signoff/jtp_out.toml` ends in
-@JTPOUT@ (drc, lvs, extraction and the replica ratios of the drawn array,
+SIGNOFF PASS (drc, lvs, extraction and the replica ratios of the drawn array,
 98.49 by 27.74 um, 2732 um^2). The crossings outside the four corners are in
 doc/crossings.md, and the drive sweep that chose 160 fingers at 7 mA is in
 doc/failures.md. The rows not met stand in `signoff/pending`: the PAE

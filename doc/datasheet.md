@@ -52,7 +52,7 @@ schematics, unless the row says otherwise.
 The drain supply is 3.0 to 3.6 V and the temperature range -40 to 85 C. The
 drain must not exceed 7.5 V peak for reliability, well inside the device's
 10.5 V rating. Over the whole drive sweep, which runs past saturation, the
-highest drain peak is 6.86 V (ff_cold, 3.6 V) in the high setting and 6.04 V
+highest drain peak is 6.86 V (ff_cold, 3.6 V) in the high setting and 6.06 V
 in the low one.
 
 ## Application circuit
@@ -81,7 +81,7 @@ held: mu stays above 1.10 from 100 MHz to 3 GHz at every corner.
 ## Results
 
 From `signoff run signoff/jiatrimpa.toml` in `.ci/run` on a clean clone of
-@CICOMMIT@ (build/signoff/jiatrimpa/spec/values.csv, the same run as the
+commit 7bdb91b (build/signoff/jiatrimpa/spec/values.csv, the same run as the
 README's tables). The trim target is 7 mA in the high setting, trimmed at
 27 C, 3.3 V and 1.8 V.
 
@@ -91,10 +91,10 @@ README's tables). The trim target is 7 mA in the high setting, trimmed at
 | Saturated power (3 dB compression) | at least 10 dBm, tt | 11.40 dBm | tt | 1.40 dB | 11.40 dBm |
 | Drain efficiency at saturation | at least 30 % | 35.1 % | ss_hot | 5.1 % | 41.4 % |
 | Small-signal gain, 50 ohm to 50 ohm | at least 15 dB | 20.63 dB | ss_hot | 5.63 dB | 20.77 dB |
-| Trimmed Iq error, 60 mismatch samples | at most 8 % | @IQ_WORST@ | @IQ_WHERE@ | @IQ_MARGIN@ | @IQ_TT@ |
+| Trimmed Iq error, 60 mismatch samples | at most 8 % | 2.03 % | ff_cold, sample 6 | 5.97 % | 1.54 % (20 samples) |
 | Stability mu, 100 MHz to 3 GHz | above 1 | 1.106 | ff_cold | 0.106 | 1.111 |
 | Supply power at saturation | at most 70 mW, tt | 53.3 mW | tt | 16.7 mW | 53.3 mW |
-| Drain peak over the sweep | at most 7.5 V | 6.86 V | ff_cold | 0.64 V | 6.25 V |
+| Drain peak over the sweep | at most 7.5 V | 6.86 V | ff_cold | 0.64 V | 6.26 V |
 | Second harmonic (stretch) | at least 30 dBc | 40.0 dBc | ff_cold | 10.0 dB | 42.5 dBc |
 | PAE at saturation (stretch) | at least 25 % | 22.1 % | ss_hot | missed by 2.9 % | 25.5 % |
 | Output at rated drive, whole circuit | at least 10 dBm, tt | 10.64 dBm | tt | 0.64 dB | 10.64 dBm |
@@ -132,9 +132,9 @@ CI run:
 | Output power at 1 dB compression | at least 0 dBm | 2.93 dBm | ss_hot | 2.93 dB | 6.69 dBm |
 | Small-signal gain, 50 ohm to 50 ohm | at least 10 dB | 13.19 dB | ss_hot | 3.19 dB | 13.47 dB |
 | Stability mu, 100 MHz to 3 GHz | above 1 | 1.105 | ss_hot | 0.105 | 1.110 |
-| Drain peak over the sweep | at most 7.5 V | 6.04 V | ff_cold | 1.46 V | 5.40 V |
+| Drain peak over the sweep | at most 7.5 V | 6.06 V | ff_cold | 1.44 V | 5.41 V |
 | Supply power, both rails, 0 dBm at the load | at most 20 mW, tt | 19.73 mW | tt | 0.27 mW | 19.73 mW |
-| Trimmed Iq error, 60 mismatch samples | at most 8 % | @LIQ_WORST@ | @LIQ_WHERE@ | @LIQ_MARGIN@ | @LIQ_TT@ |
+| Trimmed Iq error, 60 mismatch samples | at most 8 % | 7.47 % | ss_hot, sample 18 | 0.53 % | 5.16 % (20 samples) |
 | Driver's peak signal current at 0 dBm out, of its bias | at most 60 % | 58.7 % | ss_hot | 1.3 % | 56.4 % |
 | Driver bias over -40 to 85 C | at most 10 % | 4.71 % | ff_cold | 5.29 % | 2.56 % |
 | Change of setting under rated drive, to 0.1 dB | at most 2 us, both ways | 0.158 us | ff_cold, to high | 1.84 us | 0.090 us |
@@ -231,10 +231,13 @@ setting, and with the same code to 1.57 mA in the low one.
    as the link needs.
 
 Untrimmed (code 16), the 60 mismatch samples of the trim bench lie between
--20.0 % (ss_hot) and +25.1 % (ff_cold) of the target, and the trimmed codes
-between 8 and 25 (tt 14 to 19, ss_hot 19 to 25, ff_cold 8 to 12), with at
-least six codes to spare at either end. After trimming, Iq stays within
-2 % of the target over 3.0 to 3.6 V and 1.62 to 1.98 V at 27 C. The trim
+-22.6 % (ss_hot) and +28.8 % (ff_cold) of the target, and the trimmed codes
+between 7 and 27 (tt 13 to 20, ss_hot 18 to 27, ff_cold 7 to 13), with at
+least four codes to spare at either end (trim bench in the CI run above).
+After trimming, Iq stays within 2.03 % of the target over 3.0 to 3.6 V and
+1.62 to 1.98 V at 27 C. In the low setting, at the same codes, Iq lies
+between 1.46 and 1.62 mA at the trim supplies and within 7.47 % of 1.57 mA
+over the supply extremes, and moves by up to 2.41 % over 3.0 to 3.6 V. The trim
 transfer over temperature, from the trim search deck at tt, is in
 doc/records.md; the reference is PTAT, so Iq falls at -40 C and rises at
 85 C with the same code:

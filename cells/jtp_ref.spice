@@ -85,12 +85,14 @@ xmsc ibias pcas ss vdd18 sky130_fd_pr__pfet_01v8_lvt w=35 l=1 nf=7 ad=5.8 as=5.8
 * pselect, and makes up its 60 fingers.
 * A group is switched between its fingers and their cascodes while its gates
 * stay on their line, so a change of setting takes little charge from pbias,
-* pctat or pcas. Settling of ibias to 1 % after a change of setting took
-* 450 ns at code 0 with idle gates pulled to vdd18, and 210 ns at code 31 with
-* the switches below the cascodes, where the idle cascode's channel fills from
-* pcas. This way it took 125 ns and 51 ns (jtp_ref into jtp_drv at tt and
-* 27 C, with groups of 1.5 fingers a code step; the groups of 3 were run
-* through the whole bench's changes of setting only).
+* pctat or pcas. With groups of 1.5 fingers a code step, the driver's current
+* settled to 1 % after a change of setting in 450 ns at code 0 with idle gates
+* pulled to vdd18, and 210 ns at code 31 with the switches below the
+* cascodes, where the idle cascode's channel fills from pcas. As built, with
+* groups of 3, it settles after the change to the low setting in 334 ns at
+* code 0, 114 ns at code 7, 6 ns at code 16, 66 ns at code 27 and 55 ns at
+* code 31 (bias bench at tt and 27 C, 10 ns steps), against the 2 us that
+* mode_switch allows.
 * Switches are regular pfets of 16/0.3 a finger. Their drop of about 1 mV
 * leaves the high ibias 0.03 % below that of fingers without switches at tt,
 * and idle switches of 8/0.15 a finger leaked 0.16 % into ibias at ff and

@@ -399,3 +399,61 @@ are from the clean-clone ``.ci/run`` of commit 7bdb91b.
      - minor
      - Removed; patches apply only to copies.
      - ``git ls-files`` holds no ``*.orig`` file.
+
+Review of the low setting as built
+----------------------------------
+
+The low setting as landed was read block by block against its clean-clone
+CI (commit 7bdb91b) and its ``make crossings`` run. Every low row holds at
+the four corners; these are the findings beyond that. B1 to B3 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - At ss_hot_rc_low, ss_cold_rc_low and ff_3v0_hot the low driver's
+       peak signal current at 0 dBm out is 63.9 to 68.9 % of its bias,
+       over the 60 % that L1 holds at the four corners; low P1dB holds at
+       3.18 dBm or more.
+     - serious
+     - Open: the low bias follows the trim code, which carries the
+       resistor corner and the array's threshold together, and at these
+       crossings they part (code 10, about 5.2 mA). A driver bias that
+       follows the driver's own process is the fix, not built.
+     - ``make crossings`` (doc/crossings.md, with the notes of
+       benches/crossings_notes.txt).
+   * - B2
+     - Two planted slips in the setting's switching are not caught by
+       low_gain: the driver's source switch on in the low setting (10.56 dB
+       at ss_hot) and its switched load closed (13.38 against 13.47 dB at
+       tt).
+     - serious
+     - Open: the first is caught by low_supply_power (23.65 mW at tt), and
+       a third slip, the driver-bias gate select swapped, by
+       low_driver_bias on the bias bench. A short bench's row on the low
+       driver's current is the fix, not built.
+     - faults stage of CI; both misses listed in signoff/pending.
+   * - B3
+     - Thin margins: low_supply_power 0.27 mW, low_iq_trim 0.53 % (ss_hot,
+       sample 18), low_driver_share 1.3 % (ss_hot); the 15 mW aim missed by
+       4.7 mW.
+     - minor
+     - Open: the driver takes about 10.5 mW for the gate of all 160
+       fingers with Miller (doc/failures.md).
+     - CI's low rows (README, "Low setting").
+   * - B4
+     - jtp_ref's comment gave the bias's settling after a change of setting
+       for groups of 1.5 fingers a code step, not the built groups of 3.
+     - minor
+     - Measured again and the comment replaced: 334 ns at code 0, 114 ns at
+       code 7, 66 ns at code 27 and 55 ns at code 31, against 2 us.
+     - ``signoff sim signoff/jiatrimpa.toml bias --corner tt --at code=N``
+       for N = 0, 7, 16, 27 and 31, the driver's current read from
+       bias_27.txt after the step at 4 us.
+

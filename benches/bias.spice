@@ -1,5 +1,7 @@
 * jiatrimpa bias: driver current in both settings at -40, 27 and 85 C
 
+.include benches/trim_drive.spice
+
 * supplies, ramped at power-up
 * The driver has its own source, so its current is read apart from the
 * reference's.
@@ -12,16 +14,7 @@ vdrv18 vdd18_driver 0 pwl(0 0 1u {vdd18})
 ben en 0 v = v(vdd18)
 vstep step 0 pwl(0 0 4u 0 4.001u 1)
 blow low 0 v = v(vdd18) * v(step)
-b0 s0 0 v = v(vdd18) * ({floor(code/1)-2*floor(code/2)})
-b1 s1 0 v = v(vdd18) * ({floor(code/2)-2*floor(code/4)})
-b2 s2 0 v = v(vdd18) * ({floor(code/4)-2*floor(code/8)})
-b3 s3 0 v = v(vdd18) * ({floor(code/8)-2*floor(code/16)})
-b4 s4 0 v = v(vdd18) * ({floor(code/16)-2*floor(code/32)})
-r0 s0 t0 1k
-r1 s1 t1 1k
-r2 s2 t2 1k
-r3 s3 t3 1k
-r4 s4 t4 1k
+xtrim vdd18 0 t0 t1 t2 t3 t4 jtp_trim_drive code={code}
 
 * reference and driver
 xref vdd18 0 en low t0 t1 t2 t3 t4 pbias pcas ibias jtp_ref

@@ -128,8 +128,6 @@ def read_trace(path):
     current = vectors["iref_ua"]
     if np.iscomplexobj(current):
         raise StartupError(f"{path}: iref_ua is complex, expected a transient trace")
-    if len(time) < 2:
-        raise StartupError(f"{path}: a single time point, expected a transient trace")
     steps = np.diff(time)
     if np.any(steps < 0):
         row = int(np.argmax(steps < 0)) + 2

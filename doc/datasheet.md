@@ -261,8 +261,9 @@ AM-AM and AM-PM at three corners are in doc/records.md:
 The array is drawn by layout/jtp_out.py: 160 fingers in two mirrored rows,
 the replica fingers at the centroid, dummies at the row ends, a substrate tap
 ring, gate feeds from both ends and the drain bus on metal 2 and above. It
-is clean in DRC, matches its schematic in LVS, and covers 98.49 x 27.74 um
-(`signoff run signoff/jtp_out.toml`). The 4 fixed and 16 low-setting replica
+is clean in DRC and matches its schematic in LVS (`signoff run
+signoff/jtp_out.toml` in the CI run above, which gives 2732 um^2), and
+covers 98.49 x 27.74 um (printed by layout/jtp_out.py in the same run). The 4 fixed and 16 low-setting replica
 fingers share the centroid, each group with its own source line.
 
 ![jtp_out layout](jtp_out.png)

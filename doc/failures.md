@@ -444,7 +444,12 @@ latches. The next clean-clone CI spent 772 s in the spec stage and 20 min
 That run also shortened each supply pair of the trim grid from 2.5 to 2 us,
 and one ss_hot sample then moved 0.2 % between the two windows after the
 step from 1.98 to 1.62 V, over the 0.2 % that the bench accepts. The pairs
-are back at 2.5 us.
+are back at 2.5 us. With 2.5 us a pair the next CI stopped every trim
+run: the low grid's last pair end came to 4 us + 4 x 2.5 us =
+1.4000000000000001e-05 s in floating point, past the run's printed stop of
+1.4e-05 s, so its last window lay outside the data. Pair ends are now
+rounded to whole ns (tests/test_trim.py checks that the last end equals its
+printed stop for both pair lists).
 
 ## Startup trace with a repeated time
 

@@ -70,10 +70,3 @@ rsource drive rfin 50
 .subckt jtp_load out gnd
 rload out gnd 50
 .ends jtp_load
-
-* mismatched load: a resistor behind a lossless 50 ohm line
-* jiatrimpa/mismatch.py gives r and td for each reflection coefficient.
-.subckt jtp_mismatch out gnd params: r=50 td=588p
-tline out gnd far gnd z0=50 td={td}
-rend far gnd {r}
-.ends jtp_mismatch

@@ -1,6 +1,7 @@
 """Model bench: block runs at the corner, the model's compression, and a transistor check."""
 
 import json
+import math
 import os
 import sys
 from dataclasses import asdict
@@ -19,21 +20,36 @@ def main():
               file=sys.stderr)
         return 1
     header, netlist, workdir = (Path(os.environ[name]) for name in names)
+    # signoff passes the setting as a number, such as 1.0
+    setting = os.environ.get("SIGNOFF_LOW", "0")
+    try:
+        low = float(setting)
+    except ValueError:
+        low = math.nan
+    if low not in (0.0, 1.0):
+        print(f"model bench: SIGNOFF_LOW = '{setting}', expected 0 or 1", file=sys.stderr)
+        return 1
+    low = int(low)
 
+    # The low setting runs at the code of the high setting's trim, as the part does.
+    trimmed = None
     try:
         code, search = trim.search_code(header, netlist, workdir)
-        grid = trim.grid_iq(header, netlist, code, workdir)
-        vdd18_share, vdd_share = trim.rail_shares(grid)
-        trimmed = model.trim_model(search, trim.TARGET, vdd18_share, vdd_share)
-        blocks = model.measure_blocks(header, netlist, code, workdir)
+        if not low:
+            grid = trim.grid_iq(header, netlist, code, workdir)
+            vdd18_share, vdd_share = trim.rail_shares(grid)
+            trimmed = model.trim_model(search, trim.TARGET, vdd18_share, vdd_share)
+        blocks = model.measure_blocks(header, netlist, code, workdir, low)
         result = model.compression(blocks)
         p1db_transistors, levels = model.check_on_transistors(
-            header, netlist, code, blocks, result.p1db_input_dbm, workdir)
+            header, netlist, code, blocks, result.p1db_input_dbm, workdir, low)
     except (trim.TrimError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"trim code {code}, I_u {trimmed.unit_a * 1e6:.3f} uA, offset {trimmed.offset_a * 1e6:+.2f} uA")
+    print(f"{'low' if low else 'high'} setting, trim code {code}")
+    if trimmed:
+        print(f"I_u {trimmed.unit_a * 1e6:.3f} uA, offset {trimmed.offset_a * 1e6:+.2f} uA")
     for device in blocks.embedding.devices:
         print(f"{device.name}: V_GS {device.gate_bias:.4f} V, V_DS {device.drain_bias:.4f} V, "
               f"I_D {device.bias_current * 1e3:.3f} mA, g_m {device.gm * 1e3:.2f} mS")
@@ -50,19 +66,21 @@ def main():
         "model_psat_dbm": result.psat_dbm,
         "model_eff_sat_pct": result.eff_sat_pct,
         "model_gain_db": result.gain_db,
-        "model_iq_err_pct": trimmed.error_pct,
         "model_noise_dbm_hz": model.noise_floor_dbm_hz(blocks.noise_v2_hz),
     }
+    if trimmed:
+        figures["model_iq_err_pct"] = trimmed.error_pct
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "low": low,
         "code": code,
         "figures": figures,
         "bias": {device.name: {"vgs": device.gate_bias, "vds": device.drain_bias,
                                "id": device.bias_current} for device in blocks.embedding.devices},
-        "trim": asdict(trimmed),
+        "trim": asdict(trimmed) if trimmed else None,
         "search_iq_a": [float(value) for value in search],
         "drive": [asdict(point) for point in result.points],
         "check": [level._asdict() for level in levels],

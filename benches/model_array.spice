@@ -7,9 +7,10 @@
 vds drain 0 0
 vgs gate 0 0
 vrep rep 0 0
-xout drain gate rep 0 0 0 src_low jtp_out
-* low-setting replica fingers off, as in the high setting
-rlow src_low 0 1g
+vbody body 0 0
+xout drain gate rep 0 body 0 src_low jtp_out
+* low-setting replica fingers, off in the high setting and on in the low one
+rlow src_low 0 {{replica_low_ohm}}
 
 .control
 set num_threads=1
@@ -21,5 +22,19 @@ wrdata model_array.txt v(drain) v(gate) i(vds)
 * replica fingers, diode-connected
 dc vrep 0 {{vgs_stop}} {{vgs_step}}
 wrdata model_replica.txt v(rep) i(vrep)
+
+* body effect of both, from the body {{body_step}} V above and below the source
+* The array sits at 3.3 V of drain, near its bias.
+alter vds dc = 3.3
+alter vbody dc = {{body_step}}
+dc vgs 0 {{vgs_stop}} {{vgs_step}}
+wrdata model_body_array_up.txt v(gate) i(vds)
+dc vrep 0 {{vgs_stop}} {{vgs_step}}
+wrdata model_body_replica_up.txt v(rep) i(vrep)
+alter vbody dc = -{{body_step}}
+dc vgs 0 {{vgs_stop}} {{vgs_step}}
+wrdata model_body_array_down.txt v(gate) i(vds)
+dc vrep 0 {{vgs_stop}} {{vgs_step}}
+wrdata model_body_replica_down.txt v(rep) i(vrep)
 .endc
 .end

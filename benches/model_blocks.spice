@@ -13,7 +13,10 @@ vvdd18 vdd18 0 {vdd18}
 * amplifier in its application circuit, trimmed code
 xboard vdd vdd18 0 en low t0 t1 t2 t3 t4 rfin load drain chip_vdd18 chip_vss jtp_board
 xtrim vdd18 0 t0 t1 t2 t3 t4 jtp_trim_drive sweep=0 code={{code}}
-rlow low 0 1k
+
+* setting, from the board's 1.8 V as in the power bench, 1 for the low setting
+blow lows 0 v = v(vdd18) * {{low}}
+rlow lows low 1k
 ven ens chip_vss {vdd18}
 ren ens en 1k
 
@@ -26,6 +29,9 @@ xload load 0 jtp_load
 idriver xboard.xcore.xdrv.d1 chip_vss dc 0 ac 0
 iarray xboard.core_drain xboard.chip_src dc 0 ac 0
 ireplica xboard.xcore.rep xboard.chip_src dc 0 ac 0
+
+* test current into the load, for other loads than 50 ohm
+iload 0 load dc 0 ac 0
 
 .control
 set num_threads=1
@@ -52,6 +58,10 @@ echo gate $&gate >> model_op.txt
 echo src $&src >> model_op.txt
 echo drain $&drain >> model_op.txt
 echo rep $&replica >> model_op.txt
+let supply_current = -i(vvdd)
+let supply18_current = -i(vvdd18)
+echo supply_current $&supply_current >> model_op.txt
+echo supply18_current $&supply18_current >> model_op.txt
 
 * output noise at f0
 noise v(load) vdrive lin 1 {{f0}} {{f0}}
@@ -63,37 +73,51 @@ alter @vdrive[acmag] = 1
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
+alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_source_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_source_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_source_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_source_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 1
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
+alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_driver_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_driver_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_driver_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_driver_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 1
 alter @ireplica[acmag] = 0
+alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_array_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_array_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_array_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_array_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 1
+alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_replica_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_replica_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_replica_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load)
+wrdata model_ac_replica_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+
+alter @vdrive[acmag] = 0
+alter @idriver[acmag] = 0
+alter @iarray[acmag] = 0
+alter @ireplica[acmag] = 0
+alter @iload[acmag] = 1
+ac lin 1 1e3 1e3
+wrdata model_ac_load_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+ac lin {{harmonics}} {{f0}} {{top}}
+wrdata model_ac_load_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
 
 .endc
 .end

@@ -3,7 +3,7 @@
 .include {{header}}
 .include {{netlist}}
 
-* driver alone, high setting
+* driver alone, in the setting of the run
 * The drain is forced through the probe and the gate set through the bias pin.
 * The channel current is read off both parts' devices, because the loads carry
 * current from the 1.8 V pin, which also feeds the setting inverter.
@@ -13,7 +13,8 @@ vprobe supply xdrv.d1 0
 vgs ibias 0 0
 rin rfin 0 1meg
 rout gate 0 1meg
-xdrv vdd18 0 rfin gate ibias 0 jtp_drv
+vlow low 0 {{low_v}}
+xdrv vdd18 0 rfin gate ibias low jtp_drv
 
 .control
 set num_threads=1

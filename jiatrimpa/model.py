@@ -2,13 +2,14 @@
 
 import cmath
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
+from jiatrimpa import mismatch as mismatches
 from jiatrimpa import powersweep, trim
 from jiatrimpa.spicedata import SpiceDataError, read_wrdata, run_deck
 
@@ -116,6 +117,38 @@ def read_replica_table(path):
     return DeviceTable(voltage, drains, np.repeat(current[:, None], len(drains), axis=1))
 
 
+BODY_STEP_V = 0.02
+
+
+def read_body(up_path, down_path, voltage, current, sign):
+    """g_mb against gate voltage, from DC sweeps with the body above and below the source."""
+    try:
+        up = read_wrdata(up_path, [voltage, current])
+        down = read_wrdata(down_path, [voltage, current])
+    except SpiceDataError as error:
+        raise ModelError(str(error)) from None
+    gate = up[voltage]
+    if len(gate) < 4 or np.any(np.diff(gate) <= 0):
+        raise ModelError(f"{up_path}: the gate voltage must rise strictly over at least 4 points")
+    if len(down[voltage]) != len(gate) or not np.allclose(down[voltage], gate, atol=1e-6):
+        raise ModelError(f"{down_path}: the gate voltages differ from {Path(up_path).name}")
+    return gate, sign * (up[current] - down[current]) / (2 * BODY_STEP_V)
+
+
+def body_coefficient(body, device_table, gate, drain):
+    """g_mb / g_m at a bias, g_mb read from its sweep and g_m from the table."""
+    voltages, conductance = body
+    if not voltages[0] <= gate <= voltages[-1]:
+        raise ModelError(f"gate bias {gate:.4g} V lies outside the body sweep")
+    gm = device_table.transconductance(gate, drain)
+    if not gm > 0:
+        raise ModelError(f"g_m {gm:g} S at {gate:.4g} V, so no body coefficient")
+    ratio = float(np.interp(gate, voltages, conductance)) / gm
+    if not 0 <= ratio < 1:
+        raise ModelError(f"body coefficient {ratio:.3g} at {gate:.4g} V lies outside 0 to 1")
+    return ratio
+
+
 def read_values(path, wanted):
     """A file of 'name value' lines, as the decks echo them. Every wanted name must be there."""
     path = Path(path)
@@ -150,12 +183,17 @@ PORTS = ("gs", "ds")
 
 @dataclass(frozen=True)
 class Device:
-    """A channel of the amplifier: its DC table and its operating point."""
+    """A channel of the amplifier: its DC table and its operating point.
+
+    A device with a body coefficient reads its table at v_gs + body v_bs, and
+    its gate bias holds that sum at the operating point.
+    """
 
     name: str
     table: DeviceTable
     gate_bias: float
     drain_bias: float
+    body: float = 0.0      # g_mb / g_m, for a source that is not the body
 
     # read once, because the harmonic solution asks for them at every iteration
     @cached_property
@@ -175,18 +213,22 @@ class Device:
 class Embedding:
     """Small-signal responses of the amplifier at its bias, at DC and each harmonic of f0.
 
-    Rows are the observed voltages: v_gs and v_ds of each device, then the load.
-    drive[n] is the response to 1 V open circuit at the source, and
+    Rows are the observed voltages: v_gs and v_ds of each device, the load,
+    then the probes (node voltages to ground that no device reads).
+    drive[n] is the response to 1 V open circuit at the source,
     current[n][:, k] the response to 1 A drawn from drain to source beside
-    device k, both with every device linearised as the simulator sees it.
+    device k, and load[n] the response to 1 A into the load node, each with
+    every device linearised as the simulator sees it.
     """
 
     devices: tuple
     drive: np.ndarray      # (harmonics + 1, rows)
     current: np.ndarray    # (harmonics + 1, rows, devices)
+    load: np.ndarray = None    # (harmonics + 1, rows)
+    probes: tuple = ()
 
     def __post_init__(self):
-        rows = 2 * len(self.devices) + 1
+        rows = 2 * len(self.devices) + 1 + len(self.probes)
         if self.drive.ndim != 2 or self.drive.shape[1] != rows:
             raise ModelError(f"the drive response needs {rows} rows")
         if self.current.shape != (self.drive.shape[0], rows, len(self.devices)):
@@ -194,7 +236,12 @@ class Embedding:
                 f"the current response has shape {self.current.shape}, expected "
                 f"{(self.drive.shape[0], rows, len(self.devices))}"
             )
-        if not (np.all(np.isfinite(self.drive)) and np.all(np.isfinite(self.current))):
+        if self.load is not None and self.load.shape != self.drive.shape:
+            raise ModelError(
+                f"the load response has shape {self.load.shape}, expected {self.drive.shape}"
+            )
+        responses = [self.drive, self.current] + ([] if self.load is None else [self.load])
+        if not all(np.all(np.isfinite(values)) for values in responses):
             raise ModelError("the small-signal responses hold a non-finite value")
 
     @property
@@ -208,16 +255,40 @@ class Embedding:
     def load_row(self):
         return 2 * len(self.devices)
 
+    def probe_row(self, name):
+        if name not in self.probes:
+            raise ModelError(f"the block runs hold no {name} voltage")
+        return self.load_row + 1 + self.probes.index(name)
+
 
 @dataclass(frozen=True)
 class Blocks:
-    """Everything the model takes from the block runs at one corner."""
+    """Everything the model takes from the block runs at one corner and setting.
+
+    load_admittance holds Y_L at DC and each harmonic, and None stands for the
+    50 ohm load that the block runs see.
+    """
 
     vdd: float
     vdd18: float
     embedding: Embedding
     output: int            # index of the output array among the devices
     noise_v2_hz: float = math.nan
+    load_admittance: tuple = None
+    supply_a: float = math.nan      # from the 3.3 V rail at the bias point
+    supply18_a: float = math.nan    # from the 1.8 V rail at the bias point
+    drain_v: float = math.nan       # drain pin to ground at the bias point
+    driver: int = None              # index of the driver among the devices
+
+    def admittances(self):
+        if self.load_admittance is None:
+            return np.full(self.embedding.harmonics + 1, 1 / LOAD_OHM, dtype=complex)
+        return np.asarray(self.load_admittance, dtype=complex)
+
+    def load_power(self, voltages, harmonic):
+        """Power into the load at one harmonic, |V_L|^2 Re(Y_L) / 2."""
+        conductance = self.admittances()[harmonic].real
+        return abs(voltages[harmonic, self.embedding.load_row]) ** 2 * conductance / 2
 
 
 # equations
@@ -242,8 +313,10 @@ class Solution:
 def harmonic_solution(embedding, drive, start=None, points=POINTS):
     """Node voltages at DC and each harmonic for an open-circuit drive amplitude.
 
-    Each channel's current i(v_gs, v_ds) is read from its table over one cycle.
-    What it draws beyond its linear part g_m v_gs + g_ds v_ds is fed back
+    Each channel's current i(v_gs, v_ds) is read from its table over one cycle,
+    with v_gs + (g_mb / g_m) v_bs in place of v_gs where the source is not
+    the body. What it draws beyond its linear part g_m v_gs + g_mb v_bs +
+    g_ds v_ds is fed back
     through the embedding, whose responses already hold that linear part:
 
         V[n] = drive H[n] + sum_k Z_k[n] R_k[n]
@@ -262,12 +335,18 @@ def harmonic_solution(embedding, drive, start=None, points=POINTS):
         values = voltages[:, row]
         return values[0].real + np.real(values[1:, None] * rotors[1:]).sum(axis=0)
 
+    body_row = None
+    if any(device.body for device in embedding.devices):
+        body_row = embedding.probe_row("body")
+
     damping, last_change = DAMPING, math.inf
     for _ in range(ITERATIONS):
         excess = np.zeros((harmonics + 1, len(embedding.devices)), dtype=complex)
         means = []
         for index, device in enumerate(embedding.devices):
             vgs = wave(embedding.row(index, "gs"))
+            if device.body:
+                vgs = vgs + device.body * wave(body_row)
             vds = wave(embedding.row(index, "ds"))
             current = device.table(device.gate_bias + vgs, device.drain_bias + vds)
             means.append(float(np.mean(current)))
@@ -309,7 +388,7 @@ def drive_points(blocks, levels_dbm):
         solution = harmonic_solution(embedding, drive, start)
         start = solution.voltages
         load = solution.voltages[1, embedding.load_row]
-        p_load = abs(load) ** 2 / (2 * LOAD_OHM)
+        p_load = blocks.load_power(solution.voltages, 1)
         mean = solution.currents[blocks.output]
         pout = dbm(p_load)
         points.append(DrivePoint(
@@ -420,8 +499,8 @@ def noise_floor_dbm_hz(noise_v2_hz, load_ohm=LOAD_OHM):
 
 # transistor check
 
-CHECK_BELOW_DB = 4
-CHECK_ABOVE_DB = 3
+CHECK_BELOW_DB = 2
+CHECK_ABOVE_DB = 2
 REFERENCE_BELOW_DB = 20
 LEVEL_CYCLES = 80
 LEAD_CYCLES = 120
@@ -504,21 +583,26 @@ def transistor_p1db(schedule, sweep):
 
 NODES = ["v(xboard.xcore.xdrv.g1)", "v(xboard.xcore.xdrv.d1)", "v(chip_vss)",
          "v(xboard.xcore.gate)", "v(xboard.chip_src)", "v(xboard.core_drain)",
-         "v(xboard.xcore.rep)", "v(load)"]
-EXCITATIONS = ["source", "driver", "array", "replica"]
+         "v(xboard.xcore.rep)", "v(load)", "v(rfin)", "v(drain)"]
+EXCITATIONS = ["source", "driver", "array", "replica", "load"]
+PROBES = ("rfin", "drain", "body")
+OP_NAMES = ["vdd", "vdd18", "driver_gate", "driver_drain", "vss", "gate", "src", "drain", "rep",
+            "supply_current", "supply18_current"]
 
 
 def _observed(data, path):
-    """Rows of the embedding: v_gs and v_ds of the driver, the array and the replica, then the load."""
-    g1, d1, vss, gate, src, drain, rep, load = (data[name] for name in NODES)
-    rows = np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src, rep - src, load]).T
-    if rows.ndim != 2 or rows.shape[1] != 7:
+    """Rows of the embedding: v_gs and v_ds of the driver, the array and the replica, the load,
+    then the input and the drain pin to ground and v_bs of the array and replica."""
+    g1, d1, vss, gate, src, drain, rep, load, rfin, pin = (data[name] for name in NODES)
+    rows = np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src, rep - src, load,
+                     rfin, pin, vss - src]).T
+    if rows.ndim != 2 or rows.shape[1] != 10:
         raise ModelError(f"{path}: unexpected table shape")
     return rows
 
 
 def read_responses(folder, harmonics=None):
-    """drive (n, rows) and current (n, rows, devices) from the AC runs, n = 0 near DC."""
+    """drive, current and load responses from the AC runs, harmonic 0 taken near DC."""
     harmonics = HARMONICS if harmonics is None else harmonics
     folder = Path(folder)
     tables = {}
@@ -539,29 +623,44 @@ def read_responses(folder, harmonics=None):
             rows.append(_observed(data, path))
         tables[excitation] = np.vstack(rows)
     drive = tables["source"]
-    current = np.stack([tables[name] for name in EXCITATIONS[1:]], axis=2)
-    return drive, current
+    current = np.stack([tables[name] for name in ("driver", "array", "replica")], axis=2)
+    return drive, current, tables["load"]
 
 
-def read_blocks(folder, driver_table, array_table, replica_table):
+def read_blocks(folder, driver_table, array_table, replica_table, array_body=None,
+                replica_body=None):
     """The three channels at their bias, the small-signal responses and the output noise.
 
     The replica fingers are diode-connected and share the array's source pin,
     so the carrier on that pin is rectified in them and moves the gate bias.
+    The array and the replica have their sources on that pin and their body
+    on the chip's ground, so each may take its g_mb sweep (read_body).
     """
     folder = Path(folder)
-    bias = read_values(folder / "model_op.txt", ["vdd", "vdd18", "driver_gate", "driver_drain",
-                                                  "vss", "gate", "src", "drain", "rep"])
+    bias = read_values(folder / "model_op.txt", OP_NAMES)
+    body_bias = bias["vss"] - bias["src"]
+
+    def on_source(name, table, gate, drain, body):
+        if body is None:
+            return Device(name, table, gate, drain)
+        coefficient = body_coefficient(body, table, gate, drain)
+        return Device(name, table, gate + coefficient * body_bias, drain, coefficient)
+
     devices = (
         Device("driver", driver_table, bias["driver_gate"] - bias["vss"],
                bias["driver_drain"] - bias["vss"]),
-        Device("array", array_table, bias["gate"] - bias["src"], bias["drain"] - bias["src"]),
-        Device("replica", replica_table, bias["rep"] - bias["src"], bias["rep"] - bias["src"]),
+        on_source("array", array_table, bias["gate"] - bias["src"], bias["drain"] - bias["src"],
+                  array_body),
+        on_source("replica", replica_table, bias["rep"] - bias["src"], bias["rep"] - bias["src"],
+                  replica_body),
     )
     for device in devices:
         if not device.bias_current > 0:
             raise ModelError(f"the {device.name} draws {device.bias_current:g} A at its bias")
-    drive, current = read_responses(folder)
+    for name in ("supply_current", "supply18_current"):
+        if not bias[name] > 0:
+            raise ModelError(f"model_op.txt: {name} {bias[name]:g} A, so a rail absorbs power")
+    drive, current, load = read_responses(folder)
     try:
         noise = read_wrdata(folder / "model_noise.txt", ["onoise_spectrum"])
     except SpiceDataError as error:
@@ -569,7 +668,132 @@ def read_blocks(folder, driver_table, array_table, replica_table):
     density = float(np.real(noise["onoise_spectrum"][0]))
     if not density > 0:
         raise ModelError(f"model_noise.txt: output noise density {density:g} is not positive")
-    return Blocks(bias["vdd"], bias["vdd18"], Embedding(devices, drive, current), 1, density ** 2)
+    return Blocks(bias["vdd"], bias["vdd18"], Embedding(devices, drive, current, load, PROBES), 1,
+                  density ** 2, supply_a=bias["supply_current"],
+                  supply18_a=bias["supply18_current"], drain_v=bias["drain"], driver=0)
+
+
+def read_folder(folder):
+    """The blocks of one corner and setting, read back from the folder of their runs."""
+    folder = Path(folder)
+    return read_blocks(
+        folder, read_driver_table(folder / "model_driver.txt"),
+        read_array_table(folder / "model_array.txt"),
+        read_replica_table(folder / "model_replica.txt"),
+        read_body(folder / "model_body_array_up.txt", folder / "model_body_array_down.txt",
+                  "v(gate)", "i(vds)", -1.0),
+        read_body(folder / "model_body_replica_up.txt", folder / "model_body_replica_down.txt",
+                  "v(rep)", "i(vrep)", -1.0),
+    )
+
+
+# other loads
+
+def with_load(blocks, mismatch):
+    """The blocks with the load of a mismatch at DC and each harmonic.
+
+    A load admittance Y_L in place of the present one is a current of
+    -dY V_L into the load node, so with z the response to 1 A there every
+    response c becomes c - z dY c_L / (1 + dY z_L).
+    """
+    embedding = blocks.embedding
+    if embedding.load is None:
+        raise ModelError("the block runs hold no response to a current into the load")
+    frequencies = F0 * np.arange(embedding.harmonics + 1)
+    try:
+        impedances = [complex(mismatch.impedance(frequency)) for frequency in frequencies]
+    except mismatches.MismatchError as error:
+        raise ModelError(f"load {mismatch.label}: {error}") from None
+    # an open load, such as a series capacitor at DC, has no admittance
+    target = np.array([0j if cmath.isinf(impedance) else 1 / impedance for impedance in impedances])
+    if not np.all(np.isfinite(target)):
+        raise ModelError(f"load {mismatch.label} has no finite admittance at every harmonic")
+    change = target - blocks.admittances()
+    row = embedding.load_row
+    response = embedding.load
+    denominator = 1 + change * response[:, row]
+    if np.any(np.abs(denominator) < 1e-9):
+        raise ModelError(f"load {mismatch.label} resonates with the output at a harmonic")
+
+    def update(columns):
+        return columns - response * (change * columns[:, row] / denominator)[:, None]
+
+    current = np.stack([update(embedding.current[:, :, index])
+                        for index in range(len(embedding.devices))], axis=2)
+    loaded = Embedding(embedding.devices, update(embedding.drive), current,
+                       response / denominator[:, None], embedding.probes)
+    noise = blocks.noise_v2_hz if not np.any(change) else math.nan
+    return replace(blocks, embedding=loaded, noise_v2_hz=noise, load_admittance=tuple(target))
+
+
+RAMP_STEP_DB = 3.0
+RAMP_STEPS = 6
+
+
+@dataclass(frozen=True)
+class LoadPoint:
+    available_dbm: float
+    pout_dbm: float
+    gain_db: float
+    pin_dbm: float
+    pdc_mw: float
+    drain_efficiency_pct: float
+    pae_pct: float
+    vd_peak_v: float
+    h2_dbc: float
+
+
+def load_point(blocks, mismatch, available_dbm):
+    """Output, efficiency, drain peak and second harmonic at one load and drive.
+
+    PAE is (P_out - P_in) over the DC power that the model accounts for: both
+    rails' currents at the bias point, plus the rise of the array's mean
+    current on the 3.3 V rail and of the driver's on the 1.8 V rail. The
+    reference, the DAC, the replica's feed and the trim pins are held at their
+    bias. Blocks that name no driver hold the 1.8 V rail at its bias.
+    """
+    loaded = with_load(blocks, mismatch)
+    embedding = loaded.embedding
+    for name, value in (("supply current", loaded.supply_a), ("1.8 V supply current", loaded.supply18_a),
+                        ("drain voltage", loaded.drain_v)):
+        if not math.isfinite(value):
+            raise ModelError(f"the blocks hold no bias {name}")
+
+    # The solution is carried up from well below the drive, which converges
+    # faster than a start from the linear answer at full drive.
+    solution = None
+    for step in range(RAMP_STEPS, -1, -1):
+        drive = open_circuit_amplitude(available_dbm - step * RAMP_STEP_DB)
+        solution = harmonic_solution(embedding, drive, None if solution is None else solution.voltages)
+    voltages = solution.voltages
+
+    p_load = loaded.load_power(voltages, 1)
+    p_second = loaded.load_power(voltages, 2)
+    source = drive
+    v_in = voltages[1, embedding.probe_row("rfin")]
+    p_in = (v_in * np.conj((source - v_in) / SOURCE_OHM)).real / 2
+    array = embedding.devices[loaded.output]
+    array_mean = solution.currents[loaded.output]
+    p_dc = loaded.vdd * (loaded.supply_a + array_mean - array.bias_current) + loaded.vdd18 * loaded.supply18_a
+    if loaded.driver is not None:
+        driver = embedding.devices[loaded.driver]
+        p_dc += loaded.vdd18 * (solution.currents[loaded.driver] - driver.bias_current)
+    theta = 2 * math.pi * np.arange(POINTS) / POINTS
+    drain = voltages[:, embedding.probe_row("drain")]
+    wave = loaded.drain_v + drain[0].real + sum(
+        np.real(drain[n] * np.exp(1j * n * theta)) for n in range(1, embedding.harmonics + 1))
+    pout = dbm(p_load)
+    return LoadPoint(
+        available_dbm=float(available_dbm),
+        pout_dbm=pout,
+        gain_db=pout - float(available_dbm),
+        pin_dbm=dbm(p_in),
+        pdc_mw=p_dc * 1e3,
+        drain_efficiency_pct=100 * p_load / (loaded.vdd * array_mean),
+        pae_pct=100 * (p_load - p_in) / p_dc,
+        vd_peak_v=float(np.max(wave)),
+        h2_dbc=10 * math.log10(p_load / p_second) if p_second > 0 else math.inf,
+    )
 
 
 # runs
@@ -579,7 +803,7 @@ BLOCKS_TEMPLATE = ROOT / "benches" / "model_blocks.spice"
 ARRAY_TEMPLATE = ROOT / "benches" / "model_array.spice"
 SWEEP_TEMPLATE = ROOT / "benches" / "model_sweep.spice"
 DRIVER_TEMPLATE = ROOT / "benches" / "model_driver.spice"
-ARRAY_GRID = {"vds_stop": "7.5", "vds_step": "0.1", "vgs_stop": "2.2", "vgs_step": "0.02"}
+ARRAY_GRID = {"vds_stop": "7.6", "vds_step": "0.2", "vgs_stop": "2.2", "vgs_step": "0.04"}
 DRIVER_GRID = {"vds_stop": "2.6", "vds_step": "0.05", "vgs_stop": "1.6", "vgs_step": "0.01"}
 
 
@@ -591,27 +815,30 @@ def _simulate(template, values, name, workdir):
     return workdir
 
 
-def measure_blocks(header, netlist, code, workdir):
-    """The bias and small-signal runs of the amplifier, and both channels' DC tables."""
+def measure_blocks(header, netlist, code, workdir, low=0):
+    """The bias and small-signal runs of the amplifier, and the channels' DC tables, in one setting."""
+    if low not in (0, 1):
+        raise ModelError(f"setting {low!r}: 0 for the high setting, 1 for the low one")
     common = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
     _simulate(BLOCKS_TEMPLATE, {**common, "root": ROOT, "code": int(code), "f0": f"{F0:g}",
-                                "harmonics": HARMONICS, "top": f"{HARMONICS * F0:g}"},
+                                "harmonics": HARMONICS, "top": f"{HARMONICS * F0:g}", "low": low},
               "model_blocks", workdir)
-    _simulate(ARRAY_TEMPLATE, {**common, **ARRAY_GRID}, "model_array", workdir)
-    _simulate(DRIVER_TEMPLATE, {**common, **DRIVER_GRID}, "model_driver", workdir)
-    workdir = Path(workdir)
-    return read_blocks(workdir, read_driver_table(workdir / "model_driver.txt"),
-                       read_array_table(workdir / "model_array.txt"),
-                       read_replica_table(workdir / "model_replica.txt"))
+    _simulate(ARRAY_TEMPLATE, {**common, **ARRAY_GRID, "replica_low_ohm": "1m" if low else "1g",
+                               "body_step": f"{BODY_STEP_V:g}"},
+              "model_array", workdir)
+    _simulate(DRIVER_TEMPLATE, {**common, **DRIVER_GRID, "low_v": "1.8" if low else "0"},
+              "model_driver", workdir)
+    return read_folder(workdir)
 
 
-def check_on_transistors(header, netlist, code, blocks, model_input_p1db, workdir):
+def check_on_transistors(header, netlist, code, blocks, model_input_p1db, workdir, low=0):
     schedule = CheckSchedule(F0, check_levels(model_input_p1db), blocks.vdd, blocks.vdd18)
     values = {
         "header": Path(header).resolve(),
         "netlist": Path(netlist).resolve(),
         "root": ROOT,
         "code": int(code),
+        "low": low,
         "f0": f"{F0:g}",
         "amplitude": drive_expression(schedule),
         "tmax": f"{1 / (40 * F0):.6g}",

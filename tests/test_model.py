@@ -1,3 +1,4 @@
+import cmath
 import math
 import shutil
 from pathlib import Path
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 from jiatrimpa import model
+from jiatrimpa.mismatch import Mismatch
 from jiatrimpa.model import CheckSchedule, DeviceTable, ModelError
 
 CASES = Path(__file__).parent / "cases"
@@ -275,7 +277,8 @@ def test_trim_model_refuses_bad_sweeps(iq):
 # block files
 
 OP_TEXT = ("vdd 3.3\nvdd18 1.8\ndriver_gate 0.85\ndriver_drain 0.9\nvss 0.01\n"
-           "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\n")
+           "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\nsupply_current 0.007\n"
+           "supply18_current 0.011\n")
 NODES = model.NODES
 
 
@@ -303,9 +306,9 @@ def write_blocks(folder, seed=1):
             columns = {name: generator.normal(size=len(frequencies))
                        + 1j * generator.normal(size=len(frequencies)) for name in NODES}
             write_ac(folder / f"model_ac_{excitation}_{band}.txt", frequencies, columns)
-            g1, d1, vss, gate, src, drain, rep, load = (columns[name] for name in NODES)
+            g1, d1, vss, gate, src, drain, rep, load, rfin, pin = (columns[name] for name in NODES)
             rows.append(np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src,
-                                  rep - src, load]).T)
+                                  rep - src, load, rfin, pin, vss - src]).T)
         expected[excitation] = np.vstack(rows)
     return expected
 
@@ -323,6 +326,11 @@ def test_block_files_give_the_embedding_rows(tmp_path):
     assert embedding.current[:, :, 0] == pytest.approx(expected["driver"], rel=1e-9)
     assert embedding.current[:, :, 1] == pytest.approx(expected["array"], rel=1e-9)
     assert embedding.current[:, :, 2] == pytest.approx(expected["replica"], rel=1e-9)
+    assert embedding.load == pytest.approx(expected["load"], rel=1e-9)
+    assert embedding.drive[:, embedding.probe_row("body")] == pytest.approx(
+        expected["source"][:, 9], rel=1e-9)
+    assert blocks.supply_a == pytest.approx(0.007) and blocks.supply18_a == pytest.approx(0.011)
+    assert blocks.drain_v == pytest.approx(3.25)
     driver, array, replica = embedding.devices
     assert replica.gate_bias == pytest.approx(1.448) and replica.drain_bias == pytest.approx(1.448)
     assert driver.gate_bias == pytest.approx(0.84) and driver.drain_bias == pytest.approx(0.89)
@@ -330,10 +338,30 @@ def test_block_files_give_the_embedding_rows(tmp_path):
     assert blocks.noise_v2_hz == pytest.approx(4e-18, rel=1e-9)
 
 
-def test_missing_response_file_raises(tmp_path):
+@pytest.mark.parametrize("name", ["model_ac_array_rf.txt", "model_ac_load_rf.txt",
+                                  "model_ac_load_dc.txt"])
+def test_missing_response_file_raises(tmp_path, name):
     write_blocks(tmp_path)
-    (tmp_path / "model_ac_array_rf.txt").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(ModelError, match="no such wrdata file"):
+        model.read_blocks(tmp_path, *tables())
+
+
+def test_garbled_load_response_raises(tmp_path):
+    write_blocks(tmp_path)
+    path = tmp_path / "model_ac_load_rf.txt"
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError, match="not a number"):
+        model.read_blocks(tmp_path, *tables())
+
+
+def test_load_response_without_the_load_node_raises(tmp_path):
+    write_blocks(tmp_path)
+    path = tmp_path / "model_ac_load_dc.txt"
+    path.write_text(path.read_text().replace("v(load)", "v(lode)"))
+    with pytest.raises(ModelError, match="'v\\(load\\)' not found"):
         model.read_blocks(tmp_path, *tables())
 
 
@@ -350,6 +378,9 @@ def test_response_at_the_wrong_frequencies_raises(tmp_path):
     ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate x"), "not a number"),
     ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate 0.5"), "array draws .* A at its bias"),
     ("model_op.txt", OP_TEXT + "src 0.1\n", "given twice"),
+    ("model_op.txt", OP_TEXT.replace("supply18_current 0.011\n", ""), "missing supply18_current"),
+    ("model_op.txt", OP_TEXT.replace("supply_current 0.007", "supply_current -0.007"),
+     "absorbs power"),
     ("model_noise.txt", " frequency onoise_spectrum\n 8.5e8 -1e-9\n", "not positive"),
     ("model_ac_source_dc.txt", "", "empty file"),
 ])
@@ -409,7 +440,7 @@ def limiter_p1db_dbm(limit_w, gain, reference_dbm):
 
 
 def test_check_levels_straddle_the_model_point():
-    assert model.check_levels(-11.3) == (-31.0, -15.0, -14.0, -13.0, -12.0, -11.0, -10.0, -9.0, -8.0)
+    assert model.check_levels(-11.3) == (-31.0, -13.0, -12.0, -11.0, -10.0, -9.0)
 
 
 def test_transistor_p1db_of_a_soft_limiter():
@@ -419,7 +450,7 @@ def test_transistor_p1db_of_a_soft_limiter():
     expected = limiter_p1db_dbm(limit, 100.0, schedule.levels_dbm[0])
     # 1 dB steps, linear interpolation: within 0.05 dB of the closed form
     assert pout == pytest.approx(expected, abs=0.05)
-    assert len(levels) == 9
+    assert len(levels) == 6
 
 
 @pytest.mark.parametrize("centre, message", [(-25.0, "only .* compressed"), (0.0, "already")])
@@ -436,3 +467,179 @@ def test_drive_expression_steps_at_each_level():
     assert text.startswith(f"{first:.6g} ")
     assert f"(time >= {schedule.level_start(1):.9g})" in text
     assert text.count("time >=") == 2
+
+
+# body effect
+
+def test_body_sweeps_give_the_body_transconductance():
+    gate, conductance = model.read_body(CASES / "model_body_array_up.txt",
+                                        CASES / "model_body_array_down.txt", "v(gate)", "i(vds)", -1.0)
+    assert conductance == pytest.approx(np.full(len(gate), 0.003), rel=1e-6)
+    # and with the runs swapped the sign turns
+    _, swapped = model.read_body(CASES / "model_body_array_down.txt",
+                                 CASES / "model_body_array_up.txt", "v(gate)", "i(vds)", -1.0)
+    assert swapped == pytest.approx(-conductance, rel=1e-9)
+
+
+@pytest.mark.parametrize("down, message", [("model_body_array_shifted.txt", "gate voltages differ"),
+                                           ("model_body_array_missing.txt", "no such wrdata file")])
+def test_bad_body_sweep_raises(down, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_body(CASES / "model_body_array_up.txt", CASES / down, "v(gate)", "i(vds)", -1.0)
+
+
+def test_body_coefficient_is_gmb_over_gm():
+    body = (np.linspace(0.0, 2.0, 11), np.full(11, 0.003))
+    table = table_of(lambda vgs, vds: 0.01 * vgs + 0 * vds)
+    assert model.body_coefficient(body, table, 1.0, 3.0) == pytest.approx(0.3, rel=1e-6)
+    with pytest.raises(ModelError, match="outside the body sweep"):
+        model.body_coefficient(body, table, 2.5, 3.0)
+    with pytest.raises(ModelError, match="outside 0 to 1"):
+        model.body_coefficient((body[0], -body[1]), table, 1.0, 3.0)
+
+
+def test_body_swing_adds_to_the_gate_swing():
+    # square law with v_gs + eta v_bs: a body swing of beta in phase with a gate
+    # swing A acts as a gate swing A (1 + eta beta) on the rectified current
+    overdrive, swing, eta, beta = 0.5, 0.3, 0.3, 0.5
+    device = model.Device("array", table_of(square_law), THRESHOLD + overdrive, 3.3, eta)
+    drive = np.zeros((4, 4), dtype=complex)
+    current = np.zeros((4, 4, 1), dtype=complex)
+    drive[1, 0], drive[1, 3] = 1.0, beta
+    drive[1, 1] = drive[1, 2] = -50 * device.gm * (1 + eta * beta)
+    current[1, 1, 0] = current[1, 2, 0] = -50.0
+    embedding = model.Embedding((device,), drive, current, probes=("body",))
+    solution = model.harmonic_solution(embedding, swing)
+    effective = swing * (1 + eta * beta)
+    assert solution.currents[0] == pytest.approx(K_SQUARE * (overdrive ** 2 + effective ** 2 / 2),
+                                                 rel=1e-4)
+    assert abs(solution.voltages[1, 1]) == pytest.approx(50 * 2 * K_SQUARE * overdrive * effective,
+                                                         rel=1e-4)
+
+
+def test_block_files_with_body_sweeps_shift_the_gate_bias(tmp_path):
+    write_blocks(tmp_path)
+    body = (np.linspace(0.0, 3.0, 31), np.full(31, 0.003))
+    blocks = model.read_blocks(tmp_path, *tables(), body, body)
+    _, array, replica = blocks.embedding.devices
+    # square law at 1.498 V: g_m = 2 K 0.498, and v_bs = 0.01 - 0.002 at the bias
+    eta = 0.003 / (2 * K_SQUARE * 0.498)
+    assert array.body == pytest.approx(eta, rel=1e-4)
+    assert array.gate_bias == pytest.approx(1.498 + eta * 0.008, rel=1e-6)
+    assert replica.body > 0 and replica.drain_bias == pytest.approx(1.448)
+
+
+# other loads
+
+def divider(harmonics=3):
+    """A 50 ohm source into the load node, with a device drawing current from that node.
+
+    Rows: the device's gate (the source itself), its drain (the load node) and the load.
+    """
+    device = model.Device("array", table_of(lambda vgs, vds: 0 * vgs + 0 * vds + 1e-3), 1.0, 3.0)
+    count = harmonics + 1
+    drive = np.zeros((count, 3), dtype=complex)
+    current = np.zeros((count, 3, 1), dtype=complex)
+    load = np.zeros((count, 3), dtype=complex)
+    drive[:, 0], drive[:, 1], drive[:, 2] = 1.0, 0.5, 0.5
+    current[:, 1, 0] = current[:, 2, 0] = -25.0
+    load[:, 1] = load[:, 2] = 25.0
+    return model.Blocks(3.3, 1.8, model.Embedding((device,), drive, current, load), 0)
+
+
+@pytest.mark.parametrize("magnitude, phase", [(0.5, 90.0), (1 / 3, 225.0), (0.2, 0.0)])
+def test_load_update_gives_the_voltage_divider(magnitude, phase):
+    mismatch = Mismatch(magnitude, phase)
+    loaded = model.with_load(divider(), mismatch).embedding
+    for harmonic in range(4):
+        impedance = mismatch.impedance(harmonic * model.F0)
+        admittance = 0 if cmath.isinf(impedance) else 1 / impedance
+        parallel = 1 / (1 / 50 + admittance)
+        assert loaded.drive[harmonic, 2] == pytest.approx(1 / (1 + 50 * admittance), rel=1e-9)
+        assert loaded.drive[harmonic, 0] == pytest.approx(1.0, rel=1e-12)
+        assert loaded.current[harmonic, 2, 0] == pytest.approx(-parallel, rel=1e-9)
+        assert loaded.load[harmonic, 1] == pytest.approx(parallel, rel=1e-9)
+
+
+def test_load_update_can_be_chained():
+    first, second = Mismatch(0.5, 90.0), Mismatch(0.2, 300.0)
+    chained = model.with_load(model.with_load(divider(), first), second).embedding
+    direct = model.with_load(divider(), second).embedding
+    assert chained.drive == pytest.approx(direct.drive, rel=1e-9)
+    assert chained.current == pytest.approx(direct.current, rel=1e-9)
+
+
+def test_blocks_without_a_load_response_refuse_a_load():
+    blocks = one_device(table_of(square_law), THRESHOLD + 0.5)
+    with pytest.raises(ModelError, match="no response to a current into the load"):
+        model.with_load(blocks, Mismatch(0.2, 0.0))
+
+
+def amplifier(overdrive=0.5, load=50.0):
+    """A square-law channel on the gate, its drain into 50 ohm at every harmonic and a choke at DC.
+
+    The input is matched, so rfin is half the source. The load row reads the drain.
+    """
+    device = model.Device("array", table_of(square_law), THRESHOLD + overdrive, 3.3)
+    count = 4
+    drive = np.zeros((count, 6), dtype=complex)
+    current = np.zeros((count, 6, 1), dtype=complex)
+    response = np.zeros((count, 6), dtype=complex)
+    drive[1, 0], drive[1, 3] = 1.0, 0.5
+    for harmonic in range(1, count):
+        drive_drain = -load * device.gm if harmonic == 1 else 0.0
+        drive[harmonic, 1] = drive[harmonic, 2] = drive[harmonic, 4] = drive_drain
+        current[harmonic, 1, 0] = current[harmonic, 2, 0] = current[harmonic, 4, 0] = -load
+        response[harmonic, 1] = response[harmonic, 2] = response[harmonic, 4] = load
+    embedding = model.Embedding((device,), drive, current, response, ("rfin", "drain", "body"))
+    return model.Blocks(3.3, 1.8, embedding, 0, 1e-18, supply_a=device.bias_current,
+                        supply18_a=0.005, drain_v=3.3)
+
+
+def test_centre_load_gives_the_fifty_ohm_result():
+    blocks = amplifier()
+    centre = model.with_load(blocks, Mismatch(0.0, 0.0))
+    assert centre.embedding.drive == pytest.approx(blocks.embedding.drive, rel=1e-12, abs=1e-15)
+    assert centre.noise_v2_hz == blocks.noise_v2_hz
+    levels = np.arange(-40.0, -20.0, 1.0)
+    for plain, loaded in zip(model.drive_points(blocks, levels), model.drive_points(centre, levels)):
+        assert loaded.pout_dbm == pytest.approx(plain.pout_dbm, abs=1e-9)
+        assert loaded.phase_deg == pytest.approx(plain.phase_deg, abs=1e-9)
+    # within the harmonic solution's own tolerance, since it starts lower
+    point = model.load_point(blocks, Mismatch(0.0, 0.0), -25.0)
+    plain, = model.drive_points(blocks, [-25.0])
+    assert point.pout_dbm == pytest.approx(plain.pout_dbm, abs=1e-4)
+
+
+def test_load_point_of_a_square_law_stage():
+    overdrive = 0.5
+    blocks = amplifier(overdrive)
+    point = model.load_point(blocks, Mismatch(0.0, 0.0), -20.0)
+    swing = model.open_circuit_amplitude(-20.0)
+    first = 2 * K_SQUARE * overdrive * swing
+    second = K_SQUARE * swing ** 2 / 2
+    p_load = 50 * first ** 2 / 2
+    p_in = 1e-3 * 10 ** (-20.0 / 10)
+    mean = K_SQUARE * (overdrive ** 2 + swing ** 2 / 2)
+    p_dc = 3.3 * mean + 1.8 * 0.005
+    assert point.pout_dbm == pytest.approx(10 * math.log10(p_load / 1e-3), abs=1e-3)
+    assert point.pin_dbm == pytest.approx(-20.0, abs=1e-9)
+    assert point.drain_efficiency_pct == pytest.approx(100 * p_load / (3.3 * mean), rel=1e-3)
+    assert point.pae_pct == pytest.approx(100 * (p_load - p_in) / p_dc, rel=1e-3)
+    assert point.h2_dbc == pytest.approx(20 * math.log10(first / second), abs=0.01)
+    # the drain dips at the current's peak and rises half a cycle later
+    assert point.vd_peak_v == pytest.approx(3.3 + 50 * first - 50 * second, rel=1e-4)
+
+
+def test_load_point_follows_the_load_resistance():
+    # |Gamma| = 1/3 at 0 degrees is 100 ohm at f0 in either form of the mismatch
+    blocks = amplifier()
+    mismatch = Mismatch(1 / 3, 0.0)
+    impedance = mismatch.impedance(model.F0)
+    point = model.load_point(blocks, mismatch, -30.0)
+    swing = model.open_circuit_amplitude(-30.0)
+    first = 2 * K_SQUARE * 0.5 * swing
+    expected = abs(first * impedance) ** 2 * (1 / impedance).real / 2
+    assert point.pout_dbm == pytest.approx(10 * math.log10(expected / 1e-3), abs=0.01)
+    centre = model.load_point(blocks, Mismatch(0.0, 0.0), -30.0)
+    assert point.pout_dbm > centre.pout_dbm + 2

@@ -1,0 +1,102 @@
+"""Load-pull bench: trim, then the mismatch grid at two drives on transistors and in the model."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from jiatrimpa import loadpull, mismatch, model, trim  # noqa: E402
+from jiatrimpa.loadpull import LoadPullError, ModelMissing, Schedule  # noqa: E402
+
+DRIVE_FILE_VARIABLE = "LOADPULL_DRIVES"
+DEFAULT_DRIVE_FILE = "build/loadpull/drives.txt"
+
+# Windows a bias time constant apart as in the power bench, 30 cycles in the
+# high setting and 40 in the low one. Levels are longer than its sweep's,
+# because the first starts from no drive and the second is a 3 dB step. One
+# load at tt (abs(Gamma) 1/2, 150-cycle levels) moved 0.023 dB between the
+# windows of a 60-cycle level after the lead in the high setting, and 0.054 dB
+# in an 80-cycle level in the low one (limit 0.05 dB).
+LEAD_CYCLES = 20
+LEVEL_CYCLES = {0: 70, 1: 100}
+TAU_CYCLES = {0: 30, 1: 40}
+
+
+def figures(run):
+    """A few worst cases over the grid, as printed figures."""
+    lines = []
+    for drive, name in enumerate(("sat", "sat3")):
+        peak = loadpull.worst(run["points"], lambda point: point["transistors"][drive]["vd_peak_v"], True)
+        power = loadpull.worst(run["points"], lambda point: point["transistors"][drive]["pout_dbm"], False)
+        lines.append(f"vd_peak_{name}_v = {peak['transistors'][drive]['vd_peak_v']:.6g}")
+        lines.append(f"pout_min_{name}_dbm = {power['transistors'][drive]['pout_dbm']:.6g}")
+        lines.append(f"pout_centre_{name}_dbm = {run['points'][0]['transistors'][drive]['pout_dbm']:.6g}")
+    return lines
+
+
+def main():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_VDD18"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"loadpull bench: {', '.join(missing)} not set, so this must run under signoff",
+              file=sys.stderr)
+        return 1
+    header, netlist, workdir = (Path(os.environ[name]) for name in names[:3])
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    try:
+        low_text = os.environ.get("SIGNOFF_LOW", "0")
+        try:
+            low = float(low_text)
+        except ValueError:
+            raise LoadPullError(f"SIGNOFF_LOW='{low_text}' is not a number") from None
+        if low not in (0, 1):
+            raise LoadPullError(f"SIGNOFF_LOW='{low_text}' is neither 0 nor 1")
+        low = int(low)
+        drives = loadpull.read_drives(os.environ.get(DRIVE_FILE_VARIABLE, DEFAULT_DRIVE_FILE))
+        schedule = Schedule(loadpull.F0, loadpull.drive_levels(drives, corner, low),
+                            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD18"]),
+                            LEAD_CYCLES, LEVEL_CYCLES[low], TAU_CYCLES[low])
+        count = loadpull.workers()
+        code, _ = trim.search_code(header, netlist, workdir)
+        loads = mismatch.grid()
+        levels = loadpull.run_points(header, netlist, code, low, schedule, loads, workdir, count)
+    except (LoadPullError, trim.TrimError, ValueError) as error:
+        print(f"loadpull bench: {error}", file=sys.stderr)
+        return 1
+
+    model_note = ""
+    try:
+        model_table = loadpull.model_points(model, header, netlist, code, low, loads,
+                                            schedule.drives_dbm, workdir / "model")
+    except ModelMissing as error:
+        model_table, model_note = None, str(error)
+    except (LoadPullError, model.ModelError) as error:
+        model_table, model_note = None, f"the model failed: {error}"
+
+    run = loadpull.record(corner, low, code, schedule, loads, levels, model_table, model_note)
+    (workdir / loadpull.RECORD_NAME).write_text(json.dumps(run, indent=1))
+
+    print(f"trim code {code}, {loadpull.SETTINGS[low]} setting, drives "
+          f"{schedule.drives_dbm[0]:.2f} and {schedule.drives_dbm[1]:.2f} dBm available")
+    print("load        drive  Pout dBm  eff %   PAE %   drain V  H2 dBc  settle dB  model Pout")
+    for point in run["points"]:
+        label = mismatch.Mismatch(point["magnitude"], point["phase_deg"]).label
+        for drive, level in enumerate(point["transistors"]):
+            model_text = "-" if point["model"] is None else f"{point['model'][drive]['pout_dbm']:.2f}"
+            print(f"{label:10s}  {drive:5d}  {level['pout_dbm']:8.2f}  {level['drain_efficiency_pct']:5.1f}  "
+                  f"{level['pae_pct']:6.1f}  {level['vd_peak_v']:7.3f}  {level['h2_dbc']:6.1f}  "
+                  f"{level['settle_db']:+9.3f}  {model_text}")
+    print("\n".join(figures(run)))
+
+    if model_table is None:
+        print(f"loadpull bench: {model_note}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

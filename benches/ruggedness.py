@@ -1,0 +1,40 @@
+"""Ruggedness bench: trim at 27 C, then bursts into a 3:1 mismatch at eight phases."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from jiatrimpa import ruggedness, trim  # noqa: E402
+
+
+def main():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"ruggedness bench: {', '.join(missing)} not set, so this must run under signoff",
+              file=sys.stderr)
+        return 1
+    header, netlist, workdir = (Path(os.environ[name]) for name in names)
+    low = os.environ.get("SIGNOFF_LOW", "0")
+
+    try:
+        setting = int(float(low))
+        schedule = ruggedness.schedule_for(setting)
+        code, _ = trim.search_code(header, netlist, workdir)
+        bursts = ruggedness.run(header, netlist, code, setting, workdir, schedule)
+    except ValueError:
+        print(f"ruggedness bench: SIGNOFF_LOW is '{low}', not a setting", file=sys.stderr)
+        return 1
+    except (trim.TrimError, ruggedness.RuggednessError) as error:
+        print(f"ruggedness bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trimmed code {code}, {'low' if setting else 'high'} setting")
+    print("\n".join(ruggedness.report(schedule, bursts)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

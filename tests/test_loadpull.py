@@ -1,0 +1,317 @@
+import json
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from jiatrimpa import loadpull, mismatch
+from jiatrimpa.loadpull import LevelResult, LoadPullError, ModelMissing, Schedule
+
+CASES = Path(__file__).parent / "cases"
+F0 = 850e6
+
+SCHEDULE = Schedule(f0=F0, drives_dbm=(-6.0, -3.0), vdd=3.3, vdd18=1.8, lead_cycles=5,
+                    level_cycles=40, tau_cycles=16)
+
+# load at f0 and 2 f0, and the amplifier's input
+LOAD = 150 * np.exp(0.7j)
+INPUT_OHM = 80.0
+VDD_A = 12e-3
+VDD18_A = 9e-3
+
+
+def dbm(watts):
+    return 10 * math.log10(watts / 1e-3)
+
+
+def synthetic(schedule=SCHEDULE, amplitudes=(2.0, 2.5), harmonic=0.02, samples_per_cycle=64,
+              drift=0.0):
+    """Load voltage of known amplitude into LOAD, with the deck's vector names and signs.
+
+    drift grows the first level's amplitude by that fraction a cycle.
+    """
+    f0 = schedule.f0
+    count = int(round(schedule.stop() * f0 * samples_per_cycle)) + 1
+    time = np.arange(count) / (f0 * samples_per_cycle)
+    second = time >= schedule.level_start(1)
+    amplitude = np.where(second, amplitudes[1], amplitudes[0] * (1 + drift * time * f0))
+    omega = 2 * math.pi * f0 * time
+    phase = np.angle(LOAD)
+    open_circuit = [loadpull.open_circuit_amplitude(value) for value in schedule.drives_dbm]
+    source = np.where(second, open_circuit[1], open_circuit[0]) * INPUT_OHM / (INPUT_OHM + 50)
+    return {
+        "time": time,
+        "v(load)": amplitude * np.sin(omega) + harmonic * amplitude * np.sin(2 * omega),
+        "i(vprobe)": amplitude / abs(LOAD) * np.sin(omega - phase)
+        + harmonic * amplitude / abs(LOAD) * np.sin(2 * omega - phase),
+        "v(drain)": 3.3 + 1.5 * amplitude * np.sin(omega),
+        "i(vvdd)": -VDD_A * np.ones(count) - 4e-3 * np.sin(2 * omega),
+        "i(vvdd18)": -VDD18_A * np.ones(count) + 1e-3 * np.sin(omega),
+        "v(rfin)": source * np.sin(omega),
+        "i(vrf)": -source / INPUT_OHM * np.sin(omega),
+    }
+
+
+# measurement
+
+def test_load_power_known_answer():
+    wave = synthetic()
+    end = SCHEDULE.level_end(0)
+    power = loadpull.load_power(wave["time"], wave["v(load)"], wave["i(vprobe)"], end - 10 / F0, end, F0)
+    assert power == pytest.approx(2.0 ** 2 * math.cos(0.7) / (2 * 150), rel=1e-3)
+
+    # a swapped current gives the negative, and |V|^2 / 2|Z| would miss cos(0.7)
+    swapped = loadpull.load_power(wave["time"], wave["v(load)"], -wave["i(vprobe)"], end - 10 / F0, end, F0)
+    assert swapped == pytest.approx(-power, rel=1e-6)
+
+
+def test_levels_known_answer():
+    levels = loadpull.analyse(SCHEDULE, synthetic())
+    for level, amplitude, available in zip(levels, (2.0, 2.5), SCHEDULE.drives_dbm):
+        pout = amplitude ** 2 * math.cos(0.7) / (2 * 150)
+        source = loadpull.open_circuit_amplitude(available) * INPUT_OHM / (INPUT_OHM + 50)
+        pin = source ** 2 / (2 * INPUT_OHM)
+        assert level.pout_dbm == pytest.approx(dbm(pout), abs=0.005)
+        assert level.pin_dbm == pytest.approx(dbm(pin), abs=0.005)
+        assert level.pdc_vdd_mw == pytest.approx(3.3 * VDD_A * 1e3, rel=1e-3)
+        assert level.pdc_vdd18_mw == pytest.approx(1.8 * VDD18_A * 1e3, rel=1e-3)
+        assert level.drain_efficiency_pct == pytest.approx(100 * pout / (3.3 * VDD_A), rel=2e-3)
+        assert level.pae_pct == pytest.approx(100 * (pout - pin) / (3.3 * VDD_A + 1.8 * VDD18_A), rel=2e-3)
+        assert level.h2_dbc == pytest.approx(20 * math.log10(0.02), abs=0.01)
+        assert level.vd_peak_v == pytest.approx(3.3 + 1.5 * amplitude, abs=2e-3)
+        assert abs(level.settle_db) < 1e-3
+
+
+def test_wrong_probe_sign_fails():
+    wave = synthetic()
+    wave["i(vprobe)"] = -wave["i(vprobe)"]
+    with pytest.raises(LoadPullError, match="wrong sign"):
+        loadpull.analyse(SCHEDULE, wave)
+
+
+def test_unsettled_level_fails():
+    with pytest.raises(LoadPullError, match="level 0 .* has not settled"):
+        loadpull.analyse(SCHEDULE, synthetic(drift=1e-3), "load 0.500@90")
+
+
+def test_short_run_fails():
+    wave = synthetic()
+    keep = wave["time"] < SCHEDULE.stop() - 5 / F0
+    with pytest.raises(LoadPullError, match="before the last level ends"):
+        loadpull.analyse(SCHEDULE, {name: values[keep] for name, values in wave.items()})
+
+
+def test_schedule_needs_room_for_both_windows():
+    with pytest.raises(LoadPullError, match="two 10-cycle windows"):
+        Schedule(F0, (-6.0, -3.0), 3.3, 1.8, lead_cycles=5, level_cycles=25, tau_cycles=16)
+
+
+def test_drive_steps_on_a_whole_cycle():
+    text = SCHEDULE.amplitude_expression()
+    first, rest = text.split(" ", 1)
+    assert float(first) == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 10 ** -0.6), rel=1e-5)
+    assert f"{SCHEDULE.level_start(1):.9g}" in rest
+    assert SCHEDULE.level_start(1) * F0 == pytest.approx(45)
+    assert SCHEDULE.stop() * F0 == pytest.approx(85)
+
+
+def test_deck_renders(tmp_path):
+    text = loadpull.point_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 16, 1,
+                               mismatch.Mismatch(0.5, 90), SCHEDULE)
+    assert "rmismatch mismatch mismatch_mid 30" in text
+    assert "lmismatch mismatch_mid 0 7.48964438e-09" in text
+    assert "v(vdd18) * 1" in text
+    assert "{{" not in text
+
+
+# worst of a set
+
+@pytest.mark.parametrize("values", [(3.0, 7.0, 5.0), (7.0, 3.0, 5.0), (5.0, 3.0, 7.0)])
+def test_worst_picks_both_ways(values):
+    items = [SimpleNamespace(value=value, name=index) for index, value in enumerate(values)]
+    assert loadpull.worst(items, lambda item: item.value, highest=True).value == 7.0
+    assert loadpull.worst(items, lambda item: item.value, highest=False).value == 3.0
+
+
+def test_worst_refuses_nan():
+    with pytest.raises(LoadPullError, match="not finite"):
+        loadpull.worst([1.0, math.nan], lambda item: item, highest=True)
+
+
+# drive file
+
+def test_drive_file():
+    drives = loadpull.read_drives(CASES / "loadpull_drives.txt")
+    assert drives[("ff_cold", 1)] == pytest.approx(-2.05)
+    assert loadpull.drive_levels(drives, "tt", 0) == pytest.approx((-6.812, -3.812))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("loadpull_drives_garbled.txt", "expected 'corner setting dBm'"),
+    ("loadpull_drives_twice.txt", "given twice"),
+    ("loadpull_drives_setting.txt", "unknown setting"),
+    ("loadpull_no_such_file.txt", "no such drive file"),
+])
+def test_drive_file_bad(name, message):
+    with pytest.raises(LoadPullError, match=message):
+        loadpull.read_drives(CASES / name)
+
+
+def test_drive_file_lacks_corner():
+    drives = loadpull.read_drives(CASES / "loadpull_drives.txt")
+    with pytest.raises(LoadPullError, match="no line for ss_hot"):
+        loadpull.drive_levels(drives, "ss_hot", 0)
+
+
+def test_power_run_missing(tmp_path):
+    with pytest.raises(LoadPullError, match="expected one power run at tt with low=1"):
+        loadpull.power_run(tmp_path, "tt", 1)
+
+
+@pytest.mark.parametrize("text, count", [("", 2), ("3", 3), (" 1 ", 1)])
+def test_workers(text, count):
+    assert loadpull.workers({loadpull.WORKERS_VARIABLE: text}) == count
+
+
+@pytest.mark.parametrize("text", ["two", "0", "1.5"])
+def test_workers_bad(text):
+    with pytest.raises(LoadPullError):
+        loadpull.workers({loadpull.WORKERS_VARIABLE: text})
+
+
+# model beside the transistors
+
+class StandIn:
+    """Model stand-in: Pout falls by 1 dB for every 0.1 of |Gamma|."""
+
+    def __init__(self):
+        self.calls = []
+
+    def measure_blocks(self, header, netlist, code, workdir, low=0):
+        self.calls.append(("blocks", code, low))
+        return "blocks"
+
+    def load_point(self, blocks, load, available_dbm):
+        return SimpleNamespace(pout_dbm=available_dbm + 18 - 10 * load.magnitude,
+                               drain_efficiency_pct=40.0, pae_pct=30.0, vd_peak_v=6.0, h2_dbc=-40.0)
+
+
+def test_model_points_stand_in(tmp_path):
+    model = StandIn()
+    loads = mismatch.grid()
+    table = loadpull.model_points(model, "h", "n", 16, 1, loads, (-6.0, -3.0), tmp_path)
+    assert model.calls == [("blocks", 16, 1)]
+    assert len(table) == 25 and len(table[0]) == 2
+    assert table[-1][1]["pout_dbm"] == pytest.approx(-3 + 18 - 5)
+
+
+def test_model_missing(tmp_path):
+    with pytest.raises(ModelMissing, match="load_point"):
+        loadpull.model_points(SimpleNamespace(measure_blocks=None), "h", "n", 16, 0,
+                              mismatch.grid(), (-6.0, -3.0), tmp_path)
+
+
+# records and report
+
+def fake_levels(load, drives):
+    """Pout falls with |Gamma| and is lowest at 90 degrees; the drain peaks at 270 degrees."""
+    levels = []
+    for drive in drives:
+        dip = load.magnitude * (1 + math.sin(math.radians(load.phase_deg)))
+        peak = 6 + load.magnitude * (1 - math.sin(math.radians(load.phase_deg)))
+        levels.append(LevelResult(drive, drive + 17 - dip, drive - 0.2, 40.0, 20.0, 30.0, 25.0,
+                                  peak, -42.0, 0.001))
+    return levels
+
+
+def write_run(folder, corner, low, model=None, offset=0.0):
+    loads = mismatch.grid()
+    drives = (-6.0 + low, -3.0 + low)
+    schedule = Schedule(F0, drives, 3.3, 1.8, 20, 60, 30)
+    levels = [fake_levels(load, drives) for load in loads]
+    table = None
+    if model is not None:
+        table = loadpull.model_points(model, "h", "n", 16, low, loads, drives, folder)
+        for row, point_levels in zip(table, levels):
+            for entry, level in zip(row, point_levels):
+                entry["pout_dbm"] = level.pout_dbm + offset
+    run = loadpull.record(corner, low, 16, schedule, loads, levels, table,
+                          "" if model else "jiatrimpa.model has no load_point")
+    path = folder / "spec" / "loadpull" / f"{corner}_low_{low}.0" / loadpull.RECORD_NAME
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(run))
+    return path
+
+
+@pytest.fixture
+def runs(tmp_path):
+    for corner in loadpull.CORNERS:
+        for low in (0, 1):
+            write_run(tmp_path, corner, low, StandIn(), offset=0.4 if corner == "tt" else 1.5)
+    return tmp_path
+
+
+def test_record_round_trip(runs):
+    found = loadpull.find_records(runs)
+    run = found[("tt", 1)]
+    assert run.drives == [-5.0, -2.0]
+    assert run.points[0].load == mismatch.Mismatch(0.0, 0.0)
+    assert run.points[5].transistors[1].vd_peak_v == pytest.approx(fake_levels(run.points[5].load, (-5, -2))[1].vd_peak_v)
+
+
+def test_mismatch_table_worst_phases(runs):
+    table = loadpull.mismatch_table(loadpull.find_records(runs))
+    row = table[2].split("|")
+    assert float(row[4]) == pytest.approx(7.0)
+    assert float(row[5]) == 270
+    assert float(row[6]) == pytest.approx(-6 + 17 - 1.0)
+    assert float(row[7]) == 90
+
+
+def test_report(runs, tmp_path):
+    found = loadpull.find_records(runs)
+    out = tmp_path / "loadpull.md"
+    loadpull.write_markdown(found, out, "Made by `make loadpull`.")
+    text = out.read_text()
+    assert "stays within 1 dB" in text
+    assert "is more than 1 dB off the transistors' Pout at 17 of the loads" in text
+    assert text.count("| 0.500 | 315 |") == 8
+
+
+def test_record_missing(tmp_path):
+    with pytest.raises(LoadPullError, match="expected one load-pull run at tt with low=0"):
+        loadpull.find_records(tmp_path)
+    with pytest.raises(LoadPullError, match="no such load-pull record"):
+        loadpull.read_record(tmp_path / "loadpull.json")
+
+
+def test_record_garbled(tmp_path):
+    with pytest.raises(LoadPullError, match="not a load-pull record"):
+        loadpull.read_record(CASES / "loadpull_record_garbled.json")
+
+    path = write_run(tmp_path, "tt", 0)
+    data = json.loads(path.read_text())
+    del data["points"][3]["transistors"][1]["h2_dbc"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(LoadPullError, match="not a load-pull record"):
+        loadpull.read_record(path)
+
+    data = json.loads(write_run(tmp_path, "tt", 0).read_text())
+    data["points"].pop()
+    path.write_text(json.dumps(data))
+    with pytest.raises(LoadPullError, match="not the 25 loads"):
+        loadpull.read_record(path)
+
+
+def test_report_fails_without_model(tmp_path):
+    for corner in loadpull.CORNERS:
+        for low in (0, 1):
+            write_run(tmp_path, corner, low)
+    out = tmp_path / "doc.md"
+    code = loadpull.main(["report", str(tmp_path), "--out", str(out), "--png", str(tmp_path / "c.png"),
+                          "--commit", "abc1234", "--date", "2026-01-01"])
+    assert code == 1
+    assert "The model was not run at tt, high setting (jiatrimpa.model has no load_point)" in out.read_text()
+    assert (tmp_path / "c.png").stat().st_size < 150_000

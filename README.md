@@ -296,6 +296,7 @@ on SIGNOFF FAIL.
 | `make crossings` | the power, trim, startup and sparam benches at the crossings of benches/crossings.toml, in both settings, doc/crossings.md |
 | `make schematic` | the power and sparam benches on the schematic array |
 | `make flow` | the trim register through the OpenROAD flow and both timing corners, in build/flow |
+| `make loadpull` | the power and load-pull benches at tt and ff_cold in both settings, 25 mismatched loads at two drives on transistors and in the model, doc/loadpull.md and doc/loadpull.png |
 | `make records` | the model at tt, ss_hot and ff_cold and the power bench there: doc/records.md and the datasheet's curves |
 | `make pytest` | unit tests only |
 

@@ -8,7 +8,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 POWER_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt
 POWER_LOW_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt_low_1
 
-.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic flow records loadpull pytest signoff test clean
+.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep ruggedness-ramps schematic flow records loadpull pytest signoff test clean
 
 all: rtl tables
 
@@ -83,6 +83,17 @@ drive-sweep: venv rtl layout
 	-signoff sim signoff/jiatrimpa.toml power --corner tt,ss_hot,ss_cold --at iq_target=$(DRIVE_TARGETS) \
 	  -j 8 --out build/drive_sweep
 	cat build/drive_sweep/spec/values.csv
+
+# the ruggedness bench at ff_cold with drive ramps of 0 to 7 cycles, outside CI
+RAMP_SWEEP = 0 1 2 3 4 5 7
+
+ruggedness-ramps: venv rtl layout
+	rm -rf build/ramps
+	mkdir -p build/ramps
+	-printf '%s\n' $(RAMP_SWEEP) | xargs -P 4 -I{} sh -c \
+	  'RUGGEDNESS_RAMP_CYCLES={} signoff sim signoff/jiatrimpa.toml ruggedness --corner ff_cold --at low=0 \
+	   --out build/ramps/{} > build/ramps/{}.log 2>&1'
+	for cycles in $(RAMP_SWEEP); do printf '%s cycles: ' $$cycles; grep '^ruggedness ff_cold' build/ramps/$$cycles.log || exit 1; done
 
 # the power and sparam benches on the schematic array, for the results table
 schematic: venv rtl

@@ -46,7 +46,6 @@ xload load 0 jtp_load
 .control
 set num_threads=1
 option method=gear
-option klu
 
 * corner temperature, kept for after the trim
 op

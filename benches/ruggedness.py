@@ -18,21 +18,30 @@ def main():
         return 1
     header, netlist, workdir = (Path(os.environ[name]) for name in names)
     low = os.environ.get("SIGNOFF_LOW", "0")
+    cycles = os.environ.get("RUGGEDNESS_RAMP_CYCLES", str(ruggedness.RAMP_CYCLES))
 
     try:
         setting = int(float(low))
-        schedule = ruggedness.schedule_for(setting)
+        ramp_cycles = int(cycles)
+    except ValueError:
+        print(f"ruggedness bench: SIGNOFF_LOW '{low}' or RUGGEDNESS_RAMP_CYCLES '{cycles}' is not a whole number",
+              file=sys.stderr)
+        return 1
+
+    # judged with the ramp, and the step with no ramp beside it
+    try:
+        schedule = ruggedness.schedule_for(setting, ramp_cycles / ruggedness.F0)
+        step = ruggedness.step_schedule_for(setting)
         code, _ = trim.search_code(header, netlist, workdir)
         bursts = ruggedness.run(header, netlist, code, setting, workdir, schedule)
-    except ValueError:
-        print(f"ruggedness bench: SIGNOFF_LOW is '{low}', not a setting", file=sys.stderr)
-        return 1
+        step_peaks = ruggedness.run_step(header, netlist, code, setting, workdir, step)
+        lines = ruggedness.report(schedule, bursts, (step, step_peaks))
     except (trim.TrimError, ruggedness.RuggednessError) as error:
         print(f"ruggedness bench: {error}", file=sys.stderr)
         return 1
 
     print(f"trimmed code {code}, {'low' if setting else 'high'} setting")
-    print("\n".join(ruggedness.report(schedule, bursts)))
+    print("\n".join(lines))
     return 0
 
 

@@ -49,6 +49,6 @@ save v(load) i(vprobe) v(drain) i(vvdd) v(envelope)
 tran {{tstep}} {{stop}} 0 {{tmax}}
 set wr_vecnames
 set wr_singlescale
-wrdata ruggedness.txt v(load) i(vprobe) v(drain) i(vvdd) v(envelope)
+wrdata {{output}} v(load) i(vprobe) v(drain) i(vvdd) v(envelope)
 .endc
 .end

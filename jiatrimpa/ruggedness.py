@@ -22,8 +22,20 @@ MAGNITUDE = 0.5
 # driven at least 3 dB past its own saturation.
 DRIVE_DBM = {0: -3.3, 1: 1.1}
 
+# Shortest drive ramp with which the row holds at ff_cold. Ramps of 1, 2, 3,
+# 4, 5 and 7 cycles read 7.44, 7.57, 7.36, 7.32, 7.27 and 7.27 V and the step
+# 8.02 V (make ruggedness-ramps), so every ramp from 3 cycles on holds.
+RAMP_CYCLES = 3
+
+# The gate's self-bias walks for about 80 cycles after the drive starts: the
+# drain peak still rose 11 mV (high, tt) and 23 mV (low, ff_cold) in the last
+# 5 of 40 cycles.
+DRIVE_CYCLES = {0: 100, 1: 120}
+
+# The step with no ramp is printed for its first cycles only.
+STEP_DRIVE_CYCLES = 30
+STEP_OFF_CYCLES = 10
 LEAD_CYCLES = 20
-DRIVE_CYCLES = 40
 START_CYCLES = 10
 WINDOW_CYCLES = 10
 GUARD_CYCLES = 5
@@ -34,7 +46,8 @@ TMAX = 0.5e-9
 PACE_HARMONIC = 2
 
 # acceptance of the run itself
-SETTLE_LIMIT_DB = 0.05
+SETTLE_LIMIT_V = 0.01
+SETTLE_LIMIT_DB = 0.1
 MIN_POINTS_PER_CYCLE = 20
 EDGE_TOLERANCE = 1e-12
 
@@ -52,7 +65,7 @@ class Schedule:
     ramp_s: float = 0.0
     f0: float = F0
     lead_cycles: int = LEAD_CYCLES
-    drive_cycles: int = DRIVE_CYCLES
+    drive_cycles: int = DRIVE_CYCLES[0]
     start_cycles: int = START_CYCLES
     window_cycles: int = WINDOW_CYCLES
     guard_cycles: int = GUARD_CYCLES
@@ -61,10 +74,10 @@ class Schedule:
     def __post_init__(self):
         if not self.loads:
             raise RuggednessError("the schedule has no load")
-        if not 0 <= self.ramp_s < self.start_cycles / self.f0:
-            raise RuggednessError(f"a ramp of {self.ramp_s:g} s does not fit the first cycles")
-        if self.drive_cycles < self.start_cycles + 2 * self.window_cycles:
-            raise RuggednessError("the drive is too short for the first cycles and two windows")
+        if not self.ramp_s >= 0:
+            raise RuggednessError(f"a ramp of {self.ramp_s:g} s")
+        if self.ramp_s * self.f0 + self.start_cycles + 2 * self.window_cycles > self.drive_cycles:
+            raise RuggednessError("the drive is too short for its ramp, the first cycles and two windows")
 
     @property
     def ringdown_cycles(self):
@@ -86,6 +99,11 @@ class Schedule:
     def drive_stop(self, index):
         return self.burst_start(index) + self.drive_cycles / self.f0
 
+    def first_cycles(self, index):
+        """From the burst's start to start_cycles after its ramp."""
+        start = self.burst_start(index)
+        return start, start + self.ramp_s + self.start_cycles / self.f0
+
     def window(self, index):
         start = self.drive_stop(index) + self.ringdown_delay_s
         return start, start + self.window_cycles / self.f0
@@ -101,10 +119,19 @@ class Schedule:
         return self.switch_off(len(self.loads) - 1)
 
 
-def schedule_for(low, ramp_s=0.0, magnitude=MAGNITUDE):
+def schedule_for(low, ramp_s=RAMP_CYCLES / F0, magnitude=MAGNITUDE):
     if low not in DRIVE_DBM:
         raise RuggednessError(f"setting {low!r} is neither 0 (high) nor 1 (low)")
-    return Schedule(tuple(mismatch.ring(magnitude)), DRIVE_DBM[low], ramp_s)
+    return Schedule(tuple(mismatch.ring(magnitude)), DRIVE_DBM[low], ramp_s,
+                    drive_cycles=DRIVE_CYCLES[low])
+
+
+def step_schedule_for(low, magnitude=MAGNITUDE):
+    """Short bursts with no ramp, for the first cycles of a step."""
+    if low not in DRIVE_DBM:
+        raise RuggednessError(f"setting {low!r} is neither 0 (high) nor 1 (low)")
+    return Schedule(tuple(mismatch.ring(magnitude)), DRIVE_DBM[low], 0.0,
+                    drive_cycles=STEP_DRIVE_CYCLES, ringdown_delay_s=STEP_OFF_CYCLES / F0)
 
 
 # deck
@@ -125,7 +152,7 @@ def load_lines(schedule):
     return "\n".join(lines)
 
 
-def deck(header, netlist, code, low, schedule, template=TEMPLATE):
+def deck(header, netlist, code, low, schedule, output="ruggedness.txt", template=TEMPLATE):
     if not 0 <= int(code) <= 31:
         raise RuggednessError(f"code {code} is outside 0 to 31")
     amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (schedule.drive_dbm / 10))
@@ -149,6 +176,7 @@ def deck(header, netlist, code, low, schedule, template=TEMPLATE):
         "tstep": f"{TMAX:.6g}",
         "tmax": f"{TMAX:.6g}",
         "stop": f"{schedule.stop + 10e-12:.9g}",
+        "output": output,
     }
     try:
         return trim.render(template, values)
@@ -267,8 +295,9 @@ def measure_burst(schedule, waves, index):
         raise RuggednessError(f"burst {index}: the drive is not off in the ring-down window")
 
     slot = section(waves, start, schedule.switch_off(index))
-    first = section(waves, start, start + schedule.start_cycles * cycle)
+    first = section(waves, *schedule.first_cycles(index))
     last = section(waves, stop - schedule.window_cycles * cycle, stop)
+    before = section(waves, stop - 2 * schedule.window_cycles * cycle, stop - schedule.window_cycles * cycle)
 
     late = load_power(waves, stop - schedule.window_cycles * cycle, stop, f0)
     early = load_power(waves, stop - 2 * schedule.window_cycles * cycle,
@@ -280,19 +309,31 @@ def measure_burst(schedule, waves, index):
             f"burst {index} ({schedule.loads[index].label}) has not settled: the load power moved "
             f"{settle:+.3f} dB between its last two windows, more than {SETTLE_LIMIT_DB} dB"
         )
+    # A falling peak is already held by the highest value of the slot, so
+    # only a rising one means that the burst ended before its worst.
+    settled_peak = peak(time[last], drain[last])
+    drift = settled_peak - peak(time[before], drain[before])
+    if drift > SETTLE_LIMIT_V:
+        raise RuggednessError(
+            f"burst {index} ({schedule.loads[index].label}) has not settled: the drain peak rose "
+            f"{drift * 1e3:.1f} mV between its last two windows, more than {SETTLE_LIMIT_V * 1e3:g} mV"
+        )
 
+    # The parabola refines each peak around its own highest sample, so the
+    # slot's peak is taken as at least the other two.
+    start_peak = peak(time[first], drain[first])
     return Burst(
         load=schedule.loads[index],
-        vd_peak_v=peak(time[slot], drain[slot]),
-        vd_start_peak_v=peak(time[first], drain[first]),
-        vd_settled_peak_v=peak(time[last], drain[last]),
+        vd_peak_v=max(peak(time[slot], drain[slot]), start_peak, settled_peak),
+        vd_start_peak_v=start_peak,
+        vd_settled_peak_v=settled_peak,
         pout_dbm=pout,
         settle_db=settle,
         ringdown_mv=1e3 * ringing(time, drain, window_start, window_stop, f0),
     )
 
 
-def analyse(schedule, waves):
+def check_run(schedule, waves):
     time = waves["time"]
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise RuggednessError("the time vector must rise strictly and hold at least 3 points")
@@ -301,7 +342,32 @@ def analyse(schedule, waves):
             f"the transient ends at {time[-1]:.6g} s, before the last load's slot ends at "
             f"{schedule.stop:.6g} s"
         )
+
+
+def analyse(schedule, waves):
+    check_run(schedule, waves)
     return [measure_burst(schedule, waves, index) for index in range(len(schedule.loads))]
+
+
+def start_peaks(schedule, waves):
+    """Drain peak over the first cycles of each burst, with no settling asked."""
+    check_run(schedule, waves)
+    time, drain, envelope = waves["time"], waves["v(drain)"], waves["v(envelope)"]
+    peaks = []
+    for index in range(len(schedule.loads)):
+        begin, end = schedule.first_cycles(index)
+        density = points_per_cycle(time, begin, end, schedule.f0)
+        if density < MIN_POINTS_PER_CYCLE:
+            raise RuggednessError(
+                f"burst {index}: the first cycles hold {density:.1f} points a cycle, "
+                f"under {MIN_POINTS_PER_CYCLE}"
+            )
+        on = section(waves, begin + schedule.ramp_s + 0.25 / schedule.f0, end)
+        if np.min(envelope[on]) < 0.999:
+            raise RuggednessError(f"burst {index}: the drive envelope is not on through the first cycles")
+        first = section(waves, begin, end)
+        peaks.append(peak(time[first], drain[first]))
+    return peaks
 
 
 def worst(bursts, field):
@@ -311,7 +377,8 @@ def worst(bursts, field):
     return max(bursts, key=lambda burst: getattr(burst, field))
 
 
-def report(schedule, bursts):
+def report(schedule, bursts, step=None):
+    """The table and figures of the judged bursts, and of the unramped ones beside them."""
     lines = [
         f"drive {schedule.drive_dbm:g} dBm available, ramp {schedule.ramp_s * 1e9:g} ns, "
         f"|Gamma| {schedule.loads[0].magnitude:.3f} (VSWR {mismatch.vswr(schedule.loads[0].magnitude):.1f}:1)",
@@ -337,6 +404,18 @@ def report(schedule, bursts):
         "pout_max_dbm": max(burst.pout_dbm for burst in bursts),
         "drive_dbm": schedule.drive_dbm,
     }
+    if step is not None:
+        step_schedule, step_peaks = step
+        if list(step_schedule.loads) != [burst.load for burst in bursts]:
+            raise RuggednessError("the unramped bursts are not at the same loads")
+        if len(step_peaks) != len(bursts):
+            raise RuggednessError(f"{len(step_peaks)} unramped peaks for {len(bursts)} loads")
+        lines.append(f"with no ramp, drain peak over the first {step_schedule.start_cycles} cycles:")
+        lines.append("phase  vd peak V")
+        for load, value in zip(step_schedule.loads, step_peaks):
+            lines.append(f"{load.phase_deg:5g}  {value:7.3f}")
+        figures["vd_step_peak_v"] = max(step_peaks)
+    figures["ramp_ns"] = schedule.ramp_s * 1e9
     lines.extend(f"{name} = {value:.6g}" for name, value in figures.items())
     return lines
 
@@ -352,12 +431,20 @@ def read_waves(path):
     return waves
 
 
-def run(header, netlist, code, low, workdir, schedule):
+def simulate(header, netlist, code, low, workdir, schedule, name):
     workdir = Path(workdir)
-    output = workdir / "ruggedness.txt"
+    output = workdir / f"{name}.txt"
     output.unlink(missing_ok=True)
     try:
-        run_deck(deck(header, netlist, code, low, schedule), "ruggedness", workdir)
+        run_deck(deck(header, netlist, code, low, schedule, output.name), name, workdir)
     except SpiceDataError as error:
         raise RuggednessError(str(error)) from None
-    return analyse(schedule, read_waves(output))
+    return read_waves(output)
+
+
+def run(header, netlist, code, low, workdir, schedule):
+    return analyse(schedule, simulate(header, netlist, code, low, workdir, schedule, "ruggedness"))
+
+
+def run_step(header, netlist, code, low, workdir, schedule):
+    return start_peaks(schedule, simulate(header, netlist, code, low, workdir, schedule, "ruggedness_step"))

@@ -15,18 +15,18 @@ LOADS = (mismatch.Mismatch(0.5, 0), mismatch.Mismatch(0.5, 90))
 
 
 def short_schedule(loads=LOADS, ramp_s=0.0):
-    return Schedule(loads, drive_dbm=-3.3, ramp_s=ramp_s, lead_cycles=4, drive_cycles=24,
+    return Schedule(loads, drive_dbm=-3.3, ramp_s=ramp_s, lead_cycles=4, drive_cycles=30,
                     start_cycles=4, window_cycles=10, guard_cycles=2, ringdown_delay_s=20 / F0)
 
 
 def waves_for(schedule, points=33, phase=0.37, current_sign=1.0, growth=0.0, spikes=(),
-              ringing=(), leftover=0.0):
+              ringing=(), leftover=0.0, drain_growth=0.0):
     """Waves as the deck writes them.
 
     The drain swings SWING about SUPPLY through each burst, the load takes
     1 V peak in phase with 20 mA peak, and the grid is offset by phase of a
     step so that no sample falls on a crest. growth is the load amplitude's
-    rise per cycle, spikes are (burst, cycle, height) on the drain, ringing
+    rise per cycle, drain_growth the drain swing's in volts per cycle, spikes are (burst, cycle, height) on the drain, ringing
     (burst, millivolts) at f0 in that burst's window, and leftover the drive
     still on in the windows.
     """
@@ -42,7 +42,7 @@ def waves_for(schedule, points=33, phase=0.37, current_sign=1.0, growth=0.0, spi
         on = (time >= start) & (time < stop)
         envelope[on] = 1.0
         amplitude[on] = 1.0 + growth * (time[on] - start) * F0
-        drain[on] += SWING * carrier[on]
+        drain[on] += (SWING + drain_growth * (time[on] - start) * F0) * carrier[on]
         window_start, window_stop = schedule.window(index)
         window = (time >= window_start - 1 / F0) & (time <= window_stop)
         envelope[window] = leftover
@@ -135,6 +135,24 @@ def test_unsettled_burst_fails():
         ruggedness.analyse(schedule, waves_for(schedule, growth=0.01))
 
 
+def test_drain_peak_still_moving_fails():
+    schedule = short_schedule()
+    # 1.5 mV a cycle is 15 mV between the last two windows, against 10 mV
+    with pytest.raises(RuggednessError, match="drain peak rose"):
+        ruggedness.analyse(schedule, waves_for(schedule, drain_growth=1.5e-3))
+    bursts = ruggedness.analyse(schedule, waves_for(schedule, drain_growth=0.5e-3))
+    assert bursts[0].vd_settled_peak_v == pytest.approx(SUPPLY + SWING + 0.5e-3 * 29.25, abs=3e-3)
+
+    # a falling peak has passed its worst, which the slot's peak holds
+    bursts = ruggedness.analyse(schedule, waves_for(schedule, drain_growth=-1.5e-3))
+    assert bursts[0].vd_peak_v == pytest.approx(SUPPLY + SWING, abs=3e-3)
+    assert bursts[0].vd_settled_peak_v < SUPPLY + SWING - 0.03
+
+
+def test_low_setting_bursts_are_longer():
+    assert ruggedness.schedule_for(1).drive_cycles > ruggedness.schedule_for(0).drive_cycles
+
+
 def test_sparse_window_fails():
     schedule = short_schedule()
     with pytest.raises(RuggednessError, match="points a cycle"):
@@ -168,12 +186,15 @@ def test_schedule_slots_and_deck():
     schedule = ruggedness.schedule_for(0)
     assert len(schedule.loads) == 8
     assert schedule.ringdown_cycles == 170
+    assert schedule.drive_cycles == 100
     for index in range(8):
         start, stop = schedule.window(index)
         assert stop < schedule.switch_off(index) < schedule.burst_start(index + 1)
         assert schedule.switch_on(index) < schedule.burst_start(index)
         assert (schedule.burst_start(index) * F0) == pytest.approx(round(schedule.burst_start(index) * F0))
-    text = ruggedness.deck("header.spice", "cells.spice", 12, 0, schedule)
+    assert schedule.ramp_s == pytest.approx(ruggedness.RAMP_CYCLES / F0)
+    text = ruggedness.deck("header.spice", "cells.spice", 12, 0, schedule, "burst.txt")
+    assert "wrdata burst.txt" in text
     assert text.count("load_switch\n") + text.count("load_switch") >= 8
     assert "{{" not in text
     assert "code=12" in text
@@ -185,6 +206,70 @@ def test_unknown_setting_fails(setting):
         ruggedness.schedule_for(setting)
 
 
-def test_ramp_longer_than_the_first_cycles_fails():
+def test_ramp_that_leaves_no_settled_windows_fails():
+    short_schedule(ramp_s=6 / F0)
+    with pytest.raises(RuggednessError, match="too short"):
+        short_schedule(ramp_s=7 / F0)
     with pytest.raises(RuggednessError):
-        short_schedule(ramp_s=10 / F0)
+        short_schedule(ramp_s=-1e-9)
+
+
+def test_first_cycles_run_past_the_ramp():
+    schedule = short_schedule(ramp_s=3 / F0)
+    assert schedule.first_cycles(1) == pytest.approx(
+        (schedule.burst_start(1), schedule.burst_start(1) + 7 / F0))
+
+    # a spike in the last of the first cycles counts, one after them does not
+    inside = ruggedness.analyse(schedule, waves_for(schedule, spikes=[(0, 6, 0.5)]))[0]
+    outside = ruggedness.analyse(schedule, waves_for(schedule, spikes=[(0, 8, 0.5)]))[0]
+    assert inside.vd_start_peak_v > SUPPLY + SWING + 0.3
+    assert outside.vd_start_peak_v == pytest.approx(SUPPLY + SWING, abs=2e-3)
+    assert outside.vd_peak_v > SUPPLY + SWING + 0.3
+
+
+def test_report_prints_the_step_beside_the_ramp():
+    ramped = short_schedule(ramp_s=3 / F0)
+    step = short_schedule()
+    ramp_bursts = ruggedness.analyse(ramped, waves_for(ramped))
+    step_peaks = ruggedness.start_peaks(step, waves_for(step, spikes=[(1, 1, 0.8)]))
+    lines = ruggedness.report(ramped, ramp_bursts, (step, step_peaks))
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["vd_peak_v"]) == pytest.approx(SUPPLY + SWING, abs=2e-3)
+    assert float(figures["vd_step_peak_v"]) > SUPPLY + SWING + 0.6
+    assert float(figures["ramp_ns"]) == pytest.approx(3e9 / F0)
+
+    # the step's bursts must be at the same loads, one peak each
+    with pytest.raises(RuggednessError, match="same loads"):
+        ruggedness.report(ramped, ramp_bursts, (short_schedule(LOADS[::-1]), step_peaks))
+    with pytest.raises(RuggednessError, match="unramped peaks"):
+        ruggedness.report(ramped, ramp_bursts, (step, step_peaks[:1]))
+
+
+def test_start_peaks_in_both_orders_and_without_settling():
+    for order in ((0, 1), (1, 0)):
+        loads = tuple(LOADS[index] for index in order)
+        schedule = short_schedule(loads)
+        # the load still grows, which start_peaks does not judge
+        waves = waves_for(schedule, growth=0.01, spikes=[(order.index(1), 2, 0.4), (order.index(0), 8, 0.9)])
+        peaks = ruggedness.start_peaks(schedule, waves)
+        assert peaks[order.index(1)] == pytest.approx(SUPPLY + SWING + 0.4, abs=0.05)
+        assert peaks[order.index(0)] == pytest.approx(SUPPLY + SWING, abs=2e-3)
+
+
+def test_start_peaks_fail_on_sparse_or_missing_drive():
+    schedule = short_schedule()
+    with pytest.raises(RuggednessError, match="points a cycle"):
+        ruggedness.start_peaks(schedule, waves_for(schedule, points=12))
+    waves = waves_for(schedule)
+    waves["v(envelope)"] = np.zeros_like(waves["time"])
+    with pytest.raises(RuggednessError, match="not on"):
+        ruggedness.start_peaks(schedule, waves)
+
+
+def test_step_schedule():
+    step = ruggedness.step_schedule_for(0)
+    assert step.ramp_s == 0
+    assert step.loads == ruggedness.schedule_for(0).loads
+    assert step.period < ruggedness.schedule_for(0).period / 2
+    with pytest.raises(RuggednessError):
+        ruggedness.step_schedule_for(3)

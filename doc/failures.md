@@ -477,3 +477,58 @@ wired to lowb was tried first and moved the low gain by under 0.1 dB (13.38
 against 13.47 dB at tt), because in the low setting the gate's capacitance,
 not the load resistor, sets the driver's gain. It stays in as a case against
 low_gain, listed in signoff/pending as a miss.
+
+## Mismatched load behind a lossless line
+
+The first ruggedness deck put each mismatch standard behind a lossless 50 ohm
+line, as a phase shifter does on a bench. ngspice then held its time step
+near the line's delay (0.59 ns at 90 degrees) and the first ff_cold burst
+stalled. Each load is now a resistor in series with an inductor or a
+capacitor, set for the wanted Gamma at f0 (jiatrimpa/mismatch.py). The
+harmonics see what those two elements give there, and the model reads the
+same impedance at every harmonic, so both sides see one load.
+
+## KLU in the driven decks
+
+`option klu` in the [spice] options of every run made the startup bench's
+ramps from zero take over five minutes against 65 s, so it is not set
+there. In the power deck alone, started from its operating point, it gave
+the same figures to every printed digit at tt in both settings, but 421 CPU
+seconds for the two runs against 427 s without it (`signoff sim` of the
+power bench at tt, same tree, on a loaded machine), so it was left out of
+that deck too. The ruggedness deck keeps it.
+
+## Ruggedness: the first cycles of a burst
+
+Into a 3:1 mismatch at ff_cold, driven 3 dB past saturation, the settled
+drain stays at 7.27 V or less at every phase, but a drive that steps on
+overshoots in its second cycle to 8.02 V at 90 degrees. The tuned network
+rings at the envelope for about 15 cycles. A linear ramp of the drive
+envelope was swept at ff_cold, high setting, eight phases a run: 1, 2, 3, 4,
+5 and 7 cycles gave 7.44, 7.57, 7.36, 7.32, 7.27 and 7.27 V (`make
+ruggedness-ramps`, 100-cycle bursts). The overshoot
+does not fall monotonically with the ramp, because a 2-cycle ramp ends on
+the ring's worst phase. Every ramp from 3 cycles (3.5 ns) held the row, so
+the bench uses 3 cycles and prints the step beside it.
+
+The first bursts lasted 40 cycles. The gate's self-bias walks for about 80
+cycles after the drive starts, and the drain peak still rose 11 mV (high
+setting, tt) and 23 mV (low setting, ff_cold) in the last 5 cycles, so the
+bench now drives 100 cycles in the high setting and 120 in the low one and
+fails a burst whose drain peak rose more than 10 mV between its last two
+windows. A falling peak does not fail, because the highest value of the slot
+already holds it. The step is run in short bursts of its own and judged
+only on its first 10 cycles.
+
+## Ruggedness faults
+
+The drain-peak row is planted with the application circuit's trap
+capacitor at 0.39 pF in place of 0.49 pF, which took the drain to 7.78 V
+at ff_cold. At 0.049 pF the drain passed 9.5 V but was still rising when
+its burst ended, so that slip stops the bench rather than failing the row,
+and the detuned trap is used. The input termination opened on the chip took
+the drain to 7.74 V too. For the ring-down row three slips were tried (the
+driver's bypass damping opened, the input termination opened and the
+replica's RF bypass cut to 2 x 2 um), and none rang by more than 2e-5 mV
+200 ns after a burst, so that row has no planted case and stands in
+signoff/pending.

@@ -526,7 +526,7 @@ The drain-peak row is planted with the application circuit's trap
 capacitor at 0.39 pF in place of 0.49 pF, which took the drain to 7.78 V
 at ff_cold. At 0.049 pF the drain passed 9.5 V but was still rising when
 its burst ended, so that slip stops the bench rather than failing the row,
-and the detuned trap is used. The input termination opened on the chip took
+and the detuned trap is used. The input termination drawn 0.35 x 500 um (about 69 kohm) took
 the drain to 7.74 V too. For the ring-down row three slips were tried (the
 driver's bypass damping opened, the input termination opened and the
 replica's RF bypass cut to 2 x 2 um), and none rang by more than 2e-5 mV

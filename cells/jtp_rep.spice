@@ -23,8 +23,31 @@ xbyp rep vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * gate pull-down
 * Sits at the gate node itself, so the coupling capacitor can't lift the
 * array when the driver collapses on disable.
-xpdg gate enb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpdr rep enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdg gate hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpdr rep hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* release delay
+* The pull-downs stay on after en rises until ready has charged, because the
+* reference's start-up injectors take pbias 0.44 V below its settled level at
+* tt and the DAC copies it. Released with en, the replica bypass charged on
+* that excess within 50 ns and the array drew 4.5 times Iq at tt and 7.7
+* times at ff_cold (startup bench at code 16).
+* 400 kohm of the narrowest res_high_po into 2 pF release the hold 0.52 us
+* after en at tt, 0.36 us at ff_cold and 0.62 us at ss_cold, after pbias has
+* come back. A release at 0.29 us still kept the peak to 1.06 Iq at tt.
+xrd en ready vss sky130_fd_pr__res_high_po w=0.35 l=400
+xcr ready vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Clears ready within 10 ns of en falling, so a short off time still gives
+* the whole delay at the next enable.
+xrclr ready enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold, NAND of en and ready
+* en goes straight into the gate, so the disable still reaches the pull-downs
+* through one gate.
+xhpe hold en vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhpr hold ready vdd18 vdd18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhne hold en nh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhnr nh ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drain-supply compensation
 * The replica sits near 1 V of VDS and can't see the drain rail, which pulls

@@ -33,8 +33,9 @@ xpdr rep hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * that excess within 50 ns and the array drew 4.5 times Iq at tt and 7.7
 * times at ff_cold (startup bench at code 16).
 * 400 kohm of the narrowest res_high_po into 2 pF release the hold 0.52 us
-* after en at tt, 0.36 us at ff_cold and 0.62 us at ss_cold, after pbias has
-* come back. A release at 0.29 us still kept the peak to 1.06 Iq at tt.
+* after en at tt and 0.36 (ff_cold) to 0.72 us (ss_hot) over the corners,
+* after pbias has come back. A release at 0.29 us still kept the peak to
+* 1.06 Iq at tt.
 xrd en ready vss sky130_fd_pr__res_high_po w=0.35 l=400
 xcr ready vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Clears ready within 10 ns of en falling, so a short off time still gives

@@ -41,16 +41,16 @@ CI, and doc/datasheet.md describes the IP for its users.
 |---|---|---|
 | jtp_ref | cascoded beta multiplier with its pair in weak inversion, start-up and enable, PMOS gate lines for the DAC, the driver's bias in both settings (PTAT in the high one; PTAT and CTAT, scaled by the trim code, in the low one) | vdd18 vss en low t0 t1 t2 t3 t4 pbias pcas ibias |
 | jtp_dac | 5-bit binary DAC, I_dac = I_u (24 + code), cascoded PMOS units copied off the reference's mirror and steered to the output or a dump | vdd18 vss pbias pcas t0 t1 t2 t3 t4 idac |
-| jtp_rep | replica feed resistor to the output gate, RF bypass, pull-downs at the gate and the replica, drain-supply compensation, the replica fingers' source switches (fixed group always on, low group on in the low setting) | vdd18 vss rep gate en drain low src src_fixed src_low |
+| jtp_rep | replica feed resistor to the output gate, RF bypass, pull-downs at the gate and the replica that hold for about 0.5 us after en rises, drain-supply compensation, the replica fingers' source switches (fixed group always on, low group on in the low setting) | vdd18 vss rep gate en drain low src src_fixed src_low |
 | jtp_drv | class-A common-source driver of 45 fixed and 35 switched fingers, each part with its own load, the switched part off in its sources in the low setting; input coupling, 50 ohm termination, coupling to the output gate | vdd18 vss rfin gate ibias low |
 | jtp_out | 160 output fingers, 4 fixed and 16 low-setting replica fingers (N = 40 and N = 8), end dummies (drawn) | drain gate rep src vss src_fixed src_low |
 | jtp_core | the five blocks, the 50 ohm and 50 pF filter on the bias supply, estimated wire loads | vdd18 vss en low t0 t1 t2 t3 t4 rfin drain src |
 | jtp_trim_reg | serial register (SystemVerilog) of the word {en, low, trim[4:0]}, reset to code 16 in the high setting with en low | sclk sdi sle rst_n sdo trim[4:0] en low |
 
 jtp_rep has a vdd18 port, which the architecture's port list lacks, because
-its pull-downs need an inverted enable. jtp_out uses L = 0.6 um rather than
-0.5 um, because the shorter fingers move Iq by 6 % over the 3.0 to 3.6 V rail
-(doc/failures.md).
+its pull-downs need an inverted and delayed enable. jtp_out uses L = 0.6 um
+rather than 0.5 um, because the shorter fingers move Iq by 6 % over the 3.0
+to 3.6 V rail (doc/failures.md).
 
 ## Results
 
@@ -96,6 +96,12 @@ worst-corner P1dB fell by 0.09 dB (7.21 to 7.12 dBm), Psat by 0.03 dB, gain
 by 0.20 dB (the driver's source switch degenerates its switched part) and
 drain efficiency by 0.4 points, each inside the 0.3 dB or 1 point allowed.
 The rated output at tt fell from 10.72 to 10.64 dBm.
+
+The startup_inrush row (the array's peak 3.3 V current after every start
+over its settled Iq, at most 3) came after that run. The startup bench gives
+1.001 at tt and ss_hot, 1.006 at ss_cold and 1.003 at ff_cold (`signoff sim`
+at each corner on commit 3ff86a4), against 4.54, 2.72, 4.35 and 7.72 before
+the pull-downs were held (doc/failures.md, "Array inrush at enable").
 
 ### Low setting
 
@@ -311,7 +317,7 @@ flow, and `--at low=1` for the low setting of power and sparam.
 | power | trim at 27 C over all 32 codes in one transient, then one transient that steps the source from -33 dBm in three 4 dB steps and then 1 dB steps, to -1 dBm in 60-cycle levels (high setting) or +2 dBm in 80-cycle levels (low setting, `low=1`); each level is judged on its last 10 cycles against 10 cycles a half level earlier. It prints the supply power, the driver's current and its signal share with 0 dBm at the load, and how far the sweep runs past 3 dB compression |
 | sparam | trim, then a transient and an operating point whose Iq must agree within 2 %, then .sp from 100 MHz to 3 GHz; mu from scikit-rf's S matrix |
 | trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code in the high setting and five (the trim supplies and the four extremes) in the low one, each rail's share of Iq in both, 20 mismatch samples |
-| startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |
+| startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us, and vdd18 rising in 10 ns with en high; the reference settling and the array's peak current over its Iq after each start |
 | model | command: trim search and grid, block runs (DC tables of the driver, the array and the replica; small-signal responses of the amplifier at DC, f0, 2 f0 and 3 f0; .noise), the model's sweep, and a transistor sweep of 1 dB steps around the model's 1 dB point |
 | flow | command: the OpenROAD flow on the trim register in $SIGNOFF_DIR, then OpenSTA at each corner; no corner of the amplifier applies |
 | whole | command: trim search, then power-up, the register in d_cosim loading the complement of the code and then the code with en high, rated drive (-8 dBm available), the low setting and the high one again under drive (settling to 0.1 dB, drain peak and the array's peak current for each change), and en cleared under drive |

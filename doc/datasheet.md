@@ -200,9 +200,13 @@ after a rising sclk and holds them at least 2 ns past it, and sdo is valid
 20 ns after the edge. The benches change sdi on the falling edge, 50 ns from
 either rising edge. After the word that sets en, the reference settles to
 0.1 % within about 1.9 us at tt, and the stage should not be driven before
-then. A word that changes only low may be written under drive: the output
-settles within 0.1 dB of its new level in the time given under "Low power
-setting", and the drain stays under 7.5 V.
+then. The output gate is held low for the first 0.36 to 0.72 us after en
+rises (0.52 us at tt), and the array's current then comes up to Iq without
+overshoot: its peak after any start is at most 1.006 times Iq, 7.08 mA at tt
+(startup bench at the four corners, code 16, commit 3ff86a4). A word that
+changes only low may be written under drive: the output settles within
+0.1 dB of its new level in the time given under "Low power setting", and the
+drain stays under 7.5 V.
 
 ## Production trim
 

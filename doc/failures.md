@@ -477,3 +477,29 @@ wired to lowb was tried first and moved the low gain by under 0.1 dB (13.38
 against 13.47 dB at tt), because in the low setting the gate's capacitance,
 not the load resistor, sets the driver's gain. It stays in as a case against
 low_gain, listed in signoff/pending as a miss.
+
+## Array inrush at enable
+
+Every enable edge took the array to several times its Iq for a few hundred
+ns: 4.54 times at tt, 2.72 at ss_hot, 4.35 at ss_cold and 7.72 at ff_cold
+over the starts of the startup bench (code 16), and the fast 1.8 V edge gave
+4.25 at tt. The architecture had expected the reference to start faster
+than the bias filter and the replica bypass settle, but nothing slows the
+replica node at start-up. The reference's injectors pull pbias down until
+nbias rises, to 0.80 V against 1.24 V settled at tt, and the DAC copies
+pbias straight. Its excess current charged the 10 pF replica bypass within
+50 ns to 1.32 V, against 1.03 V settled, and the gate followed through the
+feed resistor. The array came back to Iq about 0.5 us after en, with the
+reference.
+
+The pull-downs of the gate and the replica in jtp_rep now hold both nodes
+until a 400 kohm and 2 pF delay from en has charged, which releases them
+0.36 us (ff_cold) to 0.72 us (ss_hot) after en rises, after pbias has come
+back (a copy of the startup deck with one enable edge from the operating
+point at each corner). The replica then charges at the settled DAC current, and the ratio is
+1.001 to 1.006 at the four corners (startup bench). The hold is a NAND of en
+and the delayed enable, so a disable still reaches the pull-downs through
+one gate, and an NMOS clears the delay within 10 ns of en falling. The
+startup bench holds low at 0 and has no low setting. In a copy of its deck
+with low tied high and one enable edge from the operating point at tt, the
+peak went from 6.8 times the low Iq of 1.57 mA to 1.000.

@@ -8,7 +8,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 POWER_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt
 POWER_LOW_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt_low_1
 
-.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic flow records loadpull pytest signoff test clean
+.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep schematic flow records loadpull loadpull-report pytest signoff test clean
 
 all: rtl tables
 
@@ -107,19 +107,27 @@ records: venv rtl layout
 
 # load pull at tt and ff_cold in both settings, with the model beside it, outside CI
 # The power bench gives each corner's and setting's 3 dB compression drive,
-# which the load-pull bench reads from the drive file. LOADPULL_WORKERS sets
-# the ngspice runs at a time inside each load-pull run (default 2).
+# which the load-pull bench reads from the drive file. Four power runs, then
+# two load-pull runs of two ngspice workers each, keep to four cores.
+# loadpull-report computes the model's columns again from the block runs
+# that the last run left, in seconds, and rewrites the document.
 LOADPULL_CORNERS = tt,ff_cold
 
 loadpull: venv rtl layout
 	rm -rf build/loadpull
-	-signoff sim signoff/jiatrimpa.toml power --corner $(LOADPULL_CORNERS) --at low=0,1 -j 2 \
+	mkdir -p build/loadpull
+	printf 'commit %s\ndate %s\n' $$(git describe --always --dirty) $$(date -u +%F) > build/loadpull/run.txt
+	-signoff sim signoff/jiatrimpa.toml power --corner $(LOADPULL_CORNERS) --at low=0,1 -j 4 \
 	  --out build/loadpull/power
 	$(PYTHON) -m jiatrimpa.loadpull drives build/loadpull/power --out build/loadpull/drives.txt
-	-signoff sim benches/loadpull.toml loadpull --corner $(LOADPULL_CORNERS) --at low=0,1 -j 1 \
-	  --out build/loadpull/runs
-	$(PYTHON) -m jiatrimpa.loadpull report build/loadpull/runs --out doc/loadpull.md \
-	  --png doc/loadpull.png --commit $$(git describe --always --dirty) --date $$(date -u +%F)
+	-LOADPULL_WORKERS=2 signoff sim benches/loadpull.toml loadpull --corner $(LOADPULL_CORNERS) \
+	  --at low=0,1 -j 2 --out build/loadpull/runs
+	$(MAKE) loadpull-report
+
+loadpull-report: venv
+	$(PYTHON) -m jiatrimpa.loadpull report build/loadpull/runs --power build/loadpull/power \
+	  --run-file build/loadpull/run.txt --commit $$(git describe --always --dirty) \
+	  --out doc/loadpull.md --png doc/loadpull.png
 
 pytest: venv rtl
 	$(PYTHON) -m pytest -q

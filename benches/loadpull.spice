@@ -20,8 +20,8 @@ rlow lows low 1k
 ven ens chip_vss {vdd18}
 ren ens en 1k
 
-* no drive through the lead, then two levels
-* Each level starts on a whole cycle, so the drive stays continuous.
+* drive: the first level from the operating point on, then 3 dB more
+* The step falls on a whole cycle, so the drive stays continuous.
 bdrive drive 0 v = ({{amplitude}}) * sin(2*pi*{{f0}}*time)
 xsource drive rfin_s jtp_source
 vrf rfin rfin_s 0
@@ -34,11 +34,17 @@ rfloat mismatch 0 1g
 {{load}}
 
 .control
+* Trapezoidal integration, because gear at 40 points a cycle damps the
+* output network: the 50 ohm centre at tt read 0.08 dB under the power bench,
+* whose sweep runs trapezoidal after its reset, and under gear at 80 points a
+* cycle.
 set num_threads=1
-option method=gear
+option method=trap
+option klu
 save v(load) v(drain) i(vvdd) i(vvdd18) v(rfin) i(vrf) i(vprobe)
 tran {{tmax}} {{stop}} 0 {{tmax}}
 set wr_vecnames
 wrdata loadpull.txt v(load) v(drain) i(vvdd) i(vvdd18) v(rfin) i(vrf) i(vprobe)
+rusage time
 .endc
 .end

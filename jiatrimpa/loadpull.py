@@ -4,9 +4,10 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
+import time
 from collections import namedtuple
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,8 @@ F0 = mismatches.F0
 
 WORKERS_VARIABLE = "LOADPULL_WORKERS"
 DEFAULT_WORKERS = 2
+LOADS_VARIABLE = "LOADPULL_LOADS"
+MODEL_FOLDER = "model"
 
 VECTORS = ["time", "v(load)", "v(drain)", "i(vvdd)", "i(vvdd18)", "v(rfin)", "i(vrf)", "i(vprobe)"]
 WINDOW_CYCLES = powersweep.WINDOW_CYCLES
@@ -40,6 +43,9 @@ RECORD_NAME = "loadpull.json"
 # The model is judged against the transistors inside this ring.
 MODEL_RING = 1 / 3
 MODEL_LIMIT_DB = 1.0
+
+# The centre load is 50 ohm, so it must repeat the power bench.
+CENTRE_LIMIT_DB = 0.1
 
 MODEL_FIELDS = ("pout_dbm", "drain_efficiency_pct", "pae_pct", "vd_peak_v", "h2_dbc")
 
@@ -188,6 +194,12 @@ def check_levels(levels, label=""):
                 f"{name}: a supply absorbs power ({level.pdc_vdd_mw:.4g} mW on vdd, "
                 f"{level.pdc_vdd18_mw:.4g} mW on vdd18)"
             )
+        supplied = level.pdc_vdd_mw + level.pdc_vdd18_mw + max(10 ** (level.pin_dbm / 10), 0.0)
+        if 10 ** (level.pout_dbm / 10) > supplied:
+            problems.append(
+                f"{name}: {level.pout_dbm:.2f} dBm into the load is more than the "
+                f"{supplied:.4g} mW that the rails and the input give"
+            )
         if level.pin_dbm == -math.inf:
             problems.append(f"{name}: no input power flows into rfin, so i(vrf) has the wrong sign")
         elif level.pin_dbm > level.available_dbm + AVAILABLE_LIMIT_DB:
@@ -242,15 +254,7 @@ def worst(items, key, highest):
 
 def power_run(folder, corner, low):
     """The power bench's run folder of one corner and setting (spec/power/CORNER_low_N)."""
-    folder = Path(folder)
-    found = []
-    for candidate in sorted(folder.glob(f"spec/power/{corner}_low_*")):
-        try:
-            value = float(candidate.name[len(corner) + len("_low_"):])
-        except ValueError:
-            continue
-        if value == low:
-            found.append(candidate)
+    found = setting_folders(folder, "power", corner, low)
     if len(found) != 1:
         raise LoadPullError(
             f"{folder}: expected one power run at {corner} with low={low}, found {len(found)}"
@@ -333,6 +337,34 @@ def workers(environ=os.environ):
 
 # runs
 
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+
+PointRun = namedtuple("PointRun", "levels cpu_s")
+
+
+def analysis_seconds(log):
+    """CPU seconds of the transient, from the line that the deck's `rusage time` prints."""
+    found = ANALYSIS_TIME.findall(log)
+    if len(found) != 1:
+        raise LoadPullError(f"expected one analysis time in the ngspice log, found {len(found)}")
+    return float(found[0])
+
+
+def selected_loads(environ=os.environ):
+    """The grid, or the grid's loads that LOADPULL_LOADS names by index while working."""
+    loads = mismatches.grid()
+    text = environ.get(LOADS_VARIABLE, "").strip()
+    if not text:
+        return loads
+    try:
+        indices = [int(item) for item in text.split(",")]
+    except ValueError:
+        raise LoadPullError(f"{LOADS_VARIABLE}='{text}' is not a list of whole numbers") from None
+    if len(set(indices)) != len(indices) or not all(0 <= index < len(loads) for index in indices):
+        raise LoadPullError(f"{LOADS_VARIABLE}='{text}' must name distinct loads from 0 to {len(loads) - 1}")
+    return [loads[index] for index in indices]
+
+
 def point_deck(header, netlist, code, low, load, schedule):
     return trim.render(TEMPLATE, {
         "header": Path(header).resolve(),
@@ -350,43 +382,43 @@ def point_deck(header, netlist, code, low, load, schedule):
 
 def run_point(header, netlist, code, low, load, schedule, folder):
     try:
-        run_deck(point_deck(header, netlist, code, low, load, schedule), "loadpull", folder)
-    except (trim.TrimError, SpiceDataError) as error:
+        log = run_deck(point_deck(header, netlist, code, low, load, schedule), "loadpull", folder)
+        levels = analyse(schedule, read_wave(Path(folder) / "loadpull.txt"), f"load {load.label}")
+        return PointRun(levels, analysis_seconds(log))
+    except (trim.TrimError, SpiceDataError, LoadPullError) as error:
         raise LoadPullError(f"load {load.label}: {error}") from None
-    return analyse(schedule, read_wave(Path(folder) / "loadpull.txt"), f"load {load.label}")
 
 
-def run_points(header, netlist, code, low, schedule, loads, workdir, count):
-    """Every load in its own folder, `count` ngspice runs at a time; any failure fails them all."""
+def run_points(pool, header, netlist, code, low, schedule, loads, workdir):
+    """Every load in its own folder on the pool's workers; any failure fails them all."""
     workdir = Path(workdir)
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [
-            pool.submit(run_point, header, netlist, code, low, load, schedule,
-                        workdir / f"point_{index:02d}")
-            for index, load in enumerate(loads)
-        ]
-        outcomes = []
-        for future in futures:
-            try:
-                outcomes.append(future.result())
-            except LoadPullError as error:
-                outcomes.append(error)
+    futures = [
+        pool.submit(run_point, header, netlist, code, low, load, schedule,
+                    workdir / f"point_{index:02d}")
+        for index, load in enumerate(loads)
+    ]
+    outcomes = []
+    for future in futures:
+        try:
+            outcomes.append(future.result())
+        except LoadPullError as error:
+            outcomes.append(error)
     failures = [str(outcome) for outcome in outcomes if isinstance(outcome, Exception)]
     if failures:
         raise LoadPullError("\n".join(failures))
     return outcomes
 
 
+# model beside the transistors
+
 class ModelMissing(LoadPullError):
     """The model's load-point functions are not in jiatrimpa.model."""
 
 
-def model_points(model, header, netlist, code, low, loads, drives, workdir):
+def model_table(model, blocks, loads, drives):
     """The model at every load and drive: [[{field: value} for each drive] for each load]."""
-    missing = [name for name in ("measure_blocks", "load_point") if not hasattr(model, name)]
-    if missing:
-        raise ModelMissing(f"jiatrimpa.model has no {' or '.join(missing)}")
-    blocks = model.measure_blocks(header, netlist, code, workdir, low=low)
+    if not hasattr(model, "load_point"):
+        raise ModelMissing("jiatrimpa.model has no load_point")
     table = []
     for load in loads:
         row = []
@@ -400,9 +432,30 @@ def model_points(model, header, netlist, code, low, loads, drives, workdir):
     return table
 
 
+ModelRun = namedtuple("ModelRun", "table seconds note")
+
+
+def model_from_folder(model, run):
+    """The model's grid from the block runs that the bench left in its model folder.
+
+    A model that fails leaves the table empty and says why in the note, so
+    the report can still show the transistors.
+    """
+    for name in ("read_folder", "load_point"):
+        if not hasattr(model, name):
+            return ModelRun(None, 0.0, f"jiatrimpa.model has no {name}")
+    started = time.process_time()
+    try:
+        blocks = model.read_folder(run.folder / MODEL_FOLDER)
+        table = model_table(model, blocks, [point.load for point in run.points], run.drives)
+    except (LoadPullError, getattr(model, "ModelError", LoadPullError)) as error:
+        return ModelRun(None, 0.0, f"the model failed: {error}")
+    return ModelRun(table, time.process_time() - started, "")
+
+
 # records
 
-def record(corner, low, code, schedule, loads, levels, model_table, model_note=""):
+def record(corner, low, code, schedule, loads, runs, cpu_s):
     return {
         "corner": corner,
         "low": int(low),
@@ -410,21 +463,21 @@ def record(corner, low, code, schedule, loads, levels, model_table, model_note="
         "drives_dbm": list(schedule.drives_dbm),
         "schedule": {"lead_cycles": schedule.lead_cycles, "level_cycles": schedule.level_cycles,
                      "tau_cycles": schedule.tau_cycles, "vdd": schedule.vdd, "vdd18": schedule.vdd18},
-        "model_note": model_note,
+        "cpu_s": float(cpu_s),
         "points": [
             {
                 "magnitude": load.magnitude,
                 "phase_deg": load.phase_deg,
-                "transistors": [level._asdict() for level in point_levels],
-                "model": model_table[index] if model_table is not None else None,
+                "cpu_s": point.cpu_s,
+                "transistors": [level._asdict() for level in point.levels],
             }
-            for index, (load, point_levels) in enumerate(zip(loads, levels))
+            for load, point in zip(loads, runs)
         ],
     }
 
 
-Point = namedtuple("Point", "load transistors model")
-Run = namedtuple("Run", "corner low code drives points model_note")
+Point = namedtuple("Point", "load transistors cpu_s")
+Run = namedtuple("Run", "corner low code drives points cpu_s folder")
 
 
 def read_record(path):
@@ -438,22 +491,32 @@ def read_record(path):
             load = Mismatch(float(item["magnitude"]), float(item["phase_deg"]))
             levels = [LevelResult(**{name: float(level[name]) for name in LevelResult._fields})
                       for level in item["transistors"]]
-            model = item["model"]
-            if model is not None:
-                model = [{name: float(entry[name]) for name in MODEL_FIELDS} for entry in model]
-            points.append(Point(load, levels, model))
+            points.append(Point(load, levels, float(item["cpu_s"])))
         run = Run(str(data["corner"]), int(data["low"]), int(data["code"]),
-                  [float(value) for value in data["drives_dbm"]], points, str(data.get("model_note", "")))
+                  [float(value) for value in data["drives_dbm"]], points, float(data["cpu_s"]),
+                  path.parent)
     except (ValueError, KeyError, TypeError, MismatchError) as error:
         raise LoadPullError(f"{path}: not a load-pull record ({type(error).__name__}: {error})") from None
     expected = mismatches.grid()
     if [point.load for point in run.points] != expected:
         raise LoadPullError(f"{path}: the points are not the {len(expected)} loads of mismatch.grid()")
     for point in run.points:
-        if len(point.transistors) != len(run.drives) or (
-                point.model is not None and len(point.model) != len(run.drives)):
+        if len(point.transistors) != len(run.drives):
             raise LoadPullError(f"{path}: load {point.load.label} lacks a drive level")
     return run
+
+
+def setting_folders(folder, bench, corner, low):
+    """Run folders spec/BENCH/CORNER_low_N under folder with N equal to low."""
+    found = []
+    for candidate in sorted(Path(folder).glob(f"spec/{bench}/{corner}_low_*")):
+        try:
+            value = float(candidate.name[len(corner) + len("_low_"):])
+        except ValueError:
+            continue
+        if value == low:
+            found.append(candidate)
+    return found
 
 
 def find_records(folder, corners=CORNERS):
@@ -461,20 +524,62 @@ def find_records(folder, corners=CORNERS):
     runs = {}
     for corner in corners:
         for low in SETTINGS:
-            matches = []
-            for candidate in sorted(Path(folder).glob(f"spec/loadpull/{corner}_low_*")):
-                try:
-                    value = float(candidate.name[len(corner) + len("_low_"):])
-                except ValueError:
-                    continue
-                if value == low:
-                    matches.append(candidate / RECORD_NAME)
+            matches = setting_folders(folder, "loadpull", corner, low)
             if len(matches) != 1:
                 raise LoadPullError(
                     f"{folder}: expected one load-pull run at {corner} with low={low}, found {len(matches)}"
                 )
-            runs[(corner, low)] = read_record(matches[0])
+            runs[(corner, low)] = read_record(matches[0] / RECORD_NAME)
     return runs
+
+
+# against the power bench
+
+def power_sweep(folder, corner, low):
+    """Levels of one power bench run, each a powersweep.LevelResult."""
+    run = power_run(folder, corner, low)
+    try:
+        schedule = powersweep.read_schedule(run / "power_schedule.txt")
+        return powersweep.analyse(schedule, powersweep.read_sweep(run / "power_sweep.txt")).levels
+    except powersweep.PowerSweepError as error:
+        raise LoadPullError(f"{run}: {error}") from None
+
+
+def sweep_at(levels, available_dbm):
+    """Pout (dBm) and drain efficiency (%) of a power sweep at this drive, or None past its ends.
+
+    Pout is interpolated in dBm and the 3.3 V rail's power in mW, as the
+    power bench does at saturation.
+    """
+    drives = [level.available_dbm for level in levels]
+    if not drives[0] <= available_dbm <= drives[-1]:
+        return None
+    pout = float(np.interp(available_dbm, drives, [level.pout_dbm for level in levels]))
+    pdc = float(np.interp(available_dbm, drives, [level.pdc_vdd_mw for level in levels]))
+    return pout, 100 * 10 ** (pout / 10) / pdc
+
+
+CentreRow = namedtuple("CentreRow", "run drive loadpull_dbm loadpull_eff_pct power_dbm power_eff_pct")
+
+
+def centre_rows(runs, sweeps):
+    """The centre load of every run beside the power sweep of its corner and setting."""
+    rows = []
+    for key, run in runs.items():
+        levels = sweeps[key]
+        centre = run.points[0]
+        for drive, available in enumerate(run.drives):
+            found = sweep_at(levels, available)
+            level = centre.transistors[drive]
+            rows.append(CentreRow(run, drive, level.pout_dbm, level.drain_efficiency_pct,
+                                  *(found if found else (None, None))))
+    return rows
+
+
+def centre_misses(rows):
+    """Rows where the centre load and the power bench differ by more than CENTRE_LIMIT_DB."""
+    return [row for row in rows
+            if row.power_dbm is not None and abs(row.loadpull_dbm - row.power_dbm) > CENTRE_LIMIT_DB]
 
 
 # report
@@ -484,16 +589,26 @@ def impedance_text(load):
     return f"{z.real:.1f} {'+' if z.imag >= 0 else '-'} j{abs(z.imag):.1f}"
 
 
-def model_misses(run, drive):
+def phase_text(load):
+    return "-" if load.magnitude == 0 else f"{load.phase_deg:g}"
+
+
+def model_misses(run, table, drive):
     """Points inside MODEL_RING where the model's Pout is more than MODEL_LIMIT_DB off."""
     misses = []
-    for point in run.points:
-        if point.model is None or point.load.magnitude > MODEL_RING + 1e-9:
+    for point, row in zip(run.points, table):
+        if point.load.magnitude > MODEL_RING + 1e-9:
             continue
-        difference = point.model[drive]["pout_dbm"] - point.transistors[drive].pout_dbm
+        difference = row[drive]["pout_dbm"] - point.transistors[drive].pout_dbm
         if abs(difference) > MODEL_LIMIT_DB:
             misses.append((point, difference))
     return misses
+
+
+def worst_model_difference(run, table, drive):
+    inside = [(point, row[drive]["pout_dbm"] - point.transistors[drive].pout_dbm)
+              for point, row in zip(run.points, table) if point.load.magnitude <= MODEL_RING + 1e-9]
+    return worst(inside, lambda item: abs(item[1]), highest=True)
 
 
 def ring_points(run, magnitude):
@@ -504,21 +619,21 @@ def run_title(run):
     return f"{run.corner}, {SETTINGS[run.low]} setting"
 
 
-def point_table(run, drive):
+def point_table(run, table, drive):
     lines = [
-        "| abs(Gamma) | phase (deg) | Z at f0 (ohm) | Pout (dBm) | drain eff. (%) | PAE (%) | drain peak (V) "
-        "| H2 (dBc) | model Pout (dBm) | model - transistors (dB) |",
+        "| abs(Gamma) | Phase (deg) | Z at f0 (ohm) | Pout (dBm) | Drain eff. (%) | PAE (%) "
+        "| Drain peak (V) | H2 (dBc) | Model Pout (dBm) | Model - transistors (dB) |",
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for point in run.points:
+    for index, point in enumerate(run.points):
         level = point.transistors[drive]
-        if point.model is None:
+        if table is None:
             model_text, difference = "not run", "not run"
         else:
-            model_pout = point.model[drive]["pout_dbm"]
+            model_pout = table[index][drive]["pout_dbm"]
             model_text, difference = f"{model_pout:.2f}", f"{model_pout - level.pout_dbm:+.2f}"
         lines.append(
-            f"| {point.load.magnitude:.3f} | {point.load.phase_deg:g} | {impedance_text(point.load)} "
+            f"| {point.load.magnitude:.3f} | {phase_text(point.load)} | {impedance_text(point.load)} "
             f"| {level.pout_dbm:.2f} | {level.drain_efficiency_pct:.1f} | {level.pae_pct:.1f} "
             f"| {level.vd_peak_v:.2f} | {level.h2_dbc:.1f} | {model_text} | {difference} |"
         )
@@ -547,62 +662,122 @@ def mismatch_table(runs):
     return lines
 
 
-def model_summary(runs):
+def centre_table(rows):
+    lines = [
+        "| Corner | Setting | Drive (dBm) | Pout, load pull (dBm) | Pout, power bench (dBm) "
+        "| Difference (dB) | Drain eff., load pull (%) | Drain eff., power bench (%) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        head = (f"| {row.run.corner} | {SETTINGS[row.run.low]} | {row.run.drives[row.drive]:.2f} "
+                f"| {row.loadpull_dbm:.2f} ")
+        if row.power_dbm is None:
+            lines.append(head + f"| past the sweep | - | {row.loadpull_eff_pct:.1f} | - |")
+        else:
+            lines.append(head + f"| {row.power_dbm:.2f} | {row.loadpull_dbm - row.power_dbm:+.3f} "
+                         f"| {row.loadpull_eff_pct:.1f} | {row.power_eff_pct:.1f} |")
+    return lines
+
+
+def model_summary(runs, models):
     lines = []
-    missing = [run for run in runs.values() if any(point.model is None for point in run.points)]
-    for run in missing:
-        note = f" ({run.model_note})" if run.model_note else ""
-        lines.append(f"The model was not run at {run_title(run)}{note}, so its columns are empty there.")
-    for run in runs.values():
-        if run in missing:
+    for key, run in runs.items():
+        result = models[key]
+        if result.table is None:
+            lines.append(f"The model was not run at {run_title(run)} ({result.note}), so its columns "
+                         "are empty there.")
             continue
         for drive, available in enumerate(run.drives):
-            misses = model_misses(run, drive)
+            point, difference = worst_model_difference(run, result.table, drive)
+            misses = model_misses(run, result.table, drive)
+            head = f"At {run_title(run)} and {available:.2f} dBm available"
             if not misses:
                 lines.append(
-                    f"At {run_title(run)} and {available:.2f} dBm the model stays within "
-                    f"{MODEL_LIMIT_DB:g} dB of the transistors' Pout up to abs(Gamma) = 1/3."
+                    f"{head} the model stays within {MODEL_LIMIT_DB:g} dB of the transistors' Pout up "
+                    f"to abs(Gamma) = 1/3 (worst {difference:+.2f} dB at {point.load.label})."
                 )
                 continue
             where = ", ".join(f"{point.load.label} ({difference:+.2f} dB)" for point, difference in misses)
             lines.append(
-                f"At {run_title(run)} and {available:.2f} dBm the model is more than "
-                f"{MODEL_LIMIT_DB:g} dB off the transistors' Pout at {len(misses)} of the loads up to "
-                f"abs(Gamma) = 1/3: {where}."
+                f"{head} the model is more than {MODEL_LIMIT_DB:g} dB off the transistors' Pout at "
+                f"{len(misses)} of the 17 loads up to abs(Gamma) = 1/3: {where}."
             )
     return lines
 
 
-def write_markdown(runs, path, made_by):
+def cpu_summary(runs, models):
+    points = [point for run in runs.values() for point in run.points]
+    seconds = [point.cpu_s for point in points]
+    bench = sum(run.cpu_s for run in runs.values())
+    modelled = [result for result in models.values() if result.table is not None]
+    lines = [
+        f"Each load's transient took {min(seconds):.0f} to {max(seconds):.0f} CPU seconds of "
+        f"ngspice analysis ({np.mean(seconds):.0f} s on average). The four load-pull runs took "
+        f"{bench / 60:.0f} CPU minutes in all, with the trim searches and the model's block runs.",
+    ]
+    if modelled:
+        total = sum(result.seconds for result in modelled)
+        lines[0] += (f" The model gives the same {len(points)} loads at both drives in "
+                     f"{total:.1f} CPU seconds from the recorded block runs.")
+    return lines
+
+
+def write_markdown(runs, models, centre, path, made_by):
     magnitude = max(mismatches.GRID_MAGNITUDES)
+    misses = centre_misses(centre)
     lines = [
         "# Load pull",
         "",
-        "The amplifier's 50 ohm load at the board's output is replaced by a mismatch: a resistor "
-        "in series with an inductor or a capacitor, set to give each reflection coefficient at "
-        "f0, as an impedance tuner would. The grid holds the centre and eight phases on each of "
-        "the rings at abs(Gamma) of 1/6, 1/3 and 1/2 (VSWR 1.4, 2 and 3). The harmonics see what "
-        "the same two elements give there, which is not the fixed harmonic load of a tuner with "
-        f"harmonic control. {made_by}",
+        "The amplifier is a class-AB stage on SKY130 that delivers +10 dBm at 850 MHz into 50 ohm "
+        "from 3.3 V, in a high and a low power setting. Here its 50 ohm load at the board's output is "
+        "replaced by a mismatch: a resistor in series with an inductor or a capacitor, set to give "
+        "each reflection coefficient at f0 as an impedance tuner would. The grid holds the centre "
+        "and eight phases on each of the rings at abs(Gamma) of 1/6, 1/3 and 1/2 (VSWR 1.4, 2 and 3). "
+        "The harmonics see what the same two elements give there, which is not the fixed harmonic "
+        f"load of a tuner with harmonic control. {made_by}",
         "",
         "Each corner and setting is driven at two levels of available power: the level that takes "
         "the stage to 3 dB compression into 50 ohm (power bench, same corner and setting) and 3 dB "
-        "more. Every load is one transient from the operating point at the trimmed code. The "
-        "first drive is on from the start and holds for a lead and a level, then the second "
-        "drive holds for a level. Each level is judged on two 10-cycle windows a bias time "
-        "constant apart, as in the power bench, and a level whose output moved by more than "
-        "0.05 dB between them fails the run. Pout is Re(V I*)/2 at f0 into the mismatch, drain "
+        "more. Every load is one transient from the operating point at the trimmed code, in its own "
+        "folder with one ngspice thread. The first drive is on from the start and holds for a lead "
+        "and a level, then the second drive holds for a level. Each level is judged on two 10-cycle "
+        "windows a bias time constant apart, as in the power bench, and a level whose output moved "
+        "by more than 0.05 dB between them fails the run, as does one whose load takes more power "
+        "than the rails and the input give. Pout is Re(V I*)/2 at f0 into the mismatch, drain "
         "efficiency is Pout over the 3.3 V rail's DC power, and PAE is Pout less the input power "
         "over both rails' DC power. The drain peak is the highest drain voltage from the first "
         "window to the level's end, and H2 is the power into the load at 2 f0 against Pout.",
         "",
-        "## Model",
+    ]
+    lines += cpu_summary(runs, models)
+    lines += [
         "",
-        "The model columns come from the quasi-static model of the amplifier with its blocks "
-        "measured at the same corner and setting, given the same load and available power.",
+        "## Centre against the power bench",
+        "",
+        "At the centre the load is 50 ohm, so the point must agree with the power bench's sweep at "
+        f"the same drive within {CENTRE_LIMIT_DB:g} dB. The sweep's figures are interpolated "
+        "between its 1 dB steps.",
         "",
     ]
-    lines += model_summary(runs)
+    lines += centre_table(centre)
+    lines.append("")
+    if misses:
+        lines.append("The centre misses the power bench by more than "
+                     f"{CENTRE_LIMIT_DB:g} dB at " + ", ".join(
+                         f"{run_title(row.run)} and {row.run.drives[row.drive]:.2f} dBm" for row in misses)
+                     + ", so those runs are in doubt.")
+    else:
+        lines.append(f"Every compared centre point is within {CENTRE_LIMIT_DB:g} dB of the power bench.")
+    lines += [
+        "",
+        "## Model",
+        "",
+        "The model columns come from the quasi-static model of the amplifier, given the same load "
+        "and available power, with its blocks measured at the same corner and setting in the "
+        "load-pull run. Its Pout should be within 1 dB of the transistors up to abs(Gamma) = 1/3.",
+        "",
+    ]
+    lines += model_summary(runs, models)
     lines += [
         "",
         f"## Mismatch at {mismatches.vswr(magnitude):g}:1",
@@ -612,13 +787,18 @@ def write_markdown(runs, path, made_by):
         "",
     ]
     lines += mismatch_table(runs)
-    lines += ["", "![load pull at saturating drive](loadpull.png)", ""]
     lines += [
-        "The chart shows the output power and drain efficiency over the grid at saturating drive "
-        "in the high setting, with the drain peak written at each load.",
+        "",
+        "## Smith chart",
+        "",
+        "![load pull at saturating drive](loadpull.png)",
+        "",
+        "The chart shows the output power and drain efficiency over the grid at the saturating drive, "
+        "with the drain peak written at each load. Gamma is the reflection coefficient at f0 seen "
+        "from the board's output.",
         "",
     ]
-    for run in runs.values():
+    for key, run in runs.items():
         for drive, available in enumerate(run.drives):
             lines += [
                 f"## {run.corner}, {SETTINGS[run.low]} setting, {DRIVES[drive]} drive",
@@ -626,7 +806,7 @@ def write_markdown(runs, path, made_by):
                 f"Available power {available:.2f} dBm, trim code {run.code}.",
                 "",
             ]
-            lines += point_table(run, drive)
+            lines += point_table(run, models[key].table, drive)
             lines.append("")
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
 
@@ -642,13 +822,11 @@ def smith_axes(axes):
         axes.plot(centre + radius * np.cos(angle), radius * np.sin(angle), **style)
     for x in (0.5, 1.0, 2.0):
         for sign in (1, -1):
-            reactance = sign * x
-            resistance = np.linspace(0, 50, 2000)
-            z = resistance + 1j * reactance
+            z = np.linspace(0, 50, 2000) + 1j * sign * x
             gamma = (z - 1) / (z + 1)
             axes.plot(gamma.real, gamma.imag, **style)
-    axes.set_xlim(-1.05, 1.05)
-    axes.set_ylim(-1.05, 1.05)
+    axes.set_xlim(-0.62, 0.62)
+    axes.set_ylim(-0.62, 0.62)
     axes.set_aspect("equal")
     axes.set_xticks([])
     axes.set_yticks([])
@@ -660,28 +838,59 @@ def plot_chart(runs, png, drive=0):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    shown = [runs[key] for key in ((corner, 0) for corner in CORNERS) if key in runs]
-    figure, panes = plt.subplots(1, len(shown), figsize=(4.2 * len(shown), 4.4), dpi=90, squeeze=False)
-    for axes, run in zip(panes[0], shown):
-        smith_axes(axes)
-        gamma = np.array([point.load.gamma(F0) for point in run.points])
-        pout = np.array([point.transistors[drive].pout_dbm for point in run.points])
-        efficiency = np.array([point.transistors[drive].drain_efficiency_pct for point in run.points])
-        power_lines = axes.tricontour(gamma.real, gamma.imag, pout, levels=6, colors="tab:blue",
-                                      linewidths=0.8)
-        axes.clabel(power_lines, fmt="%.1f", fontsize=6)
-        efficiency_lines = axes.tricontour(gamma.real, gamma.imag, efficiency, levels=6,
-                                           colors="tab:red", linewidths=0.8, linestyles="--")
-        axes.clabel(efficiency_lines, fmt="%.0f", fontsize=6)
-        for point, value in zip(gamma, run.points):
-            axes.plot(point.real, point.imag, ".", color="k", markersize=2)
-            axes.annotate(f"{value.transistors[drive].vd_peak_v:.1f}", (point.real, point.imag),
-                          fontsize=5.5, xytext=(2, 2), textcoords="offset points")
-        axes.set_title(f"{run.corner}, high setting, {run.drives[drive]:.1f} dBm available\n"
-                       "Pout (dBm, blue), drain eff. (%, red dashed), drain peak (V)", fontsize=7)
+    figure, panes = plt.subplots(len(SETTINGS), len(CORNERS), figsize=(7.6, 8.0), dpi=80, squeeze=False)
+    for row, low in enumerate(SETTINGS):
+        for column, corner in enumerate(CORNERS):
+            axes = panes[row][column]
+            run = runs.get((corner, low))
+            if run is None:
+                axes.set_axis_off()
+                continue
+            smith_axes(axes)
+            gamma = np.array([point.load.gamma(F0) for point in run.points])
+            pout = np.array([point.transistors[drive].pout_dbm for point in run.points])
+            efficiency = np.array([point.transistors[drive].drain_efficiency_pct for point in run.points])
+            power_lines = axes.tricontour(gamma.real, gamma.imag, pout, levels=6, colors="tab:blue",
+                                          linewidths=0.8)
+            axes.clabel(power_lines, fmt="%.1f", fontsize=6)
+            efficiency_lines = axes.tricontour(gamma.real, gamma.imag, efficiency, levels=6,
+                                               colors="tab:red", linewidths=0.8, linestyles="--")
+            axes.clabel(efficiency_lines, fmt="%.0f", fontsize=6)
+            for point, value in zip(gamma, run.points):
+                axes.plot(point.real, point.imag, ".", color="k", markersize=2)
+                axes.annotate(f"{value.transistors[drive].vd_peak_v:.1f}", (point.real, point.imag),
+                              fontsize=5.5, xytext=(2, 2), textcoords="offset points")
+            axes.set_title(f"{run_title(run)}, {run.drives[drive]:.1f} dBm available\n"
+                           "Pout (dBm, blue), drain eff. (%, red), drain peak (V)", fontsize=7)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
+
+
+def read_run_file(path):
+    """Commit and date of a `make loadpull` run, from its 'commit X' and 'date Y' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoadPullError(f"{path}: no such run file")
+    values = {}
+    for line in path.read_text(encoding="utf-8", errors="replace").splitlines():
+        parts = line.split()
+        if len(parts) == 2 and parts[0] in ("commit", "date") and parts[0] not in values:
+            values[parts[0]] = parts[1]
+        elif line.strip():
+            raise LoadPullError(f"{path}: unexpected line '{line.strip()}'")
+    if set(values) != {"commit", "date"}:
+        raise LoadPullError(f"{path}: needs one 'commit' and one 'date' line")
+    return values["commit"], values["date"]
+
+
+def made_by_text(run_file, folder, commit):
+    run_commit, run_date = read_run_file(run_file)
+    text = (f"The figures come from one `make loadpull` run on commit {run_commit}, {run_date} "
+            f"(transistor runs in {folder}).")
+    if commit != run_commit:
+        text += f" The model columns were computed again from its block runs on commit {commit}."
+    return text
 
 
 def main(argv=None):
@@ -694,10 +903,11 @@ def main(argv=None):
     drives.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
     report = commands.add_parser("report", help="doc/loadpull.md and its chart from the four runs")
     report.add_argument("runs", help="the load-pull bench's --out folder")
+    report.add_argument("--power", required=True, help="the power bench's --out folder of the same run")
+    report.add_argument("--run-file", required=True, help="file with the run's commit and date")
+    report.add_argument("--commit", required=True, help="commit of the model code")
     report.add_argument("--out", required=True, help="markdown file to write")
     report.add_argument("--png", required=True, help="chart to write")
-    report.add_argument("--commit", required=True, help="commit the runs were made on")
-    report.add_argument("--date", required=True, help="date of the runs")
     arguments = parser.parse_args(argv)
 
     try:
@@ -705,20 +915,31 @@ def main(argv=None):
             for line in write_drives(arguments.power, arguments.out, arguments.corners.split(",")):
                 print(line)
             return 0
+        from jiatrimpa import model
+
         runs = find_records(arguments.runs)
-        made_by = (f"The tables and the chart are generated by `make loadpull` (the power and "
-                   f"load-pull benches at tt and ff_cold in both settings) on commit {arguments.commit}, "
-                   f"{arguments.date}.")
-        write_markdown(runs, arguments.out, made_by)
+        models = {key: model_from_folder(model, run) for key, run in runs.items()}
+        sweeps = {key: power_sweep(arguments.power, *key) for key in runs}
+        centre = centre_rows(runs, sweeps)
+        made_by = made_by_text(arguments.run_file, arguments.runs, arguments.commit)
+        write_markdown(runs, models, centre, arguments.out, made_by)
         plot_chart(runs, arguments.png)
     except LoadPullError as error:
         print(f"loadpull: {error}", file=sys.stderr)
         return 1
-    missing = [run_title(run) for run in runs.values() if any(point.model is None for point in run.points)]
-    if missing:
-        print(f"loadpull: the model was not run at {', '.join(missing)}", file=sys.stderr)
-        return 1
-    return 0
+
+    print("\n".join(centre_table(centre)))
+    print("\n".join(model_summary(runs, models)))
+    failed = False
+    for key, run in runs.items():
+        if models[key].table is None:
+            print(f"loadpull: the model was not run at {run_title(run)}: {models[key].note}", file=sys.stderr)
+            failed = True
+    for row in centre_misses(centre):
+        print(f"loadpull: the centre at {run_title(row.run)}, {row.run.drives[row.drive]:.2f} dBm is "
+              f"{row.loadpull_dbm - row.power_dbm:+.3f} dB off the power bench", file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

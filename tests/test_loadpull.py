@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from jiatrimpa import loadpull, mismatch
-from jiatrimpa.loadpull import LevelResult, LoadPullError, ModelMissing, Schedule
+from jiatrimpa.loadpull import LevelResult, LoadPullError, ModelMissing, PointRun, Schedule
 
 CASES = Path(__file__).parent / "cases"
 F0 = 850e6
@@ -181,36 +181,81 @@ def test_workers_bad(text):
         loadpull.workers({loadpull.WORKERS_VARIABLE: text})
 
 
+# ngspice's CPU time and the loads of a working run
+
+def test_analysis_seconds():
+    log = (CASES / "loadpull_ngspice.log").read_text()
+    assert loadpull.analysis_seconds(log) == pytest.approx(41.8734)
+
+
+@pytest.mark.parametrize("log", ["No. of Data Rows : 10008\n",
+                                 "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2\n"])
+def test_analysis_seconds_missing_or_twice(log):
+    with pytest.raises(LoadPullError, match="analysis time"):
+        loadpull.analysis_seconds(log)
+
+
+def test_selected_loads():
+    assert len(loadpull.selected_loads({})) == 25
+    loads = loadpull.selected_loads({loadpull.LOADS_VARIABLE: "0, 24,9"})
+    assert loads == [mismatch.Mismatch(0, 0), mismatch.Mismatch(0.5, 315), mismatch.Mismatch(1 / 3, 0)]
+
+
+@pytest.mark.parametrize("text", ["1,x", "0,0", "25", "-1"])
+def test_selected_loads_bad(text):
+    with pytest.raises(LoadPullError, match=loadpull.LOADS_VARIABLE):
+        loadpull.selected_loads({loadpull.LOADS_VARIABLE: text})
+
+
+def test_more_out_than_in_fails():
+    wave = synthetic()
+    wave["i(vvdd)"] = wave["i(vvdd)"] / 20
+    wave["i(vvdd18)"] = wave["i(vvdd18)"] / 20
+    with pytest.raises(LoadPullError, match="more than the .* mW that the rails and the input give"):
+        loadpull.analyse(SCHEDULE, wave)
+
+
 # model beside the transistors
 
 class StandIn:
-    """Model stand-in: Pout falls by 1 dB for every 0.1 of |Gamma|."""
+    """Model stand-in: Pout falls by 0.5 dB for every 0.1 of |Gamma|."""
 
-    def __init__(self):
-        self.calls = []
+    class ModelError(Exception):
+        pass
 
-    def measure_blocks(self, header, netlist, code, workdir, low=0):
-        self.calls.append(("blocks", code, low))
+    def __init__(self, offset=0.0, fail=False):
+        self.offset = offset
+        self.fail = fail
+        self.folders = []
+
+    def read_folder(self, folder):
+        self.folders.append(Path(folder))
+        if self.fail:
+            raise self.ModelError("no model_driver.txt")
         return "blocks"
 
     def load_point(self, blocks, load, available_dbm):
-        return SimpleNamespace(pout_dbm=available_dbm + 18 - 10 * load.magnitude,
+        assert blocks == "blocks"
+        return SimpleNamespace(pout_dbm=available_dbm + 17 - 5 * load.magnitude + self.offset,
                                drain_efficiency_pct=40.0, pae_pct=30.0, vd_peak_v=6.0, h2_dbc=-40.0)
 
 
-def test_model_points_stand_in(tmp_path):
-    model = StandIn()
-    loads = mismatch.grid()
-    table = loadpull.model_points(model, "h", "n", 16, 1, loads, (-6.0, -3.0), tmp_path)
-    assert model.calls == [("blocks", 16, 1)]
+def test_model_table_stand_in():
+    table = loadpull.model_table(StandIn(), "blocks", mismatch.grid(), (-6.0, -3.0))
     assert len(table) == 25 and len(table[0]) == 2
-    assert table[-1][1]["pout_dbm"] == pytest.approx(-3 + 18 - 5)
+    assert table[-1][1]["pout_dbm"] == pytest.approx(-3 + 17 - 2.5)
+    assert table[0][0]["pout_dbm"] == pytest.approx(-6 + 17)
 
 
-def test_model_missing(tmp_path):
+def test_model_table_refuses_nan():
+    model = StandIn(offset=math.nan)
+    with pytest.raises(LoadPullError, match="non-finite"):
+        loadpull.model_table(model, "blocks", mismatch.grid(), (-6.0, -3.0))
+
+
+def test_model_missing():
     with pytest.raises(ModelMissing, match="load_point"):
-        loadpull.model_points(SimpleNamespace(measure_blocks=None), "h", "n", 16, 0,
-                              mismatch.grid(), (-6.0, -3.0), tmp_path)
+        loadpull.model_table(SimpleNamespace(), "blocks", mismatch.grid(), (-6.0, -3.0))
 
 
 # records and report
@@ -223,22 +268,15 @@ def fake_levels(load, drives):
         peak = 6 + load.magnitude * (1 - math.sin(math.radians(load.phase_deg)))
         levels.append(LevelResult(drive, drive + 17 - dip, drive - 0.2, 40.0, 20.0, 30.0, 25.0,
                                   peak, -42.0, 0.001))
-    return levels
+    return PointRun(levels, 30.0 + 10 * load.magnitude)
 
 
-def write_run(folder, corner, low, model=None, offset=0.0):
+def write_run(folder, corner, low):
     loads = mismatch.grid()
     drives = (-6.0 + low, -3.0 + low)
     schedule = Schedule(F0, drives, 3.3, 1.8, 20, 60, 30)
-    levels = [fake_levels(load, drives) for load in loads]
-    table = None
-    if model is not None:
-        table = loadpull.model_points(model, "h", "n", 16, low, loads, drives, folder)
-        for row, point_levels in zip(table, levels):
-            for entry, level in zip(row, point_levels):
-                entry["pout_dbm"] = level.pout_dbm + offset
-    run = loadpull.record(corner, low, 16, schedule, loads, levels, table,
-                          "" if model else "jiatrimpa.model has no load_point")
+    points = [fake_levels(load, drives) for load in loads]
+    run = loadpull.record(corner, low, 16, schedule, loads, points, 1000.0)
     path = folder / "spec" / "loadpull" / f"{corner}_low_{low}.0" / loadpull.RECORD_NAME
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(run))
@@ -249,8 +287,12 @@ def write_run(folder, corner, low, model=None, offset=0.0):
 def runs(tmp_path):
     for corner in loadpull.CORNERS:
         for low in (0, 1):
-            write_run(tmp_path, corner, low, StandIn(), offset=0.4 if corner == "tt" else 1.5)
+            write_run(tmp_path, corner, low)
     return tmp_path
+
+
+def models_for(found, offsets):
+    return {key: loadpull.model_from_folder(StandIn(offsets[key[0]]), run) for key, run in found.items()}
 
 
 def test_record_round_trip(runs):
@@ -258,7 +300,45 @@ def test_record_round_trip(runs):
     run = found[("tt", 1)]
     assert run.drives == [-5.0, -2.0]
     assert run.points[0].load == mismatch.Mismatch(0.0, 0.0)
-    assert run.points[5].transistors[1].vd_peak_v == pytest.approx(fake_levels(run.points[5].load, (-5, -2))[1].vd_peak_v)
+    assert run.points[5].transistors[1].vd_peak_v == pytest.approx(
+        fake_levels(run.points[5].load, (-5, -2)).levels[1].vd_peak_v)
+    assert run.points[24].cpu_s == pytest.approx(35.0)
+    assert run.cpu_s == pytest.approx(1000.0)
+    assert run.folder == runs / "spec" / "loadpull" / "tt_low_1.0"
+
+
+def test_model_from_folder(runs):
+    found = loadpull.find_records(runs)
+    model = StandIn()
+    result = loadpull.model_from_folder(model, found[("ff_cold", 0)])
+    assert model.folders == [runs / "spec" / "loadpull" / "ff_cold_low_0.0" / "model"]
+    assert len(result.table) == 25 and result.note == ""
+
+    failed = loadpull.model_from_folder(StandIn(fail=True), found[("ff_cold", 0)])
+    assert failed.table is None and "no model_driver.txt" in failed.note
+    missing = loadpull.model_from_folder(SimpleNamespace(load_point=None), found[("ff_cold", 0)])
+    assert missing.table is None and "no read_folder" in missing.note
+
+
+def test_model_misses_and_worst(runs):
+    found = loadpull.find_records(runs)
+    run = found[("tt", 0)]
+    # the stand-in falls 5 dB per unit of |Gamma|, the fake levels by |Gamma| (1 + sin phase),
+    # so it is 1 dB off where sin phase < 1 at 1/3
+    table = loadpull.model_from_folder(StandIn(), run).table
+    misses = loadpull.model_misses(run, table, 0)
+    assert [point.load.label for point, _ in misses] == [
+        f"0.333@{phase:g}" for phase in (0, 45, 135, 180, 225, 270, 315)]
+    point, difference = loadpull.worst_model_difference(run, table, 0)
+    assert point.load.label == "0.333@270"
+    assert difference == pytest.approx(-5 / 3)
+
+    # unequal values in the other order: the model now errs most upwards
+    shifted = [[{**entry, "pout_dbm": -entry["pout_dbm"] + 2 * level.pout_dbm}
+                for entry, level in zip(row, point.transistors)] for row, point in zip(table, run.points)]
+    point, difference = loadpull.worst_model_difference(run, shifted, 0)
+    assert point.load.label == "0.333@270"
+    assert difference == pytest.approx(5 / 3)
 
 
 def test_mismatch_table_worst_phases(runs):
@@ -270,14 +350,66 @@ def test_mismatch_table_worst_phases(runs):
     assert float(row[7]) == 90
 
 
+def sweep(start, pout, pdc):
+    """Power sweep levels 1 dB apart."""
+    return [SimpleNamespace(available_dbm=start + index, pout_dbm=value, pdc_vdd_mw=power)
+            for index, (value, power) in enumerate(zip(pout, pdc))]
+
+
+def test_sweep_at_known_answer():
+    levels = sweep(-8.0, (9.0, 9.6, 10.0), (40.0, 44.0, 46.0))
+    pout, efficiency = loadpull.sweep_at(levels, -6.75)
+    assert pout == pytest.approx(9.7)
+    assert efficiency == pytest.approx(100 * 10 ** 0.97 / 44.5)
+    assert loadpull.sweep_at(levels, -5.9) is None
+    assert loadpull.sweep_at(levels, -8.1) is None
+
+
+def test_centre_rows(runs):
+    found = loadpull.find_records(runs)
+    sweeps = {}
+    for (corner, low), run in found.items():
+        centre = [level.pout_dbm for level in run.points[0].transistors]
+        # the first drive's Pout 0.05 dB below the centre's, and 0.15 dB above at ff_cold, high setting
+        shift = 0.15 if (corner, low) == ("ff_cold", 0) else -0.05
+        sweeps[(corner, low)] = sweep(run.drives[0] - 1, (centre[0] - 1, centre[0] + shift, centre[0] + 0.5),
+                                      (40.0, 40.0, 40.0))
+    rows = loadpull.centre_rows(found, sweeps)
+    assert len(rows) == 8
+    first = rows[0]
+    assert first.power_dbm == pytest.approx(first.loadpull_dbm - 0.05)
+    assert rows[1].power_dbm is None
+    misses = loadpull.centre_misses(rows)
+    assert [(row.run.corner, row.run.low, row.drive) for row in misses] == [("ff_cold", 0, 0)]
+    text = "\n".join(loadpull.centre_table(rows))
+    assert "| tt | high | -6.00 | 11.00 | 10.95 | +0.050 |" in text
+    assert "past the sweep" in text
+
+
 def test_report(runs, tmp_path):
     found = loadpull.find_records(runs)
+    models = models_for(found, {"tt": 0.0, "ff_cold": 3.0})
     out = tmp_path / "loadpull.md"
-    loadpull.write_markdown(found, out, "Made by `make loadpull`.")
+    loadpull.write_markdown(found, models, [], out, "Made by `make loadpull`.")
     text = out.read_text()
-    assert "stays within 1 dB" in text
-    assert "is more than 1 dB off the transistors' Pout at 17 of the loads" in text
+    assert "is more than 1 dB off the transistors' Pout at 7 of the 17 loads" in text
+    assert "is more than 1 dB off the transistors' Pout at 17 of the 17 loads" in text
     assert text.count("| 0.500 | 315 |") == 8
+    assert "| 0.000 | - | 50.0 + j0.0 | 11.00 |" in text
+
+
+@pytest.mark.parametrize("name, message", [
+    ("loadpull_run.txt", None),
+    ("loadpull_run_garbled.txt", "unexpected line"),
+    ("loadpull_run_no_date.txt", "needs one 'commit' and one 'date' line"),
+    ("loadpull_no_such_run.txt", "no such run file"),
+])
+def test_run_file(name, message):
+    if message is None:
+        assert loadpull.read_run_file(CASES / name) == ("1a2b3c4", "2026-12-24")
+    else:
+        with pytest.raises(LoadPullError, match=message):
+            loadpull.read_run_file(CASES / name)
 
 
 def test_record_missing(tmp_path):
@@ -305,13 +437,18 @@ def test_record_garbled(tmp_path):
         loadpull.read_record(path)
 
 
-def test_report_fails_without_model(tmp_path):
-    for corner in loadpull.CORNERS:
-        for low in (0, 1):
-            write_run(tmp_path, corner, low)
+def test_report_fails_without_model(runs, tmp_path, monkeypatch):
+    def flat_sweep(folder, corner, low):
+        return sweep(-10.0, (10.0,) * 12, (40.0,) * 12)
+
+    monkeypatch.setattr(loadpull, "power_sweep", flat_sweep)
     out = tmp_path / "doc.md"
-    code = loadpull.main(["report", str(tmp_path), "--out", str(out), "--png", str(tmp_path / "c.png"),
-                          "--commit", "abc1234", "--date", "2026-01-01"])
+    code = loadpull.main(["report", str(runs), "--power", str(tmp_path), "--run-file",
+                          str(CASES / "loadpull_run.txt"), "--commit", "1a2b3c4",
+                          "--out", str(out), "--png", str(tmp_path / "c.png")])
     assert code == 1
-    assert "The model was not run at tt, high setting (jiatrimpa.model has no load_point)" in out.read_text()
+    text = out.read_text()
+    assert "The model was not run at tt, high setting (the model failed:" in text
+    assert "on commit 1a2b3c4, 2026-12-24" in text
+    assert "computed again" not in text
     assert (tmp_path / "c.png").stat().st_size < 150_000

@@ -297,6 +297,7 @@ on SIGNOFF FAIL.
 | `make schematic` | the power and sparam benches on the schematic array |
 | `make flow` | the trim register through the OpenROAD flow and both timing corners, in build/flow |
 | `make loadpull` | the power and load-pull benches at tt and ff_cold in both settings, 25 mismatched loads at two drives on transistors and in the model, doc/loadpull.md and doc/loadpull.png |
+| `make loadpull-report` | the model's columns of doc/loadpull.md again, from the block runs of the last `make loadpull` |
 | `make records` | the model at tt, ss_hot and ff_cold and the power bench there: doc/records.md and the datasheet's curves |
 | `make pytest` | unit tests only |
 

@@ -746,7 +746,9 @@ def write_markdown(runs, models, centre, path, made_by):
         "than the rails and the input give. Pout is Re(V I*)/2 at f0 into the mismatch, drain "
         "efficiency is Pout over the 3.3 V rail's DC power, and PAE is Pout less the input power "
         "over both rails' DC power. The drain peak is the highest drain voltage from the first "
-        "window to the level's end, and H2 is the power into the load at 2 f0 against Pout.",
+        "window to the level's end, and H2 is the power into the load at 2 f0 against Pout. The "
+        "transients use trapezoidal integration with at most 1/40 of a cycle a step, as the power "
+        "bench's sweep does. Only tt and ff_cold were run, and the slow corners have no load pull.",
         "",
     ]
     lines += cpu_summary(runs, models)
@@ -889,7 +891,8 @@ def made_by_text(run_file, folder, commit):
     text = (f"The figures come from one `make loadpull` run on commit {run_commit}, {run_date} "
             f"(transistor runs in {folder}).")
     if commit != run_commit:
-        text += f" The model columns were computed again from its block runs on commit {commit}."
+        text += (f" The report, with the model's columns from the run's block runs, was generated "
+                 f"on commit {commit}.")
     return text
 
 

@@ -452,3 +452,11 @@ def test_report_fails_without_model(runs, tmp_path, monkeypatch):
     assert "on commit 1a2b3c4, 2026-12-24" in text
     assert "computed again" not in text
     assert (tmp_path / "c.png").stat().st_size < 150_000
+
+
+def test_made_by_names_both_commits():
+    same = loadpull.made_by_text(CASES / "loadpull_run.txt", "build/loadpull/runs", "1a2b3c4")
+    assert "on commit 1a2b3c4, 2026-12-24 (transistor runs in build/loadpull/runs)" in same
+    assert "generated on commit" not in same
+    later = loadpull.made_by_text(CASES / "loadpull_run.txt", "build/loadpull/runs", "9f8e7d6")
+    assert later.endswith("was generated on commit 9f8e7d6.")

@@ -100,7 +100,8 @@ def main():
     print("load        drive  Pout dBm  eff %   PAE %   drain V  H2 dBc  settle dB  CPU s  model Pout")
     for index, (load, point) in enumerate(zip(loads, points)):
         for drive, level in enumerate(point.levels):
-            model_text = "-" if table is None else f"{table[index][drive]['pout_dbm']:.2f}"
+            entry = None if table is None else table[index][drive]
+            model_text = "-" if entry is None else f"{entry['pout_dbm']:.2f}"
             print(f"{load.label:10s}  {drive:5d}  {level.pout_dbm:8.2f}  {level.drain_efficiency_pct:5.1f}  "
                   f"{level.pae_pct:6.1f}  {level.vd_peak_v:7.3f}  {level.h2_dbc:6.1f}  "
                   f"{level.settle_db:+9.3f}  {point.cpu_s:5.0f}  {model_text}")
@@ -108,6 +109,9 @@ def main():
     if len(loads) != len(mismatch.grid()):
         print(f"loadpull bench: {len(loads)} of the {len(mismatch.grid())} loads ({loadpull.LOADS_VARIABLE})",
               file=sys.stderr)
+        return 1
+    if table is not None and any(entry is None for row in table for entry in row):
+        print("loadpull bench: the model finds no solution at some loads (model Pout '-')", file=sys.stderr)
         return 1
     return 0 if table is not None else 1
 

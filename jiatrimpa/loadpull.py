@@ -416,20 +416,36 @@ class ModelMissing(LoadPullError):
 
 
 def model_table(model, blocks, loads, drives):
-    """The model at every load and drive: [[{field: value} for each drive] for each load]."""
+    """The model at every load and drive: [[{field: value} for each drive] for each load].
+
+    A point where the model raises its own error is None, so that one load it
+    can't solve does not empty the rest of the grid. Any other failure stops
+    the table.
+    """
     if not hasattr(model, "load_point"):
         raise ModelMissing("jiatrimpa.model has no load_point")
+    unsolved = getattr(model, "ModelError", LoadPullError)
     table = []
     for load in loads:
         row = []
         for drive in drives:
-            point = model.load_point(blocks, load, drive)
+            try:
+                point = model.load_point(blocks, load, drive)
+            except unsolved:
+                row.append(None)
+                continue
             values = {name: float(getattr(point, name)) for name in MODEL_FIELDS}
             if not all(math.isfinite(value) for value in values.values()):
                 raise LoadPullError(f"the model gives a non-finite figure at {load.label}, {drive:g} dBm")
             row.append(values)
         table.append(row)
     return table
+
+
+def unsolved_points(run, table):
+    """(point, drive) pairs where the model gave no solution."""
+    return [(point, drive) for point, row in zip(run.points, table)
+            for drive, entry in enumerate(row) if entry is None]
 
 
 ModelRun = namedtuple("ModelRun", "table seconds note")
@@ -594,10 +610,16 @@ def phase_text(load):
 
 
 def model_misses(run, table, drive):
-    """Points inside MODEL_RING where the model's Pout is more than MODEL_LIMIT_DB off."""
+    """Points inside MODEL_RING where the model's Pout is more than MODEL_LIMIT_DB off or unsolved.
+
+    An unsolved point carries None in place of the difference.
+    """
     misses = []
     for point, row in zip(run.points, table):
         if point.load.magnitude > MODEL_RING + 1e-9:
+            continue
+        if row[drive] is None:
+            misses.append((point, None))
             continue
         difference = row[drive]["pout_dbm"] - point.transistors[drive].pout_dbm
         if abs(difference) > MODEL_LIMIT_DB:
@@ -606,8 +628,12 @@ def model_misses(run, table, drive):
 
 
 def worst_model_difference(run, table, drive):
+    """The solved point inside MODEL_RING with the largest |model - transistors|, or None."""
     inside = [(point, row[drive]["pout_dbm"] - point.transistors[drive].pout_dbm)
-              for point, row in zip(run.points, table) if point.load.magnitude <= MODEL_RING + 1e-9]
+              for point, row in zip(run.points, table)
+              if point.load.magnitude <= MODEL_RING + 1e-9 and row[drive] is not None]
+    if not inside:
+        return None
     return worst(inside, lambda item: abs(item[1]), highest=True)
 
 
@@ -629,6 +655,8 @@ def point_table(run, table, drive):
         level = point.transistors[drive]
         if table is None:
             model_text, difference = "not run", "not run"
+        elif table[index][drive] is None:
+            model_text, difference = "no solution", "-"
         else:
             model_pout = table[index][drive]["pout_dbm"]
             model_text, difference = f"{model_pout:.2f}", f"{model_pout - level.pout_dbm:+.2f}"
@@ -688,19 +716,31 @@ def model_summary(runs, models):
                          "are empty there.")
             continue
         for drive, available in enumerate(run.drives):
-            point, difference = worst_model_difference(run, result.table, drive)
+            worst_point = worst_model_difference(run, result.table, drive)
             misses = model_misses(run, result.table, drive)
             head = f"At {run_title(run)} and {available:.2f} dBm available"
+            worst_text = "" if worst_point is None else (
+                f" (worst of the solved loads {worst_point[1]:+.2f} dB at {worst_point[0].load.label})")
             if not misses:
                 lines.append(
                     f"{head} the model stays within {MODEL_LIMIT_DB:g} dB of the transistors' Pout up "
-                    f"to abs(Gamma) = 1/3 (worst {difference:+.2f} dB at {point.load.label})."
+                    f"to abs(Gamma) = 1/3{worst_text}."
                 )
                 continue
-            where = ", ".join(f"{point.load.label} ({difference:+.2f} dB)" for point, difference in misses)
+            where = ", ".join(
+                f"{point.load.label} ({'no solution' if difference is None else f'{difference:+.2f} dB'})"
+                for point, difference in misses)
             lines.append(
-                f"{head} the model is more than {MODEL_LIMIT_DB:g} dB off the transistors' Pout at "
-                f"{len(misses)} of the 17 loads up to abs(Gamma) = 1/3: {where}."
+                f"{head} the model misses {MODEL_LIMIT_DB:g} dB of the transistors' Pout or finds no "
+                f"solution at {len(misses)} of the 17 loads up to abs(Gamma) = 1/3{worst_text}: {where}."
+            )
+        unsolved = unsolved_points(run, result.table)
+        outside = [(point, drive) for point, drive in unsolved if point.load.magnitude > MODEL_RING + 1e-9]
+        if outside:
+            lines.append(
+                f"At {run_title(run)} the model also finds no solution at abs(Gamma) = 1/2 at "
+                + ", ".join(f"{point.load.label} ({run.drives[drive]:.2f} dBm)" for point, drive in outside)
+                + "."
             )
     return lines
 
@@ -937,6 +977,12 @@ def main(argv=None):
     for key, run in runs.items():
         if models[key].table is None:
             print(f"loadpull: the model was not run at {run_title(run)}: {models[key].note}", file=sys.stderr)
+            failed = True
+            continue
+        unsolved = unsolved_points(run, models[key].table)
+        if unsolved:
+            print(f"loadpull: the model finds no solution at {run_title(run)}, " + ", ".join(
+                f"{point.load.label} {run.drives[drive]:.2f} dBm" for point, drive in unsolved), file=sys.stderr)
             failed = True
     for row in centre_misses(centre):
         print(f"loadpull: the centre at {run_title(row.run)}, {row.run.drives[row.drive]:.2f} dBm is "

@@ -223,9 +223,10 @@ class StandIn:
     class ModelError(Exception):
         pass
 
-    def __init__(self, offset=0.0, fail=False):
+    def __init__(self, offset=0.0, fail=False, unsolved=()):
         self.offset = offset
         self.fail = fail
+        self.unsolved = set(unsolved)
         self.folders = []
 
     def read_folder(self, folder):
@@ -236,6 +237,8 @@ class StandIn:
 
     def load_point(self, blocks, load, available_dbm):
         assert blocks == "blocks"
+        if (load.label, available_dbm) in self.unsolved:
+            raise self.ModelError("the harmonic solution did not settle")
         return SimpleNamespace(pout_dbm=available_dbm + 17 - 5 * load.magnitude + self.offset,
                                drain_efficiency_pct=40.0, pae_pct=30.0, vd_peak_v=6.0, h2_dbc=-40.0)
 
@@ -392,8 +395,8 @@ def test_report(runs, tmp_path):
     out = tmp_path / "loadpull.md"
     loadpull.write_markdown(found, models, [], out, "Made by `make loadpull`.")
     text = out.read_text()
-    assert "is more than 1 dB off the transistors' Pout at 7 of the 17 loads" in text
-    assert "is more than 1 dB off the transistors' Pout at 17 of the 17 loads" in text
+    assert "the model misses 1 dB of the transistors' Pout or finds no solution at 7 of the 17 loads" in text
+    assert "the model misses 1 dB of the transistors' Pout or finds no solution at 17 of the 17 loads" in text
     assert text.count("| 0.500 | 315 |") == 8
     assert "| 0.000 | - | 50.0 + j0.0 | 11.00 |" in text
 
@@ -460,3 +463,28 @@ def test_made_by_names_both_commits():
     assert "generated on commit" not in same
     later = loadpull.made_by_text(CASES / "loadpull_run.txt", "build/loadpull/runs", "9f8e7d6")
     assert later.endswith("was generated on commit 9f8e7d6.")
+
+
+def test_unsolved_points(runs, tmp_path):
+    found = loadpull.find_records(runs)
+    run = found[("tt", 1)]
+    model = StandIn(unsolved={("0.333@90", -2.0), ("0.500@0", -5.0)})
+    result = loadpull.model_from_folder(model, run)
+    assert result.table[11][1] is None and result.table[11][0] is not None
+    assert [(point.load.label, drive) for point, drive in loadpull.unsolved_points(run, result.table)] == [
+        ("0.333@90", 1), ("0.500@0", 0)]
+
+    # 0.333@90 is the one load at 1/3 that the stand-in meets, so it is a miss only unsolved
+    assert ("0.333@90", None) not in [(point.load.label, value) for point, value in
+                                      loadpull.model_misses(run, result.table, 0)]
+    assert ("0.333@90", None) in [(point.load.label, value) for point, value in
+                                  loadpull.model_misses(run, result.table, 1)]
+
+    models = {key: loadpull.model_from_folder(StandIn(), other) for key, other in found.items()}
+    models[("tt", 1)] = result
+    out = tmp_path / "unsolved.md"
+    loadpull.write_markdown(found, models, [], out, "Made by `make loadpull`.")
+    text = out.read_text()
+    assert "0.333@90 (no solution)" in text
+    assert "At tt, low setting the model also finds no solution at abs(Gamma) = 1/2 at 0.500@0 (-5.00 dBm)." in text
+    assert text.count("| no solution | - |") == 2

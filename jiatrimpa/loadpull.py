@@ -874,8 +874,20 @@ def smith_axes(axes):
     axes.set_yticks([])
 
 
+def smooth(gamma, values, step=0.01):
+    """Values on a square grid over the rings, from a cubic interpolant through the loads."""
+    from scipy.interpolate import CloughTocher2DInterpolator
+
+    reach = max(mismatches.GRID_MAGNITUDES)
+    axis = np.arange(-reach, reach + step / 2, step)
+    real, imag = np.meshgrid(axis, axis)
+    surface = CloughTocher2DInterpolator(np.column_stack([gamma.real, gamma.imag]), values)(real, imag)
+    return real, imag, np.ma.masked_invalid(surface)
+
+
 def plot_chart(runs, png, drive=0):
     import matplotlib
+    from PIL import Image
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -890,13 +902,13 @@ def plot_chart(runs, png, drive=0):
                 continue
             smith_axes(axes)
             gamma = np.array([point.load.gamma(F0) for point in run.points])
-            pout = np.array([point.transistors[drive].pout_dbm for point in run.points])
-            efficiency = np.array([point.transistors[drive].drain_efficiency_pct for point in run.points])
-            power_lines = axes.tricontour(gamma.real, gamma.imag, pout, levels=6, colors="tab:blue",
-                                          linewidths=0.8)
+            pout = smooth(gamma, [point.transistors[drive].pout_dbm for point in run.points])
+            efficiency = smooth(gamma, [point.transistors[drive].drain_efficiency_pct
+                                        for point in run.points])
+            power_lines = axes.contour(*pout, levels=6, colors="tab:blue", linewidths=0.8)
             axes.clabel(power_lines, fmt="%.1f", fontsize=6)
-            efficiency_lines = axes.tricontour(gamma.real, gamma.imag, efficiency, levels=6,
-                                               colors="tab:red", linewidths=0.8, linestyles="--")
+            efficiency_lines = axes.contour(*efficiency, levels=6, colors="tab:red", linewidths=0.8,
+                                            linestyles="--")
             axes.clabel(efficiency_lines, fmt="%.0f", fontsize=6)
             for point, value in zip(gamma, run.points):
                 axes.plot(point.real, point.imag, ".", color="k", markersize=2)
@@ -905,8 +917,12 @@ def plot_chart(runs, png, drive=0):
             axes.set_title(f"{run_title(run)}, {run.drives[drive]:.1f} dBm available\n"
                            "Pout (dBm, blue), drain eff. (%, red), drain peak (V)", fontsize=7)
     figure.tight_layout()
-    figure.savefig(png)
+    figure.canvas.draw()
+    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())[:, :, :3])
     plt.close(figure)
+
+    # a 64-colour palette keeps the chart near 60 kB
+    image.quantize(colors=64).save(png, optimize=True)
 
 
 def read_run_file(path):

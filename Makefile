@@ -110,7 +110,8 @@ records: venv rtl layout
 # which the load-pull bench reads from the drive file. Four power runs, then
 # two load-pull runs of two ngspice workers each, keep to four cores.
 # loadpull-report computes the model's columns again from the block runs
-# that the last run left, in seconds, and rewrites the document.
+# that the last run left, in seconds, and rewrites the document. Both fail
+# after writing it while the model finds no solution at some load.
 LOADPULL_CORNERS = tt,ff_cold
 
 loadpull: venv rtl layout

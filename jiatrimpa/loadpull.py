@@ -816,7 +816,9 @@ def write_markdown(runs, models, centre, path, made_by):
         "",
         "The model columns come from the quasi-static model of the amplifier, given the same load "
         "and available power, with its blocks measured at the same corner and setting in the "
-        "load-pull run. Its Pout should be within 1 dB of the transistors up to abs(Gamma) = 1/3.",
+        "load-pull run. Its Pout should be within 1 dB of the transistors up to abs(Gamma) = 1/3. "
+        "Where its harmonic solution does not settle within its iteration limit, the load is marked "
+        "as having no solution and counts as a miss.",
         "",
     ]
     lines += model_summary(runs, models)

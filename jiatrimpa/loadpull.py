@@ -821,9 +821,9 @@ def write_markdown(runs, models, centre, path, made_by):
         "as having no solution and counts as a miss.",
         "",
     ]
-    lines += model_summary(runs, models)
+    for sentence in model_summary(runs, models):
+        lines += [sentence, ""]
     lines += [
-        "",
         f"## Mismatch at {mismatches.vswr(magnitude):g}:1",
         "",
         "The worst of the eight phases at abs(Gamma) = 1/2 for the drain peak and for the output "

@@ -32,18 +32,21 @@ vprobe load loads 0
 .model load_switch sw vt=0.5 vh=0.2 ron=1m roff=1g
 {{loads}}
 
-* time-step pacing for the ring-down windows
-* The drive is off there, so the step control alone would take about three
-* points a cycle and could miss a millivolt of ringing. This sine, isolated
-* from the amplifier, keeps the step short in each window.
+* time-step pacing
+* A sine far above f0, isolated from the amplifier, keeps the step short
+* through each burst and each ring-down window, and the step control takes
+* long steps in between. Trapezoidal steps of 1/40 cycle everywhere gave the
+* same figures within 3 mV and 0.01 dB for 1.5 times the CPU time (ff_cold),
+* and gear at about 33 points a cycle read the drain 80 mV low.
+vdrivewin drivewin 0 pulse(0 1 {{drive_first}} 1p 1p {{drive_width}} {{period}})
 vwindow window 0 pulse(0 1 {{window_first}} 1p 1p {{window_width}} {{period}})
-bpace pace 0 v = v(window) * sin(2*pi*{{pace}}*time)
+bpace pace 0 v = (v(drivewin) + v(window)) * sin(2*pi*{{pace}}*time)
 rpace pace paced 1k
 cpace paced 0 1p
 
 .control
 set num_threads=1
-option method=gear
+option method=trap
 option klu
 save v(load) i(vprobe) v(drain) i(vvdd) v(envelope)
 tran {{tstep}} {{stop}} 0 {{tmax}}

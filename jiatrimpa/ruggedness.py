@@ -41,14 +41,14 @@ WINDOW_CYCLES = 10
 GUARD_CYCLES = 5
 RINGDOWN_DELAY = 200e-9
 
-# step control: at most this long anywhere, and the pacing sine in the windows
+# step control: at most this long anywhere, and the pacing sine in the bursts and windows
 TMAX = 0.5e-9
-PACE_HARMONIC = 2
+PACE_HARMONIC = 6
 
 # acceptance of the run itself
 SETTLE_LIMIT_V = 0.01
 SETTLE_LIMIT_DB = 0.1
-MIN_POINTS_PER_CYCLE = 20
+MIN_POINTS_PER_CYCLE = 40
 EDGE_TOLERANCE = 1e-12
 
 VECTORS = ["time", "v(load)", "i(vprobe)", "v(drain)", "i(vvdd)", "v(envelope)"]
@@ -170,6 +170,8 @@ def deck(header, netlist, code, low, schedule, output="ruggedness.txt", template
         "period": f"{schedule.period:.9g}",
         "amplitude": f"{amplitude:.6g}",
         "loads": load_lines(schedule),
+        "drive_first": f"{schedule.burst_start(0) - 1 / schedule.f0:.9g}",
+        "drive_width": f"{(schedule.drive_cycles + 2) / schedule.f0:.9g}",
         "window_first": f"{first_window - 1 / schedule.f0:.9g}",
         "window_width": f"{(schedule.window_cycles + 2) / schedule.f0:.9g}",
         "pace": f"{PACE_HARMONIC * schedule.f0:g}",

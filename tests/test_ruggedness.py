@@ -19,7 +19,7 @@ def short_schedule(loads=LOADS, ramp_s=0.0):
                     start_cycles=4, window_cycles=10, guard_cycles=2, ringdown_delay_s=20 / F0)
 
 
-def waves_for(schedule, points=33, phase=0.37, current_sign=1.0, growth=0.0, spikes=(),
+def waves_for(schedule, points=48, phase=0.37, current_sign=1.0, growth=0.0, spikes=(),
               ringing=(), leftover=0.0, drain_growth=0.0):
     """Waves as the deck writes them.
 

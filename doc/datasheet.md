@@ -178,6 +178,35 @@ through a change of setting under rated drive. The thick-oxide
 array and the compensation mirror in jtp_rep are the only devices that see
 the drain; every thin-oxide device sits on the 1.8 V rail.
 
+## Ruggedness and load pull
+
+An antenna near a hand, a battery or a metal case moves the load well away
+from 50 ohm. The ruggedness bench drives the amplifier in bursts into a 3:1
+mismatch (|Gamma| = 1/2 at the board's output) at eight phases, one phase a
+burst, and watches the drain from the first cycle of each burst to its
+settled end and 200 ns after the drive stops. It is judged at ff_cold
+(3.6 V, -40 C), which gives the highest drain swing, with -3.3 dBm
+available, at least 3 dB past 50-ohm saturation at every corner. Each
+burst lasts 100 cycles (120 in the low setting) and is judged only once its
+drain peak has stopped rising.
+
+The drive envelope must rise over at least 3 carrier cycles (3.5 ns). With
+a hard step the network's envelope ringing lifts the second cycle by up to
+0.8 V over the settled swing, and the drain reaches 8.02 V at 90 degrees.
+Linear ramps of 1, 2, 3, 4, 5 and 7 cycles gave 7.44, 7.57, 7.36, 7.32, 7.27
+and 7.27 V (`make ruggedness-ramps`), so 3 cycles is the shortest ramp from
+which every longer one holds the drain under 7.5 V. A 2-cycle ramp ends on
+the ring's worst phase and does not.
+
+| Phase of Gamma | Load (ohm) | Pout (dBm) | Drain peak, 3-cycle ramp (V) | Settled (V) | Drain peak, step (V) |
+|---|---|---|---|---|---|
+RUGGEDNESS_TABLE
+
+The drain's ringing 200 ns after each burst stays below 1e-4 mV at every
+phase, corner and setting, which is the simulator's floor. At tt the drain
+peaks at TT_PEAK V (step TT_STEP V), and in the low setting, driven at
++1.1 dBm, at LOW_FF_PEAK V at ff_cold and LOW_TT_PEAK V at tt.
+
 ## Serial trim interface
 
 jtp_trim_reg is a 7-bit shift register clocked by sclk (at most 10 MHz).

@@ -503,13 +503,19 @@ CHECK_BELOW_DB = 2
 CHECK_ABOVE_DB = 2
 REFERENCE_BELOW_DB = 20
 LEVEL_CYCLES = 80
-LEAD_CYCLES = 120
+STEP_CYCLES = 120
+LEAD_CYCLES = 20
 TAU_CYCLES = 30
 
 
 @dataclass(frozen=True)
 class CheckSchedule:
-    """Drive levels of the transistor check, read by powersweep.measure_level."""
+    """Drive levels of the transistor check, read by powersweep.measure_level.
+
+    The first check level follows the 20 dB step from the reference and is
+    held longer, because the gate bias recovers from that step with about
+    14 cycles of time constant in the low setting (tt).
+    """
 
     f0: float
     levels_dbm: tuple
@@ -518,6 +524,7 @@ class CheckSchedule:
     level_cycles: int = LEVEL_CYCLES
     lead_cycles: int = LEAD_CYCLES
     tau_cycles: int = TAU_CYCLES
+    step_cycles: int = STEP_CYCLES
 
     @property
     def levels(self):
@@ -527,7 +534,10 @@ class CheckSchedule:
         return self.levels_dbm[level]
 
     def level_start(self, level):
-        return (self.lead_cycles + level * self.level_cycles) / self.f0
+        cycles = self.lead_cycles + level * self.level_cycles
+        if level > 1:
+            cycles += self.step_cycles - self.level_cycles
+        return cycles / self.f0
 
     def level_end(self, level):
         return self.level_start(level + 1)

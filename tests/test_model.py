@@ -414,8 +414,8 @@ def check_sweep(schedule, limit_w, gain=100.0, samples_per_cycle=32):
     f0 = schedule.f0
     count = int(round(schedule.stop() * f0 * samples_per_cycle)) + 1
     time = np.arange(count) / (f0 * samples_per_cycle)
-    level = np.clip(np.ceil((time * f0 - schedule.lead_cycles) / schedule.level_cycles) - 1,
-                    0, schedule.levels - 1).astype(int)
+    starts = [schedule.level_start(index) for index in range(1, schedule.levels)]
+    level = np.searchsorted(starts, time, side="right")
     available = 1e-3 * 10 ** (np.array(schedule.levels_dbm)[level] / 10)
     pout = gain * available / (1 + gain * available / limit_w)
     omega = 2 * math.pi * f0 * time
@@ -458,6 +458,15 @@ def test_transistor_p1db_outside_the_levels_raises(centre, message):
     schedule = CheckSchedule(850e6, model.check_levels(centre), 3.3, 1.8)
     with pytest.raises(ModelError, match=message):
         model.transistor_p1db(schedule, check_sweep(schedule, 20e-3))
+
+
+def test_first_check_level_is_held_longer():
+    schedule = CheckSchedule(850e6, (-30.0, -12.0, -11.0, -10.0), 3.3, 1.8)
+    cycles = [round((schedule.level_end(level) - schedule.level_start(level)) * 850e6)
+              for level in range(schedule.levels)]
+    assert cycles == [80, 120, 80, 80]
+    assert round(schedule.level_start(0) * 850e6) == 20
+    assert round(schedule.stop() * 850e6) == 20 + 80 + 120 + 80 + 80
 
 
 def test_drive_expression_steps_at_each_level():

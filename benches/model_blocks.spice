@@ -25,10 +25,11 @@ vdrive drive 0 dc 0 ac 1
 xsource drive rfin jtp_source
 xload load 0 jtp_load
 
-* test currents beside the driver's, the array's and the replica's channels
+* test currents beside the driver's, the array's, the replica's and the driver's bias diode's channels
 idriver xboard.xcore.xdrv.d1 chip_vss dc 0 ac 0
 iarray xboard.core_drain xboard.chip_src dc 0 ac 0
 ireplica xboard.xcore.rep xboard.chip_src dc 0 ac 0
+idiode xboard.xcore.ibias chip_vss dc 0 ac 0
 
 * test current into the load, for other loads than 50 ohm
 iload 0 load dc 0 ac 0
@@ -49,6 +50,7 @@ let gate = v(xboard.xcore.gate)
 let src = v(xboard.chip_src)
 let drain = v(xboard.core_drain)
 let replica = v(xboard.xcore.rep)
+let diode = v(xboard.xcore.ibias)
 echo vdd $&supply > model_op.txt
 echo vdd18 $&supply18 >> model_op.txt
 echo driver_gate $&driver_gate >> model_op.txt
@@ -58,6 +60,7 @@ echo gate $&gate >> model_op.txt
 echo src $&src >> model_op.txt
 echo drain $&drain >> model_op.txt
 echo rep $&replica >> model_op.txt
+echo ibias $&diode >> model_op.txt
 let supply_current = -i(vvdd)
 let supply18_current = -i(vvdd18)
 echo supply_current $&supply_current >> model_op.txt
@@ -73,51 +76,67 @@ alter @vdrive[acmag] = 1
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
+alter @idiode[acmag] = 0
 alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_source_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_source_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_source_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_source_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 1
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
+alter @idiode[acmag] = 0
 alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_driver_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_driver_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_driver_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_driver_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 1
 alter @ireplica[acmag] = 0
+alter @idiode[acmag] = 0
 alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_array_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_array_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_array_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_array_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 1
+alter @idiode[acmag] = 0
 alter @iload[acmag] = 0
 ac lin 1 1e3 1e3
-wrdata model_ac_replica_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_replica_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_replica_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_replica_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
+alter @idiode[acmag] = 1
+alter @iload[acmag] = 0
+ac lin 1 1e3 1e3
+wrdata model_ac_bias_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+ac lin {{harmonics}} {{f0}} {{top}}
+wrdata model_ac_bias_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+
+alter @vdrive[acmag] = 0
+alter @idriver[acmag] = 0
+alter @iarray[acmag] = 0
+alter @ireplica[acmag] = 0
+alter @idiode[acmag] = 0
 alter @iload[acmag] = 1
 ac lin 1 1e3 1e3
-wrdata model_ac_load_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_load_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_load_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain)
+wrdata model_ac_load_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 .endc
 .end

@@ -1,4 +1,4 @@
-* jiatrimpa model driver: jtp_drv's channel current over gate and drain voltage
+* jiatrimpa model driver: jtp_drv's channel current over gate and drain voltage, and its bias diode's
 
 .include {{header}}
 .include {{netlist}}
@@ -20,9 +20,13 @@ xdrv vdd18 0 rfin gate ibias low jtp_drv
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(supply) v(ibias) @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[id]
+save v(supply) v(ibias) i(vgs) @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[id]
 dc vds 0 {{vds_stop}} {{vds_step}} vgs 0 {{vgs_stop}} {{vgs_step}}
 let ichannel = @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[id]
 wrdata model_driver.txt v(supply) v(ibias) ichannel
+
+* bias diode alone, with the driver's drain at 0 V
+dc vgs 0 {{vgs_stop}} {{vgs_step}}
+wrdata model_bias.txt v(ibias) i(vgs)
 .endc
 .end

@@ -103,18 +103,27 @@ def read_driver_table(path):
     return read_table(path, "v(supply)", "v(ibias)", "ichannel", 1.0)
 
 
-def read_replica_table(path):
-    """The diode-connected replica: current against its one voltage, the same at any drain."""
+def read_diode_table(path, voltage_name, current_name, name):
+    """A diode-connected device: current against its one voltage, the same at any drain."""
     try:
-        data = read_wrdata(path, ["v(rep)", "i(vrep)"])
+        data = read_wrdata(path, [voltage_name, current_name])
     except SpiceDataError as error:
         raise ModelError(str(error)) from None
-    voltage = data["v(rep)"]
+    voltage = data[voltage_name]
     if np.any(np.diff(voltage) <= 0):
-        raise ModelError(f"{path}: the replica voltage must rise strictly")
-    current = -data["i(vrep)"]
+        raise ModelError(f"{path}: the {name} voltage must rise strictly")
+    current = -data[current_name]
     drains = np.linspace(0.0, 10.0, 4)
     return DeviceTable(voltage, drains, np.repeat(current[:, None], len(drains), axis=1))
+
+
+def read_replica_table(path):
+    return read_diode_table(path, "v(rep)", "i(vrep)", "replica")
+
+
+def read_bias_table(path):
+    """The driver's bias diode, whose source of vgs feeds it alone while the driver's drain is at 0 V."""
+    return read_diode_table(path, "v(ibias)", "i(vgs)", "bias diode")
 
 
 BODY_STEP_V = 0.02
@@ -593,20 +602,22 @@ def transistor_p1db(schedule, sweep):
 
 NODES = ["v(xboard.xcore.xdrv.g1)", "v(xboard.xcore.xdrv.d1)", "v(chip_vss)",
          "v(xboard.xcore.gate)", "v(xboard.chip_src)", "v(xboard.core_drain)",
-         "v(xboard.xcore.rep)", "v(load)", "v(rfin)", "v(drain)"]
-EXCITATIONS = ["source", "driver", "array", "replica", "load"]
+         "v(xboard.xcore.rep)", "v(load)", "v(rfin)", "v(drain)", "v(xboard.xcore.ibias)"]
+CHANNELS = ("driver", "array", "replica", "bias")
+EXCITATIONS = ["source", *CHANNELS, "load"]
 PROBES = ("rfin", "drain", "body")
 OP_NAMES = ["vdd", "vdd18", "driver_gate", "driver_drain", "vss", "gate", "src", "drain", "rep",
-            "supply_current", "supply18_current"]
+            "ibias", "supply_current", "supply18_current"]
 
 
 def _observed(data, path):
-    """Rows of the embedding: v_gs and v_ds of the driver, the array and the replica, the load,
-    then the input and the drain pin to ground and v_bs of the array and replica."""
-    g1, d1, vss, gate, src, drain, rep, load, rfin, pin = (data[name] for name in NODES)
-    rows = np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src, rep - src, load,
-                     rfin, pin, vss - src]).T
-    if rows.ndim != 2 or rows.shape[1] != 10:
+    """Rows of the embedding: v_gs and v_ds of the driver, the array, the replica and the
+    driver's bias diode, the load, then the input and the drain pin to ground and v_bs of the
+    array and replica."""
+    g1, d1, vss, gate, src, drain, rep, load, rfin, pin, ibias = (data[name] for name in NODES)
+    rows = np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src, rep - src,
+                     ibias - vss, ibias - vss, load, rfin, pin, vss - src]).T
+    if rows.ndim != 2 or rows.shape[1] != 12:
         raise ModelError(f"{path}: unexpected table shape")
     return rows
 
@@ -633,16 +644,18 @@ def read_responses(folder, harmonics=None):
             rows.append(_observed(data, path))
         tables[excitation] = np.vstack(rows)
     drive = tables["source"]
-    current = np.stack([tables[name] for name in ("driver", "array", "replica")], axis=2)
+    current = np.stack([tables[name] for name in CHANNELS], axis=2)
     return drive, current, tables["load"]
 
 
-def read_blocks(folder, driver_table, array_table, replica_table, array_body=None,
+def read_blocks(folder, driver_table, array_table, replica_table, bias_table, array_body=None,
                 replica_body=None):
-    """The three channels at their bias, the small-signal responses and the output noise.
+    """The four channels at their bias, the small-signal responses and the output noise.
 
     The replica fingers are diode-connected and share the array's source pin,
     so the carrier on that pin is rectified in them and moves the gate bias.
+    The driver's bias diode sits on ibias, where the input termination returns
+    the carrier, so it rectifies too and moves the driver's gate bias.
     The array and the replica have their sources on that pin and their body
     on the chip's ground, so each may take its g_mb sweep (read_body).
     """
@@ -663,6 +676,7 @@ def read_blocks(folder, driver_table, array_table, replica_table, array_body=Non
                   array_body),
         on_source("replica", replica_table, bias["rep"] - bias["src"], bias["rep"] - bias["src"],
                   replica_body),
+        Device("bias", bias_table, bias["ibias"] - bias["vss"], bias["ibias"] - bias["vss"]),
     )
     for device in devices:
         if not device.bias_current > 0:
@@ -690,6 +704,7 @@ def read_folder(folder):
         folder, read_driver_table(folder / "model_driver.txt"),
         read_array_table(folder / "model_array.txt"),
         read_replica_table(folder / "model_replica.txt"),
+        read_bias_table(folder / "model_bias.txt"),
         read_body(folder / "model_body_array_up.txt", folder / "model_body_array_down.txt",
                   "v(gate)", "i(vds)", -1.0),
         read_body(folder / "model_body_replica_up.txt", folder / "model_body_replica_down.txt",

@@ -277,7 +277,7 @@ def test_trim_model_refuses_bad_sweeps(iq):
 # block files
 
 OP_TEXT = ("vdd 3.3\nvdd18 1.8\ndriver_gate 0.85\ndriver_drain 0.9\nvss 0.01\n"
-           "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\nsupply_current 0.007\n"
+           "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\nibias 1.21\nsupply_current 0.007\n"
            "supply18_current 0.011\n")
 NODES = model.NODES
 
@@ -306,16 +306,18 @@ def write_blocks(folder, seed=1):
             columns = {name: generator.normal(size=len(frequencies))
                        + 1j * generator.normal(size=len(frequencies)) for name in NODES}
             write_ac(folder / f"model_ac_{excitation}_{band}.txt", frequencies, columns)
-            g1, d1, vss, gate, src, drain, rep, load, rfin, pin = (columns[name] for name in NODES)
+            g1, d1, vss, gate, src, drain, rep, load, rfin, pin, ibias = (
+                columns[name] for name in NODES)
             rows.append(np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src,
-                                  rep - src, load, rfin, pin, vss - src]).T)
+                                  rep - src, ibias - vss, ibias - vss, load, rfin, pin,
+                                  vss - src]).T)
         expected[excitation] = np.vstack(rows)
     return expected
 
 
 def tables():
     return (table_of(lambda vgs, vds: 0.05 * vgs + 0.001 * vds), table_of(square_law),
-            table_of(square_law))
+            table_of(square_law), table_of(square_law))
 
 
 def test_block_files_give_the_embedding_rows(tmp_path):
@@ -326,12 +328,16 @@ def test_block_files_give_the_embedding_rows(tmp_path):
     assert embedding.current[:, :, 0] == pytest.approx(expected["driver"], rel=1e-9)
     assert embedding.current[:, :, 1] == pytest.approx(expected["array"], rel=1e-9)
     assert embedding.current[:, :, 2] == pytest.approx(expected["replica"], rel=1e-9)
+    assert embedding.current[:, :, 3] == pytest.approx(expected["bias"], rel=1e-9)
     assert embedding.load == pytest.approx(expected["load"], rel=1e-9)
     assert embedding.drive[:, embedding.probe_row("body")] == pytest.approx(
-        expected["source"][:, 9], rel=1e-9)
+        expected["source"][:, 11], rel=1e-9)
+    assert embedding.drive[:, embedding.load_row] == pytest.approx(expected["source"][:, 8], rel=1e-9)
     assert blocks.supply_a == pytest.approx(0.007) and blocks.supply18_a == pytest.approx(0.011)
     assert blocks.drain_v == pytest.approx(3.25)
-    driver, array, replica = embedding.devices
+    driver, array, replica, diode = embedding.devices
+    # ibias 1.21 V over the chip's ground at 0.01 V
+    assert diode.gate_bias == pytest.approx(1.2) and diode.drain_bias == pytest.approx(1.2)
     assert replica.gate_bias == pytest.approx(1.448) and replica.drain_bias == pytest.approx(1.448)
     assert driver.gate_bias == pytest.approx(0.84) and driver.drain_bias == pytest.approx(0.89)
     assert array.gate_bias == pytest.approx(1.498) and array.drain_bias == pytest.approx(3.248)
@@ -339,7 +345,7 @@ def test_block_files_give_the_embedding_rows(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["model_ac_array_rf.txt", "model_ac_load_rf.txt",
-                                  "model_ac_load_dc.txt"])
+                                  "model_ac_load_dc.txt", "model_ac_bias_rf.txt"])
 def test_missing_response_file_raises(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / name).unlink()
@@ -375,6 +381,8 @@ def test_response_at_the_wrong_frequencies_raises(tmp_path):
 
 @pytest.mark.parametrize("name, text, message", [
     ("model_op.txt", OP_TEXT.replace("drain 3.25\n", ""), "missing drain"),
+    ("model_op.txt", OP_TEXT.replace("ibias 1.21\n", ""), "missing ibias"),
+    ("model_op.txt", OP_TEXT.replace("ibias 1.21", "ibias 0.508"), "bias draws .* A at its bias"),
     ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate x"), "not a number"),
     ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate 0.5"), "array draws .* A at its bias"),
     ("model_op.txt", OP_TEXT + "src 0.1\n", "given twice"),
@@ -400,6 +408,21 @@ def test_replica_table_is_the_same_at_every_drain():
     table = model.read_replica_table(CASES / "model_replica.txt")
     assert float(table(1.0, 0.3)) == pytest.approx(float(table(1.0, 7.0)))
     assert float(table(1.0, 1.0)) == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_bias_table_is_the_diode_current_against_ibias():
+    table = model.read_bias_table(CASES / "model_bias.txt")
+    # the case holds 1 mA/V^2 (V - 0.5 V)^2 as the current of the source of vgs
+    assert float(table(1.0, 0.0)) == pytest.approx(0.25e-3, rel=1e-9)
+    assert float(table(1.0, 5.0)) == pytest.approx(0.25e-3, rel=1e-9)
+    assert float(table(1.5, 0.0)) == pytest.approx(1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [("model_bias_garbled.txt", "rise strictly"),
+                                           ("model_bias_missing.txt", "no such wrdata file")])
+def test_bad_bias_table_raises(name, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_bias_table(CASES / name)
 
 
 def test_replica_table_that_falls_back_raises():
@@ -530,7 +553,8 @@ def test_block_files_with_body_sweeps_shift_the_gate_bias(tmp_path):
     write_blocks(tmp_path)
     body = (np.linspace(0.0, 3.0, 31), np.full(31, 0.003))
     blocks = model.read_blocks(tmp_path, *tables(), body, body)
-    _, array, replica = blocks.embedding.devices
+    _, array, replica, diode = blocks.embedding.devices
+    assert diode.body == 0
     # square law at 1.498 V: g_m = 2 K 0.498, and v_bs = 0.01 - 0.002 at the bias
     eta = 0.003 / (2 * K_SQUARE * 0.498)
     assert array.body == pytest.approx(eta, rel=1e-4)

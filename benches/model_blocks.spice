@@ -31,6 +31,10 @@ iarray xboard.core_drain xboard.chip_src dc 0 ac 0
 ireplica xboard.xcore.rep xboard.chip_src dc 0 ac 0
 idiode xboard.xcore.ibias chip_vss dc 0 ac 0
 
+* test currents from the driver's and the array's gates, for their charges
+igdriver xboard.xcore.xdrv.g1 chip_vss dc 0 ac 0
+igarray xboard.xcore.gate xboard.chip_src dc 0 ac 0
+
 * test current into the load, for other loads than 50 ohm
 iload 0 load dc 0 ac 0
 
@@ -72,71 +76,95 @@ setplot noise1
 wrdata model_noise.txt onoise_spectrum
 
 * responses to the source and to each test current, near DC and at f0, 2 f0 and 3 f0
+* One linear sweep from 100 Hz in steps of f0 takes both, because every ac
+* analysis solves the bias point again. The harmonics are then 100 Hz high.
 alter @vdrive[acmag] = 1
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
 alter @idiode[acmag] = 0
+alter @igdriver[acmag] = 0
+alter @igarray[acmag] = 0
 alter @iload[acmag] = 0
-ac lin 1 1e3 1e3
-wrdata model_ac_source_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
-ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_source_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_source.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 1
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
 alter @idiode[acmag] = 0
+alter @igdriver[acmag] = 0
+alter @igarray[acmag] = 0
 alter @iload[acmag] = 0
-ac lin 1 1e3 1e3
-wrdata model_ac_driver_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
-ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_driver_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_driver.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 1
 alter @ireplica[acmag] = 0
 alter @idiode[acmag] = 0
+alter @igdriver[acmag] = 0
+alter @igarray[acmag] = 0
 alter @iload[acmag] = 0
-ac lin 1 1e3 1e3
-wrdata model_ac_array_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
-ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_array_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_array.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 1
 alter @idiode[acmag] = 0
+alter @igdriver[acmag] = 0
+alter @igarray[acmag] = 0
 alter @iload[acmag] = 0
-ac lin 1 1e3 1e3
-wrdata model_ac_replica_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
-ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_replica_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_replica.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
 alter @idiode[acmag] = 1
+alter @igdriver[acmag] = 0
+alter @igarray[acmag] = 0
 alter @iload[acmag] = 0
-ac lin 1 1e3 1e3
-wrdata model_ac_bias_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
-ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_bias_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_bias.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 alter @vdrive[acmag] = 0
 alter @idriver[acmag] = 0
 alter @iarray[acmag] = 0
 alter @ireplica[acmag] = 0
 alter @idiode[acmag] = 0
+alter @igdriver[acmag] = 1
+alter @igarray[acmag] = 0
+alter @iload[acmag] = 0
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_driver_gate.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+
+alter @vdrive[acmag] = 0
+alter @idriver[acmag] = 0
+alter @iarray[acmag] = 0
+alter @ireplica[acmag] = 0
+alter @idiode[acmag] = 0
+alter @igdriver[acmag] = 0
+alter @igarray[acmag] = 1
+alter @iload[acmag] = 0
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_array_gate.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+
+alter @vdrive[acmag] = 0
+alter @idriver[acmag] = 0
+alter @iarray[acmag] = 0
+alter @ireplica[acmag] = 0
+alter @idiode[acmag] = 0
+alter @igdriver[acmag] = 0
+alter @igarray[acmag] = 0
 alter @iload[acmag] = 1
-ac lin 1 1e3 1e3
-wrdata model_ac_load_dc.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
-ac lin {{harmonics}} {{f0}} {{top}}
-wrdata model_ac_load_rf.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
+ac lin {{points}} {{near_dc}} {{top}}
+wrdata model_ac_load.txt v(xboard.xcore.xdrv.g1) v(xboard.xcore.xdrv.d1) v(chip_vss) v(xboard.xcore.gate) v(xboard.chip_src) v(xboard.core_drain) v(xboard.xcore.rep) v(load) v(rfin) v(drain) v(xboard.xcore.ibias)
 
 .endc
 .end

@@ -1,4 +1,4 @@
-* jiatrimpa model driver: jtp_drv's channel current over gate and drain voltage, and its bias diode's
+* jiatrimpa model driver: jtp_drv's channel current and charges over gate and drain voltage, and its bias diode's
 
 .include {{header}}
 .include {{netlist}}
@@ -21,9 +21,18 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(supply) v(ibias) i(vgs) @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[id]
+save @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[qg] @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[qg]
+save @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[qd] @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[qd]
+save @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[capbd] @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[capbd]
 dc vds 0 {{vds_stop}} {{vds_step}} vgs 0 {{vgs_stop}} {{vgs_step}}
 let ichannel = @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[id]
 wrdata model_driver.txt v(supply) v(ibias) ichannel
+
+* charges of both parts
+let qgate = @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[qg] + @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[qg]
+let qdrain = @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[qd] + @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[qd]
+let cjunction = @m.xdrv.xdrvf.msky130_fd_pr__nfet_01v8[capbd] + @m.xdrv.xdrvs.msky130_fd_pr__nfet_01v8[capbd]
+wrdata model_driver_charge.txt v(supply) v(ibias) qgate qdrain cjunction
 
 * bias diode alone, with the driver's drain at 0 V
 dc vgs 0 {{vgs_stop}} {{vgs_step}}

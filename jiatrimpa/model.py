@@ -80,8 +80,10 @@ def read_table(path, drain, gate, current, sign):
         data = read_wrdata(path, [drain, gate, current])
     except SpiceDataError as error:
         raise ModelError(str(error)) from None
-    vds_all, vgs_all = data[drain], data[gate]
-    values = sign * data[current]
+    return _grid(path, data[drain], data[gate], sign * data[current])
+
+
+def _grid(path, vds_all, vgs_all, values):
     vgs = np.unique(np.round(vgs_all, 9))
     vds = np.unique(np.round(vds_all, 9))
     if len(vgs) * len(vds) != len(values):
@@ -101,6 +103,77 @@ def read_array_table(path):
 
 def read_driver_table(path):
     return read_table(path, "v(supply)", "v(ibias)", "ichannel", 1.0)
+
+
+CHARGE_NAMES = ["qgate", "qdrain", "cjunction"]
+
+
+def read_charge_tables(path, drain, gate):
+    """Gate and drain charge of a channel over the same grid as its current.
+
+    The drain's charge holds its junction's, integrated from 0 V over the
+    junction capacitance that the sweep gives at each drain voltage.
+    """
+    try:
+        data = read_wrdata(path, [drain, gate, *CHARGE_NAMES])
+    except SpiceDataError as error:
+        raise ModelError(str(error)) from None
+    gate_table = _grid(path, data[drain], data[gate], data["qgate"])
+    drain_table = _grid(path, data[drain], data[gate], data["qdrain"])
+    junction = _grid(path, data[drain], data[gate], data["cjunction"])
+    if np.any(junction.current < 0):
+        raise ModelError(f"{path}: a junction capacitance is negative")
+    steps = np.diff(junction.vds)
+    charge = np.concatenate([np.zeros((len(junction.vgs), 1)), np.cumsum(
+        (junction.current[:, 1:] + junction.current[:, :-1]) / 2 * steps, axis=1)], axis=1)
+    return gate_table, DeviceTable(drain_table.vgs, drain_table.vds, drain_table.current + charge)
+
+
+def read_array_charges(path):
+    return read_charge_tables(path, "v(drain)", "v(gate)")
+
+
+def read_driver_charges(path):
+    return read_charge_tables(path, "v(supply)", "v(ibias)")
+
+
+def array_fingers(netlist, cell="jtp_out", gate="gate", nodes=("drain", "src")):
+    """Output fingers of the array in a netlist: instance names, each with True where the
+    finger is drawn drain first."""
+    fingers = []
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) > 5:
+            drain, finger_gate, source = words[1:4]
+            if finger_gate == gate and {drain, source} == set(nodes):
+                fingers.append((keyword, drain == nodes[0]))
+    if not fingers:
+        raise ModelError(f"{netlist}: no fingers of {cell} between {nodes[0]} and {nodes[1]}")
+    return fingers
+
+
+ARRAY_DEVICE = "msky130_fd_pr__nfet_g5v0d10v5"
+
+
+def finger_lines(fingers, instance="xout"):
+    """save and let lines of the array deck that sum the fingers' charges."""
+    saves, sums = [], ["let qgate = 0 * v(drain)", "let qdrain = 0 * v(drain)",
+                       "let cjunction = 0 * v(drain)"]
+    for name, drain_first in fingers:
+        device = f"@m.{instance}.{name}.{ARRAY_DEVICE}"
+        junction = "capbd" if drain_first else "capbs"
+        saves.append(f"save {device}[qg] {device}[qd] {device}[{junction}]")
+        sums += [f"let qgate = qgate + {device}[qg]", f"let qdrain = qdrain + {device}[qd]",
+                 f"let cjunction = cjunction + {device}[{junction}]"]
+    return "\n".join(saves), "\n".join(sums)
 
 
 def read_diode_table(path, voltage_name, current_name, name):
@@ -203,6 +276,7 @@ class Device:
     gate_bias: float
     drain_bias: float
     body: float = 0.0      # g_mb / g_m, for a source that is not the body
+    charges: tuple = None  # gate and drain charge tables
 
     # read once, because the harmonic solution asks for them at every iteration
     @cached_property
@@ -217,6 +291,14 @@ class Device:
     def gds(self):
         return self.table.output_conductance(self.gate_bias, self.drain_bias)
 
+    @cached_property
+    def charge_bias(self):
+        """Charges and their slopes at the bias: (Q, dQ/dv_gs, dQ/dv_ds) for gate and drain."""
+        return tuple((float(table(self.gate_bias, self.drain_bias)),
+                      table.transconductance(self.gate_bias, self.drain_bias),
+                      table.output_conductance(self.gate_bias, self.drain_bias))
+                     for table in self.charges)
+
 
 @dataclass(frozen=True)
 class Embedding:
@@ -226,8 +308,9 @@ class Embedding:
     then the probes (node voltages to ground that no device reads).
     drive[n] is the response to 1 V open circuit at the source,
     current[n][:, k] the response to 1 A drawn from drain to source beside
-    device k, and load[n] the response to 1 A into the load node, each with
-    every device linearised as the simulator sees it.
+    device k, load[n] the response to 1 A into the load node and
+    gate[n][:, k] the response to 1 A drawn from gate to source beside
+    device k, each with every device linearised as the simulator sees it.
     """
 
     devices: tuple
@@ -235,6 +318,7 @@ class Embedding:
     current: np.ndarray    # (harmonics + 1, rows, devices)
     load: np.ndarray = None    # (harmonics + 1, rows)
     probes: tuple = ()
+    gate: np.ndarray = None    # (harmonics + 1, rows, devices)
 
     def __post_init__(self):
         rows = 2 * len(self.devices) + 1 + len(self.probes)
@@ -249,7 +333,12 @@ class Embedding:
             raise ModelError(
                 f"the load response has shape {self.load.shape}, expected {self.drive.shape}"
             )
-        responses = [self.drive, self.current] + ([] if self.load is None else [self.load])
+        if self.gate is not None and self.gate.shape != self.current.shape:
+            raise ModelError(
+                f"the gate response has shape {self.gate.shape}, expected {self.current.shape}"
+            )
+        responses = [self.drive, self.current] + [
+            values for values in (self.load, self.gate) if values is not None]
         if not all(np.all(np.isfinite(values)) for values in responses):
             raise ModelError("the small-signal responses hold a non-finite value")
 
@@ -328,10 +417,13 @@ def harmonic_solution(embedding, drive, start=None, points=POINTS):
     g_ds v_ds is fed back
     through the embedding, whose responses already hold that linear part:
 
-        V[n] = drive H[n] + sum_k Z_k[n] R_k[n]
+        V[n] = drive H[n] + sum_k Z_k[n] R_k[n] + sum_k G_k[n] S_k[n]
 
-    with R_k[n] the n-th harmonic of the excess current of device k. Damped
-    iteration from the previous drive's solution.
+    with R_k[n] the n-th harmonic of the excess current of device k. A device
+    with charge tables adds j n w0 times the excess of its drain charge to
+    R_k[n], and draws j n w0 times the excess of its gate charge from its
+    gate (S_k[n], through the gate responses G_k). Damped iteration from the
+    previous drive's solution.
     """
     harmonics = embedding.harmonics
     theta = 2 * math.pi * np.arange(points) / points
@@ -347,10 +439,20 @@ def harmonic_solution(embedding, drive, start=None, points=POINTS):
     body_row = None
     if any(device.body for device in embedding.devices):
         body_row = embedding.probe_row("body")
+    charged = any(device.charges for device in embedding.devices)
+    if charged and embedding.gate is None:
+        raise ModelError("a device has charge tables but the block runs hold no gate responses")
+    derivative = 2j * math.pi * F0 * np.arange(1, harmonics + 1)
+
+    def excess_charge(table, bias, vgs, vds, gate_bias, drain_bias):
+        charge, slope_gs, slope_ds = bias
+        extra = table(gate_bias + vgs, drain_bias + vds) - charge - slope_gs * vgs - slope_ds * vds
+        return derivative * 2 * np.mean(extra[None, :] * np.conj(rotors[1:]), axis=1)
 
     damping, last_change = DAMPING, math.inf
     for _ in range(ITERATIONS):
         excess = np.zeros((harmonics + 1, len(embedding.devices)), dtype=complex)
+        gate_excess = np.zeros_like(excess)
         means = []
         for index, device in enumerate(embedding.devices):
             vgs = wave(embedding.row(index, "gs"))
@@ -362,7 +464,16 @@ def harmonic_solution(embedding, drive, start=None, points=POINTS):
             extra = current - device.bias_current - device.gm * vgs - device.gds * vds
             excess[0, index] = np.mean(extra)
             excess[1:, index] = 2 * np.mean(extra[None, :] * np.conj(rotors[1:]), axis=1)
+            if device.charges:
+                gate_charge, drain_charge = device.charges
+                gate_bias, drain_bias = device.charge_bias
+                gate_excess[1:, index] = excess_charge(gate_charge, gate_bias, vgs, vds,
+                                                       device.gate_bias, device.drain_bias)
+                excess[1:, index] += excess_charge(drain_charge, drain_bias, vgs, vds,
+                                                   device.gate_bias, device.drain_bias)
         target = linear + np.einsum("nrk,nk->nr", embedding.current, excess)
+        if charged:
+            target = target + np.einsum("nrk,nk->nr", embedding.gate, gate_excess)
         change = float(np.max(np.abs(target - voltages)))
         if change < CONVERGED_V:
             return Solution(voltages, np.array(means))
@@ -604,7 +715,8 @@ NODES = ["v(xboard.xcore.xdrv.g1)", "v(xboard.xcore.xdrv.d1)", "v(chip_vss)",
          "v(xboard.xcore.gate)", "v(xboard.chip_src)", "v(xboard.core_drain)",
          "v(xboard.xcore.rep)", "v(load)", "v(rfin)", "v(drain)", "v(xboard.xcore.ibias)"]
 CHANNELS = ("driver", "array", "replica", "bias")
-EXCITATIONS = ["source", *CHANNELS, "load"]
+GATES = {"driver": "driver_gate", "array": "array_gate"}
+EXCITATIONS = ["source", *CHANNELS, *GATES.values(), "load"]
 PROBES = ("rfin", "drain", "body")
 OP_NAMES = ["vdd", "vdd18", "driver_gate", "driver_drain", "vss", "gate", "src", "drain", "rep",
             "ibias", "supply_current", "supply18_current"]
@@ -622,34 +734,40 @@ def _observed(data, path):
     return rows
 
 
+NEAR_DC_HZ = 100.0
+
+
 def read_responses(folder, harmonics=None):
-    """drive, current and load responses from the AC runs, harmonic 0 taken near DC."""
+    """drive, current, load and gate responses from the AC runs, harmonic 0 taken near DC.
+
+    Channels without a gate excitation get zero gate responses.
+    """
     harmonics = HARMONICS if harmonics is None else harmonics
     folder = Path(folder)
+    expected = NEAR_DC_HZ + F0 * np.arange(harmonics + 1)
     tables = {}
     for excitation in EXCITATIONS:
-        rows = []
-        for band, count in (("dc", 1), ("rf", harmonics)):
-            path = folder / f"model_ac_{excitation}_{band}.txt"
-            try:
-                data = read_wrdata(path, NODES)
-            except SpiceDataError as error:
-                raise ModelError(str(error)) from None
-            if len(data["frequency"]) != count:
-                raise ModelError(f"{path}: expected {count} frequencies, found {len(data['frequency'])}")
-            if band == "rf":
-                expected = F0 * np.arange(1, harmonics + 1)
-                if not np.allclose(np.real(data["frequency"]), expected, rtol=1e-6):
-                    raise ModelError(f"{path}: the frequencies are not f0 to {harmonics} f0")
-            rows.append(_observed(data, path))
-        tables[excitation] = np.vstack(rows)
+        path = folder / f"model_ac_{excitation}.txt"
+        try:
+            data = read_wrdata(path, NODES)
+        except SpiceDataError as error:
+            raise ModelError(str(error)) from None
+        frequencies = np.real(data["frequency"])
+        if len(frequencies) != harmonics + 1:
+            raise ModelError(f"{path}: expected {harmonics + 1} frequencies, found {len(frequencies)}")
+        if not (np.allclose(frequencies, expected, rtol=1e-9, atol=1e-3)):
+            raise ModelError(f"{path}: the frequencies are not {NEAR_DC_HZ:g} Hz, then f0 to "
+                             f"{harmonics} f0 ({NEAR_DC_HZ:g} Hz above)")
+        tables[excitation] = _observed(data, path)
     drive = tables["source"]
     current = np.stack([tables[name] for name in CHANNELS], axis=2)
-    return drive, current, tables["load"]
+    gate = np.stack([tables[GATES[name]] if name in GATES else np.zeros_like(drive)
+                     for name in CHANNELS], axis=2)
+    return drive, current, tables["load"], gate
 
 
 def read_blocks(folder, driver_table, array_table, replica_table, bias_table, array_body=None,
-                replica_body=None):
+                replica_body=None, driver_charges=None, array_charges=None):
     """The four channels at their bias, the small-signal responses and the output noise.
 
     The replica fingers are diode-connected and share the array's source pin,
@@ -657,23 +775,24 @@ def read_blocks(folder, driver_table, array_table, replica_table, bias_table, ar
     The driver's bias diode sits on ibias, where the input termination returns
     the carrier, so it rectifies too and moves the driver's gate bias.
     The array and the replica have their sources on that pin and their body
-    on the chip's ground, so each may take its g_mb sweep (read_body).
+    on the chip's ground, so each may take its g_mb sweep (read_body). The
+    driver and the array may take their gate and drain charge tables.
     """
     folder = Path(folder)
     bias = read_values(folder / "model_op.txt", OP_NAMES)
     body_bias = bias["vss"] - bias["src"]
 
-    def on_source(name, table, gate, drain, body):
+    def on_source(name, table, gate, drain, body, charges=None):
         if body is None:
-            return Device(name, table, gate, drain)
+            return Device(name, table, gate, drain, charges=charges)
         coefficient = body_coefficient(body, table, gate, drain)
-        return Device(name, table, gate + coefficient * body_bias, drain, coefficient)
+        return Device(name, table, gate + coefficient * body_bias, drain, coefficient, charges)
 
     devices = (
         Device("driver", driver_table, bias["driver_gate"] - bias["vss"],
-               bias["driver_drain"] - bias["vss"]),
+               bias["driver_drain"] - bias["vss"], charges=driver_charges),
         on_source("array", array_table, bias["gate"] - bias["src"], bias["drain"] - bias["src"],
-                  array_body),
+                  array_body, array_charges),
         on_source("replica", replica_table, bias["rep"] - bias["src"], bias["rep"] - bias["src"],
                   replica_body),
         Device("bias", bias_table, bias["ibias"] - bias["vss"], bias["ibias"] - bias["vss"]),
@@ -684,7 +803,7 @@ def read_blocks(folder, driver_table, array_table, replica_table, bias_table, ar
     for name in ("supply_current", "supply18_current"):
         if not bias[name] > 0:
             raise ModelError(f"model_op.txt: {name} {bias[name]:g} A, so a rail absorbs power")
-    drive, current, load = read_responses(folder)
+    drive, current, load, gate = read_responses(folder)
     try:
         noise = read_wrdata(folder / "model_noise.txt", ["onoise_spectrum"])
     except SpiceDataError as error:
@@ -692,7 +811,7 @@ def read_blocks(folder, driver_table, array_table, replica_table, bias_table, ar
     density = float(np.real(noise["onoise_spectrum"][0]))
     if not density > 0:
         raise ModelError(f"model_noise.txt: output noise density {density:g} is not positive")
-    return Blocks(bias["vdd"], bias["vdd18"], Embedding(devices, drive, current, load, PROBES), 1,
+    return Blocks(bias["vdd"], bias["vdd18"], Embedding(devices, drive, current, load, PROBES, gate), 1,
                   density ** 2, supply_a=bias["supply_current"],
                   supply18_a=bias["supply18_current"], drain_v=bias["drain"], driver=0)
 
@@ -709,6 +828,8 @@ def read_folder(folder):
                   "v(gate)", "i(vds)", -1.0),
         read_body(folder / "model_body_replica_up.txt", folder / "model_body_replica_down.txt",
                   "v(rep)", "i(vrep)", -1.0),
+        read_driver_charges(folder / "model_driver_charge.txt"),
+        read_array_charges(folder / "model_array_charge.txt"),
     )
 
 
@@ -743,10 +864,15 @@ def with_load(blocks, mismatch):
     def update(columns):
         return columns - response * (change * columns[:, row] / denominator)[:, None]
 
-    current = np.stack([update(embedding.current[:, :, index])
-                        for index in range(len(embedding.devices))], axis=2)
-    loaded = Embedding(embedding.devices, update(embedding.drive), current,
-                       response / denominator[:, None], embedding.probes)
+    def update_all(responses):
+        if responses is None:
+            return None
+        return np.stack([update(responses[:, :, index])
+                         for index in range(len(embedding.devices))], axis=2)
+
+    loaded = Embedding(embedding.devices, update(embedding.drive), update_all(embedding.current),
+                       response / denominator[:, None], embedding.probes,
+                       update_all(embedding.gate))
     noise = blocks.noise_v2_hz if not np.any(change) else math.nan
     return replace(blocks, embedding=loaded, noise_v2_hz=noise, load_admittance=tuple(target))
 
@@ -846,10 +972,13 @@ def measure_blocks(header, netlist, code, workdir, low=0):
         raise ModelError(f"setting {low!r}: 0 for the high setting, 1 for the low one")
     common = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
     _simulate(BLOCKS_TEMPLATE, {**common, "root": ROOT, "code": int(code), "f0": f"{F0:g}",
-                                "harmonics": HARMONICS, "top": f"{HARMONICS * F0:g}", "low": low},
+                                "points": HARMONICS + 1, "near_dc": f"{NEAR_DC_HZ:g}",
+                                "top": f"{NEAR_DC_HZ + HARMONICS * F0:.12g}", "low": low},
               "model_blocks", workdir)
+    saves, sums = finger_lines(array_fingers(netlist))
     _simulate(ARRAY_TEMPLATE, {**common, **ARRAY_GRID, "replica_low_ohm": "1m" if low else "1g",
-                               "body_step": f"{BODY_STEP_V:g}"},
+                               "body_step": f"{BODY_STEP_V:g}", "finger_saves": saves,
+                               "finger_sums": sums},
               "model_array", workdir)
     _simulate(DRIVER_TEMPLATE, {**common, **DRIVER_GRID, "low_v": "1.8" if low else "0"},
               "model_driver", workdir)

@@ -1,6 +1,7 @@
 import cmath
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -280,6 +281,7 @@ OP_TEXT = ("vdd 3.3\nvdd18 1.8\ndriver_gate 0.85\ndriver_drain 0.9\nvss 0.01\n"
            "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\nibias 1.21\nsupply_current 0.007\n"
            "supply18_current 0.011\n")
 NODES = model.NODES
+FREQUENCIES = [100.0, 850e6 + 100, 1700e6 + 100, 2550e6 + 100]
 
 
 def write_ac(path, frequencies, columns):
@@ -300,18 +302,16 @@ def write_blocks(folder, seed=1):
     (folder / "model_op.txt").write_text(OP_TEXT)
     (folder / "model_noise.txt").write_text(" frequency onoise_spectrum\n 8.5e8 2e-9\n")
     expected = {}
+    frequencies = FREQUENCIES
     for excitation in model.EXCITATIONS:
-        rows = []
-        for band, frequencies in (("dc", [1e3]), ("rf", [850e6, 1700e6, 2550e6])):
-            columns = {name: generator.normal(size=len(frequencies))
-                       + 1j * generator.normal(size=len(frequencies)) for name in NODES}
-            write_ac(folder / f"model_ac_{excitation}_{band}.txt", frequencies, columns)
-            g1, d1, vss, gate, src, drain, rep, load, rfin, pin, ibias = (
-                columns[name] for name in NODES)
-            rows.append(np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src,
-                                  rep - src, ibias - vss, ibias - vss, load, rfin, pin,
-                                  vss - src]).T)
-        expected[excitation] = np.vstack(rows)
+        columns = {name: generator.normal(size=len(frequencies))
+                   + 1j * generator.normal(size=len(frequencies)) for name in NODES}
+        write_ac(folder / f"model_ac_{excitation}.txt", frequencies, columns)
+        g1, d1, vss, gate, src, drain, rep, load, rfin, pin, ibias = (
+            columns[name] for name in NODES)
+        expected[excitation] = np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src,
+                                         rep - src, ibias - vss, ibias - vss, load, rfin, pin,
+                                         vss - src]).T
     return expected
 
 
@@ -344,8 +344,8 @@ def test_block_files_give_the_embedding_rows(tmp_path):
     assert blocks.noise_v2_hz == pytest.approx(4e-18, rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["model_ac_array_rf.txt", "model_ac_load_rf.txt",
-                                  "model_ac_load_dc.txt", "model_ac_bias_rf.txt"])
+@pytest.mark.parametrize("name", ["model_ac_array.txt", "model_ac_load.txt",
+                                  "model_ac_bias.txt", "model_ac_array_gate.txt"])
 def test_missing_response_file_raises(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / name).unlink()
@@ -355,7 +355,7 @@ def test_missing_response_file_raises(tmp_path, name):
 
 def test_garbled_load_response_raises(tmp_path):
     write_blocks(tmp_path)
-    path = tmp_path / "model_ac_load_rf.txt"
+    path = tmp_path / "model_ac_load.txt"
     lines = path.read_text().splitlines()
     lines[2] = lines[2].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -365,7 +365,7 @@ def test_garbled_load_response_raises(tmp_path):
 
 def test_load_response_without_the_load_node_raises(tmp_path):
     write_blocks(tmp_path)
-    path = tmp_path / "model_ac_load_dc.txt"
+    path = tmp_path / "model_ac_load.txt"
     path.write_text(path.read_text().replace("v(load)", "v(lode)"))
     with pytest.raises(ModelError, match="'v\\(load\\)' not found"):
         model.read_blocks(tmp_path, *tables())
@@ -373,9 +373,15 @@ def test_load_response_without_the_load_node_raises(tmp_path):
 
 def test_response_at_the_wrong_frequencies_raises(tmp_path):
     write_blocks(tmp_path)
-    columns = {name: np.ones(3, dtype=complex) for name in NODES}
-    write_ac(tmp_path / "model_ac_driver_rf.txt", [850e6, 1600e6, 2550e6], columns)
-    with pytest.raises(ModelError, match="not f0 to 3 f0"):
+    columns = {name: np.ones(4, dtype=complex) for name in NODES}
+    # 1 kHz in place of 100 Hz, then f0, 2 f0 and 3 f0 without the offset
+    for frequencies in ([1e3] + FREQUENCIES[1:], [100.0, 850e6, 1700e6, 2550e6]):
+        write_ac(tmp_path / "model_ac_driver.txt", frequencies, columns)
+        with pytest.raises(ModelError, match="not 100 Hz, then f0 to 3 f0"):
+            model.read_blocks(tmp_path, *tables())
+    write_ac(tmp_path / "model_ac_driver.txt", FREQUENCIES[:3],
+             {name: np.ones(3, dtype=complex) for name in NODES})
+    with pytest.raises(ModelError, match="expected 4 frequencies"):
         model.read_blocks(tmp_path, *tables())
 
 
@@ -390,7 +396,7 @@ def test_response_at_the_wrong_frequencies_raises(tmp_path):
     ("model_op.txt", OP_TEXT.replace("supply_current 0.007", "supply_current -0.007"),
      "absorbs power"),
     ("model_noise.txt", " frequency onoise_spectrum\n 8.5e8 -1e-9\n", "not positive"),
-    ("model_ac_source_dc.txt", "", "empty file"),
+    ("model_ac_source.txt", "", "empty file"),
 ])
 def test_garbled_block_files_raise(tmp_path, name, text, message):
     write_blocks(tmp_path)
@@ -676,3 +682,119 @@ def test_load_point_follows_the_load_resistance():
     assert point.pout_dbm == pytest.approx(10 * math.log10(expected / 1e-3), abs=0.01)
     centre = model.load_point(blocks, Mismatch(0.0, 0.0), -30.0)
     assert point.pout_dbm > centre.pout_dbm + 2
+
+
+# charges
+
+def test_charge_tables_hold_the_junction_charge():
+    gate, drain = model.read_array_charges(CASES / "model_array_charge.txt")
+    # the case holds Q_g = 1 pF v_gs, Q_d = -0.2 pF v_gs + 0.1 pF v_ds and
+    # C_j = 0.05 pF (1 + v_ds), whose charge to 2 V is 0.2 pC
+    assert float(gate(1.0, 2.0)) == pytest.approx(1e-12, rel=1e-6)
+    assert float(drain(1.0, 2.0)) == pytest.approx(-0.2e-12 + 0.2e-12 + 0.2e-12, rel=1e-6)
+    assert float(drain(0.0, 0.0)) == pytest.approx(0.0, abs=1e-18)
+    device = model.Device("array", table_of(square_law), 1.5, 2.0, charges=(gate, drain))
+    (charge, slope_gs, slope_ds), (_, drain_gs, drain_ds) = device.charge_bias
+    assert charge == pytest.approx(1.5e-12, rel=1e-6)
+    assert slope_gs == pytest.approx(1e-12, rel=1e-4) and slope_ds == pytest.approx(0, abs=1e-16)
+    assert drain_gs == pytest.approx(-0.2e-12, rel=1e-4)
+    assert drain_ds == pytest.approx(0.1e-12 + 0.05e-12 * 3, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_array_charge_negative.txt", "junction capacitance is negative"),
+    ("model_array_charge_short.txt", "do not fill a grid"),
+    ("model_array_charge_missing.txt", "no such wrdata file"),
+])
+def test_bad_charge_tables_raise(name, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_array_charges(CASES / name)
+
+
+def test_array_fingers_are_read_from_the_output_cell():
+    fingers = model.array_fingers(CASES / "model_fingers.spice")
+    assert fingers == [("x0", False), ("x1", True), ("x26", True)]
+    with pytest.raises(ModelError, match="no fingers of jtp_out"):
+        model.array_fingers(CASES / "model_fingers_none.spice")
+
+
+def test_finger_lines_take_the_drain_junction_of_each_finger():
+    saves, sums = model.finger_lines([("x0", False), ("x1", True)])
+    device = "@m.xout.x0.msky130_fd_pr__nfet_g5v0d10v5"
+    assert f"save {device}[qg] {device}[qd] {device}[capbs]" in saves.splitlines()
+    assert "@m.xout.x1.msky130_fd_pr__nfet_g5v0d10v5[capbd]" in saves
+    assert f"let qdrain = qdrain + {device}[qd]" in sums.splitlines()
+    assert sums.count("let qgate = qgate + ") == 2
+    assert sums.splitlines()[0] == "let qgate = 0 * v(drain)"
+
+
+def charged_device(gate_curvature, drain_curvature, resistance=50.0):
+    """A channel of constant current whose charges are a (v_gs - 1 V)^2, biased at 1 V.
+
+    The gate is driven straight. The gate's charge current flows into `resistance` at
+    row 2 and the drain's at row 1.
+    """
+    vgs = np.linspace(0.0, 2.0, 401)
+    vds = np.linspace(0.0, 8.0, 9)
+
+    def charge(curvature):
+        return DeviceTable(vgs, vds, curvature * (vgs[:, None] - 1.0) ** 2 * np.ones((1, len(vds))))
+
+    constant = DeviceTable(vgs, vds, np.full((len(vgs), len(vds)), 1e-3))
+    device = model.Device("array", constant, 1.0, 3.0,
+                          charges=(charge(gate_curvature), charge(drain_curvature)))
+    drive = np.zeros((4, 3), dtype=complex)
+    current = np.zeros((4, 3, 1), dtype=complex)
+    gate = np.zeros((4, 3, 1), dtype=complex)
+    drive[1, 0] = 1.0
+    current[1:, 1, 0] = -resistance
+    gate[1:, 2, 0] = -resistance
+    return model.Embedding((device,), drive, current, gate=gate)
+
+
+def test_charge_excess_draws_the_second_harmonic():
+    # Q = a v^2 with v = A cos gives a A^2 / 2 at 2 f0, and the current j 2 w0 Q
+    # into R reads -j 2 w0 R a A^2 / 2 there
+    swing, resistance = 0.3, 50.0
+    gate_curvature, drain_curvature = 1e-12, 0.4e-12
+    embedding = charged_device(gate_curvature, drain_curvature, resistance)
+    solution = model.harmonic_solution(embedding, swing)
+    omega = 2 * math.pi * model.F0
+    for row, curvature in ((2, gate_curvature), (1, drain_curvature)):
+        expected = -2j * omega * resistance * curvature * swing ** 2 / 2
+        assert solution.voltages[2, row] == pytest.approx(expected, rel=1e-3)
+        assert abs(solution.voltages[1, row]) < 1e-6 and abs(solution.voltages[0, row]) < 1e-9
+
+
+def test_charges_without_gate_responses_raise():
+    embedding = charged_device(1e-12, 1e-12)
+    bare = model.Embedding(embedding.devices, embedding.drive, embedding.current)
+    with pytest.raises(ModelError, match="no gate responses"):
+        model.harmonic_solution(bare, 0.1)
+
+
+def test_gate_response_of_the_wrong_shape_raises():
+    with pytest.raises(ModelError, match="gate response has shape"):
+        model.Embedding((None,), np.zeros((4, 3)), np.zeros((4, 3, 1)), gate=np.zeros((4, 3, 2)))
+
+
+def test_load_update_reaches_the_gate_responses():
+    blocks = divider()
+    embedding = blocks.embedding
+    gated = replace(blocks, embedding=replace(embedding, gate=embedding.current.copy()))
+    loaded = model.with_load(gated, Mismatch(0.5, 90.0)).embedding
+    assert loaded.gate == pytest.approx(loaded.current, rel=1e-12)
+    assert not np.allclose(loaded.gate, embedding.current)
+
+
+def test_block_files_give_the_gate_responses(tmp_path):
+    expected = write_blocks(tmp_path)
+    gate, drain = model.read_array_charges(CASES / "model_array_charge.txt")
+    blocks = model.read_blocks(tmp_path, *tables(), driver_charges=(gate, drain),
+                               array_charges=(gate, drain))
+    embedding = blocks.embedding
+    assert embedding.gate[:, :, 0] == pytest.approx(expected["driver_gate"], rel=1e-9)
+    assert embedding.gate[:, :, 1] == pytest.approx(expected["array_gate"], rel=1e-9)
+    assert not np.any(embedding.gate[:, :, 2:])
+    driver, array, replica, diode = embedding.devices
+    assert driver.charges and array.charges and not replica.charges and not diode.charges

@@ -1,0 +1,12 @@
+* two cells, three output fingers, one drawn source first
+.subckt jtp_rep grid drain src vss
+X0 drain grid src vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.6
+.ends
+.subckt jtp_out drain grid rep src vss src_fixed src_low
+Cw0 drain grid 6.4e-14
+X0 src grid drain vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.775 pd=5.31 as=0.775 ps=5.31 w=5 l=0.6
+X1 drain grid src vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.775 pd=5.31 as=0.775 ps=5.31 w=5 l=0.6
+X2 rep rep src_fixed vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.775 pd=5.31 as=0.775 ps=5.31 w=5 l=0.6
+X3 src src src vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.775 pd=5.31 as=0.775 ps=5.31 w=5 l=0.6
+X26 drain grid src vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.5 pd=10.6 as=0.775 ps=5.31 w=5 l=0.6
+.ends jtp_out

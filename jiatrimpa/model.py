@@ -18,7 +18,9 @@ SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 POINTS = 256
 SWEEP_START_DBM = -40.0
+SWEEP_FINE_DBM = -20.0
 SWEEP_STOP_DBM = 6.0
+SWEEP_COARSE_STEP_DB = 1.0
 SWEEP_STEP_DB = 0.25
 HARMONICS = 3
 DAMPING = 0.5
@@ -542,10 +544,22 @@ def crossing(levels, values, target):
     return None
 
 
+def sweep_levels():
+    """Input levels of the model's sweep: 1 dB steps up to -20 dBm, then 0.25 dB steps.
+
+    Below -20 dBm the amplifier is linear at every corner (its 1 dB point
+    lies near -13 dBm at the lowest), and the levels there only carry the
+    solution up, so they can be sparse.
+    """
+    coarse = np.arange(SWEEP_START_DBM, SWEEP_FINE_DBM, SWEEP_COARSE_STEP_DB)
+    fine = np.arange(SWEEP_FINE_DBM, SWEEP_STOP_DBM + SWEEP_STEP_DB / 2, SWEEP_STEP_DB)
+    return np.concatenate([coarse, fine])
+
+
 def compression(blocks, levels_dbm=None):
     """The 1 dB and 3 dB points against the gain at the lowest level."""
     if levels_dbm is None:
-        levels_dbm = np.arange(SWEEP_START_DBM, SWEEP_STOP_DBM + SWEEP_STEP_DB / 2, SWEEP_STEP_DB)
+        levels_dbm = sweep_levels()
     points = drive_points(blocks, levels_dbm)
     levels = np.array([point.available_dbm for point in points])
     gain = np.array([point.gain_db for point in points])

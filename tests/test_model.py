@@ -242,6 +242,15 @@ def test_compression_that_never_reaches_one_db_raises():
         model.compression(blocks, np.arange(-40.0, -30.0, 1.0))
 
 
+def test_sweep_levels_are_fine_above_minus_20_dbm():
+    levels = model.sweep_levels()
+    steps = np.diff(levels)
+    assert levels[0] == -40.0 and levels[-1] == pytest.approx(6.0)
+    assert np.all(steps[levels[:-1] < -20.0] == 1.0)
+    assert np.allclose(steps[levels[:-1] >= -20.0], 0.25)
+    assert -20.0 in levels and len(levels) == 20 + 105
+
+
 def test_crossing_interpolates_between_levels():
     assert model.crossing([0, 1, 2], [0.0, 0.5, 1.5], 1.0) == pytest.approx(1.5)
     assert model.crossing([0, 1, 2], [0.0, 0.2, 0.4], 1.0) is None

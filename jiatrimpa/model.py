@@ -25,6 +25,7 @@ SWEEP_STEP_DB = 0.25
 HARMONICS = 3
 DAMPING = 0.5
 MIN_DAMPING = 0.01
+DAMPING_RISE = 1.05
 STOP_COMPRESSION_DB = 4.0
 CONVERGED_V = 1e-7
 ITERATIONS = 2000
@@ -480,8 +481,12 @@ def harmonic_solution(embedding, drive, start=None, points=POINTS):
         if change < CONVERGED_V:
             return Solution(voltages, np.array(means))
         # A step that grew the miss was too long, so later steps are shortened.
+        # Steps that shrink it lengthen again slowly, because one early miss
+        # otherwise leaves the rest of the solution crawling.
         if change > last_change:
             damping = max(damping / 2, MIN_DAMPING)
+        else:
+            damping = min(damping * DAMPING_RISE, DAMPING)
         last_change = change
         voltages = voltages + damping * (target - voltages)
     raise ModelError(f"the harmonic solution did not settle at a drive of {drive:.4g} V")

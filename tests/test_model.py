@@ -290,7 +290,7 @@ OP_TEXT = ("vdd 3.3\nvdd18 1.8\ndriver_gate 0.85\ndriver_drain 0.9\nvss 0.01\n"
            "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\nibias 1.21\nsupply_current 0.007\n"
            "supply18_current 0.011\n")
 NODES = model.NODES
-FREQUENCIES = [100.0, 850e6 + 100, 1700e6 + 100, 2550e6 + 100]
+FREQUENCIES = [100.0 + 850e6 * harmonic for harmonic in range(model.HARMONICS + 1)]
 
 
 def write_ac(path, frequencies, columns):
@@ -382,15 +382,16 @@ def test_load_response_without_the_load_node_raises(tmp_path):
 
 def test_response_at_the_wrong_frequencies_raises(tmp_path):
     write_blocks(tmp_path)
-    columns = {name: np.ones(4, dtype=complex) for name in NODES}
-    # 1 kHz in place of 100 Hz, then f0, 2 f0 and 3 f0 without the offset
-    for frequencies in ([1e3] + FREQUENCIES[1:], [100.0, 850e6, 1700e6, 2550e6]):
+    count = len(FREQUENCIES)
+    columns = {name: np.ones(count, dtype=complex) for name in NODES}
+    # 1 kHz in place of 100 Hz, then the harmonics without the offset
+    for frequencies in ([1e3] + FREQUENCIES[1:], [100.0] + [850e6 * n for n in range(1, count)]):
         write_ac(tmp_path / "model_ac_driver.txt", frequencies, columns)
-        with pytest.raises(ModelError, match="not 100 Hz, then f0 to 3 f0"):
+        with pytest.raises(ModelError, match=f"not 100 Hz, then f0 to {count - 1} f0"):
             model.read_blocks(tmp_path, *tables())
-    write_ac(tmp_path / "model_ac_driver.txt", FREQUENCIES[:3],
-             {name: np.ones(3, dtype=complex) for name in NODES})
-    with pytest.raises(ModelError, match="expected 4 frequencies"):
+    write_ac(tmp_path / "model_ac_driver.txt", FREQUENCIES[:-1],
+             {name: np.ones(count - 1, dtype=complex) for name in NODES})
+    with pytest.raises(ModelError, match=f"expected {count} frequencies"):
         model.read_blocks(tmp_path, *tables())
 
 

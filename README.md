@@ -254,11 +254,14 @@ Both plots come from the power bench at tt (`make loadline`, which runs
 
 `jiatrimpa/model.py` computes AM-AM, AM-PM, drain efficiency, the 1 dB and
 3 dB points, the trim-error budget and the output noise floor at one corner.
-It reads the DC tables of three channels (the driver, the output array and
-the diode-connected replica) and the amplifier's small-signal responses at
-DC, f0, 2 f0 and 3 f0 to the source and to a test current beside each
-channel. Each channel's current beyond its linear part is fed back through
-those responses until the node voltages at every harmonic hold. With the
+It reads the DC tables of four channels (the driver, the output array, the
+diode-connected replica and the driver's bias diode), the gate and drain
+charges of the driver and the array, and the amplifier's small-signal
+responses at DC and f0 to 5 f0 to the source, to a test current beside each
+channel and to one from each gate. The array and the replica see their body
+through g_mb / g_m. Each channel's current and charge beyond their linear
+parts are fed back through those responses until the node voltages at every
+harmonic hold. With the
 harmonics shorted and one channel, this is the tuned-load analysis of the
 class A/B procedure. The model bench makes every one of those runs at the
 corner it judges and then sweeps the transistors in 1 dB steps around the
@@ -312,7 +315,7 @@ flow, and `--at low=1` for the low setting of power and sparam.
 | sparam | trim, then a transient and an operating point whose Iq must agree within 2 %, then .sp from 100 MHz to 3 GHz; mu from scikit-rf's S matrix |
 | trim | command: the code sweep and nearest-code choice at 27 C, 3.3 V and 1.8 V, then the nine supply pairs at that code in the high setting and five (the trim supplies and the four extremes) in the low one, each rail's share of Iq in both, 20 mismatch samples |
 | startup | both supply orders over 100 us, en high through a ramp, en low for 1 us and for 50 us |
-| model | command: trim search and grid, block runs (DC tables of the driver, the array and the replica; small-signal responses of the amplifier at DC, f0, 2 f0 and 3 f0; .noise), the model's sweep, and a transistor sweep of 1 dB steps around the model's 1 dB point |
+| model | command: trim search and grid, block runs (DC tables and charges of the driver and the array, DC tables of the replica and the bias diode; small-signal responses of the amplifier at DC and f0 to 5 f0; .noise), the model's sweep, and a transistor sweep of 1 dB steps around the model's 1 dB point |
 | flow | command: the OpenROAD flow on the trim register in $SIGNOFF_DIR, then OpenSTA at each corner; no corner of the amplifier applies |
 | whole | command: trim search, then power-up, the register in d_cosim loading the complement of the code and then the code with en high, rated drive (-8 dBm available), the low setting and the high one again under drive (settling to 0.1 dB, drain peak and the array's peak current for each change), and en cleared under drive |
 | bias | jtp_ref into jtp_drv alone: the driver's current in both settings at -40, 27 and 85 C, at code 16 (`code=` for another) |

@@ -248,10 +248,12 @@ doc/records.md; the reference is PTAT, so Iq falls at -40 C and rises at
 
 jiatrimpa/model.py predicts compression, efficiency, AM-PM, trim error and
 the output noise floor from block runs at the same corner: the DC tables of
-the driver, the array and the replica, and the amplifier's small-signal
-responses at DC, f0, 2 f0 and 3 f0. It holds the 1 dB point within 0.73 dB of
-the transistors at every corner (doc/failures.md gives the four forms that
-were tried).
+the driver, the array, the replica and the driver's bias diode, the
+charges of the driver and the array, and the amplifier's small-signal
+responses at DC and f0 to 5 f0. Its 1 dB point lies 0.12 to 0.21 dB above
+the transistors' at the four corners in both settings (model bench,
+`signoff sim` at commit c5ff1a9, one run a corner and setting).
+doc/failures.md gives the forms that were tried and each mechanism's share.
 AM-AM and AM-PM at three corners are in doc/records.md:
 
 ![AM-AM and AM-PM](am_pm.png)

@@ -313,6 +313,117 @@ gives 7.92 dBm and 22.12 dB, and with trapezoidal integration at 40 steps
 7.90 dBm (ngspice on the check deck of the CI run). The power bench's P1dB is
 therefore about 0.2 dB low at ff_cold, on the safe side of its limit.
 
+## Model's 1 dB point above the transistors'
+
+The design review's finding G4 was that the model's 1 dB point lay above the
+transistors' at every corner of CI (0.40 to 0.71 dB), never below, which
+points at a missing mechanism rather than scatter. We took each candidate in
+turn at tt and at ff_cold, where the error was largest, and measured its
+share as the move of the output 1 dB point (model minus transistors, dB).
+
+| Mechanism | tt high | ff_cold high | tt low | ff_cold low |
+|---|---|---|---|---|
+| error before, gear check, no body effect | +0.60 | +0.71 | | |
+| check by trapezoidal integration at 40 steps a cycle | -0.08 | -0.18 | | |
+| error, trapezoidal check, no body effect | +0.51 | +0.53 | +0.84 | +1.11 |
+| body effect of the array and replica fingers | -0.26 | -0.38 | -0.43 | -0.69 |
+| rectification in the driver's bias diode | -0.03 | +0.00 | -0.09 | -0.13 |
+| driver's charges | +0.00 | +0.02 | -0.10 | +0.01 |
+| array's charges, drain junction included | -0.03 | -0.03 | -0.01 | -0.01 |
+| five harmonics in place of three | -0.02 | -0.03 | -0.10 | -0.12 |
+| error now | +0.18 | +0.12 | +0.13 | +0.17 |
+| not taken: check at 80 steps a cycle | -0.02 | -0.04 | | |
+| not taken: array table on a 4 times finer grid | | | -0.00 | |
+
+The first row is the model of commit b2f90a6 read again without its body
+coefficients, against ngspice on its own check deck with gear integration.
+The check rows are ngspice on the check decks of the same runs. The other
+rows are `signoff sim signoff/jiatrimpa.toml model` at the corner, one
+commit each (b2f90a6 in the high setting and b4857c0 in the low one, then
+a18523b, 2d0e5e1 and c5ff1a9), with the body coefficients and the charges
+taken out again offline to split them. The low setting has no gear rows
+because its first check level had not settled at commit b2f90a6 (see below). In the low
+setting the last run can differ from the sum of the shares by a few
+hundredths, because the check levels move with the model's 1 dB point.
+
+The body effect is the largest share. The array's and replica's sources sit
+on the source pin, 0.5 nH above the chip's ground, which carries their body,
+so the carrier on that pin moves their thresholds. With v_bs read through the
+g_mb / g_m of each device at its bias the model compresses earlier.
+
+Comparing every node of the model's harmonic solution with the transistors'
+Fourier components at each check level showed two more. The driver's gate
+sat 0.6 mV (high setting, -9 dBm) to 2.2 mV (low setting, -3 dBm) lower in
+the transistors, where the model's gate held its bias. The input
+termination returns the carrier to ibias, and the bias diode there
+rectifies it. The diode is now a fourth channel with its own DC sweep and
+test current, like the replica, and the model's driver gate follows the
+transistors' within 0.1 mV. In the low setting the driver's drain swings
+down to about 0.4 V, so the driver enters triode at the top of each cycle
+and its gate-drain charge jumps. The driver and the array now carry their
+gate and drain charges from the same DC sweeps as their currents (BSIM4's
+qg and qd, with the drain junction integrated from capbd). The charge
+beyond its linear part at the bias is drawn at each harmonic as j n w0 Q,
+the gate's through a new test current from each gate to its source.
+
+The harmonics above the third carry a share of their own in the low
+setting, where the array runs nearer class B. With four or five the damped
+iteration of the harmonic solution first did not settle past about 2 dB of
+compression, because its step, once halved, never grew back. The step now
+grows by 5 % after every iteration that shrinks the miss, which gives the
+same figures with three harmonics to five decimals in a third of the time
+(low setting, tt),
+and the model keeps five.
+
+What remains is one sign still. Trapezoidal integration at 40 steps a cycle
+is 0.02 dB (tt) to 0.04 dB (ff_cold) low against 80 steps, and doubling the
+steps would double the check, so that share stays in the figures. The array
+table on a grid 4 times finer in both voltages moved the low setting at tt
+by 0.005 dB.
+
+The model bench with the fixes gives:
+
+| Corner | high: model / transistors, dBm | error, dB | low: model / transistors, dBm | error, dB |
+|---|---|---|---|---|
+| tt | 8.485 / 8.307 | 0.178 | 6.836 / 6.708 | 0.128 |
+| ss_hot | 7.549 / 7.384 | 0.165 | 3.049 / 2.905 | 0.143 |
+| ss_cold | 7.363 / 7.154 | 0.209 | 6.608 / 6.425 | 0.183 |
+| ff_cold | 7.948 / 7.829 | 0.119 | 6.766 / 6.593 | 0.173 |
+
+(`signoff sim signoff/jiatrimpa.toml model --corner C --at low=S`, commit
+c5ff1a9, one run a corner and setting.)
+
+### Low setting's first check level
+
+In the low setting the first check level follows a 20 dB step from the
+reference, and the gate bias recovers with a time constant of about 14
+cycles at tt. After 80 cycles the output still moved 0.09 dB between the
+bench's two windows, and the bench stopped at tt. That level is now held
+120 cycles. The reference level settles to 0.001 dB within 60 cycles in
+both settings, so the lead before it went from 120 to 20 cycles, and the
+check is 540 cycles in place of 600. At tt in the high setting the
+transistors' 1 dB point moved by 0.001 dB.
+
+### CPU time
+
+The check on transistors takes about two thirds of the bench. It now has
+21612 time points in place of 24012. The AC runs take both bands in one
+sweep, so the block deck solves its bias point 8 times for 8 excitations in
+place of 10 times for 5. The model's sweep takes 1 dB steps below -20 dBm,
+and with the damping that grows back the model's sweep takes 2.4 s (high)
+and 3.0 s (low) at tt in place of 3.1 s and 3.6 s, though it now has four
+channels, charges and five harmonics. The trapezoidal check at 30 steps a
+cycle would have saved a quarter of the transient but moved the transistors' 1 dB point by 0.02 dB
+(tt) to 0.04 dB (ff_cold) further from the converged one, so it was not
+taken. The low setting still runs its own trim search (about 9 s), because
+each setting is a separate bench run.
+
+Per run the bench took 90 to 126 CPU seconds at commit c5ff1a9 against 92 to
+103 s at commit b2f90a6 (`/usr/bin/time` around `signoff sim`, user and
+system time). These figures came from a machine shared with other jobs,
+where the unchanged trim search alone took 8.4 s to 13.3 s, so they do not
+resolve the 10 % that the check saves.
+
 ## Load-line deck held the first array
 
 `make loadline` still took C_gd and C_db from a two-port deck of the first

@@ -1,6 +1,7 @@
 import cmath
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -241,6 +242,15 @@ def test_compression_that_never_reaches_one_db_raises():
         model.compression(blocks, np.arange(-40.0, -30.0, 1.0))
 
 
+def test_sweep_levels_are_fine_above_minus_20_dbm():
+    levels = model.sweep_levels()
+    steps = np.diff(levels)
+    assert levels[0] == -40.0 and levels[-1] == pytest.approx(6.0)
+    assert np.all(steps[levels[:-1] < -20.0] == 1.0)
+    assert np.allclose(steps[levels[:-1] >= -20.0], 0.25)
+    assert -20.0 in levels and len(levels) == 20 + 105
+
+
 def test_crossing_interpolates_between_levels():
     assert model.crossing([0, 1, 2], [0.0, 0.5, 1.5], 1.0) == pytest.approx(1.5)
     assert model.crossing([0, 1, 2], [0.0, 0.2, 0.4], 1.0) is None
@@ -277,9 +287,10 @@ def test_trim_model_refuses_bad_sweeps(iq):
 # block files
 
 OP_TEXT = ("vdd 3.3\nvdd18 1.8\ndriver_gate 0.85\ndriver_drain 0.9\nvss 0.01\n"
-           "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\nsupply_current 0.007\n"
+           "gate 1.5\nsrc 0.002\ndrain 3.25\nrep 1.45\nibias 1.21\nsupply_current 0.007\n"
            "supply18_current 0.011\n")
 NODES = model.NODES
+FREQUENCIES = [100.0 + 850e6 * harmonic for harmonic in range(model.HARMONICS + 1)]
 
 
 def write_ac(path, frequencies, columns):
@@ -300,22 +311,22 @@ def write_blocks(folder, seed=1):
     (folder / "model_op.txt").write_text(OP_TEXT)
     (folder / "model_noise.txt").write_text(" frequency onoise_spectrum\n 8.5e8 2e-9\n")
     expected = {}
+    frequencies = FREQUENCIES
     for excitation in model.EXCITATIONS:
-        rows = []
-        for band, frequencies in (("dc", [1e3]), ("rf", [850e6, 1700e6, 2550e6])):
-            columns = {name: generator.normal(size=len(frequencies))
-                       + 1j * generator.normal(size=len(frequencies)) for name in NODES}
-            write_ac(folder / f"model_ac_{excitation}_{band}.txt", frequencies, columns)
-            g1, d1, vss, gate, src, drain, rep, load, rfin, pin = (columns[name] for name in NODES)
-            rows.append(np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src,
-                                  rep - src, load, rfin, pin, vss - src]).T)
-        expected[excitation] = np.vstack(rows)
+        columns = {name: generator.normal(size=len(frequencies))
+                   + 1j * generator.normal(size=len(frequencies)) for name in NODES}
+        write_ac(folder / f"model_ac_{excitation}.txt", frequencies, columns)
+        g1, d1, vss, gate, src, drain, rep, load, rfin, pin, ibias = (
+            columns[name] for name in NODES)
+        expected[excitation] = np.array([g1 - vss, d1 - vss, gate - src, drain - src, rep - src,
+                                         rep - src, ibias - vss, ibias - vss, load, rfin, pin,
+                                         vss - src]).T
     return expected
 
 
 def tables():
     return (table_of(lambda vgs, vds: 0.05 * vgs + 0.001 * vds), table_of(square_law),
-            table_of(square_law))
+            table_of(square_law), table_of(square_law))
 
 
 def test_block_files_give_the_embedding_rows(tmp_path):
@@ -326,20 +337,24 @@ def test_block_files_give_the_embedding_rows(tmp_path):
     assert embedding.current[:, :, 0] == pytest.approx(expected["driver"], rel=1e-9)
     assert embedding.current[:, :, 1] == pytest.approx(expected["array"], rel=1e-9)
     assert embedding.current[:, :, 2] == pytest.approx(expected["replica"], rel=1e-9)
+    assert embedding.current[:, :, 3] == pytest.approx(expected["bias"], rel=1e-9)
     assert embedding.load == pytest.approx(expected["load"], rel=1e-9)
     assert embedding.drive[:, embedding.probe_row("body")] == pytest.approx(
-        expected["source"][:, 9], rel=1e-9)
+        expected["source"][:, 11], rel=1e-9)
+    assert embedding.drive[:, embedding.load_row] == pytest.approx(expected["source"][:, 8], rel=1e-9)
     assert blocks.supply_a == pytest.approx(0.007) and blocks.supply18_a == pytest.approx(0.011)
     assert blocks.drain_v == pytest.approx(3.25)
-    driver, array, replica = embedding.devices
+    driver, array, replica, diode = embedding.devices
+    # ibias 1.21 V over the chip's ground at 0.01 V
+    assert diode.gate_bias == pytest.approx(1.2) and diode.drain_bias == pytest.approx(1.2)
     assert replica.gate_bias == pytest.approx(1.448) and replica.drain_bias == pytest.approx(1.448)
     assert driver.gate_bias == pytest.approx(0.84) and driver.drain_bias == pytest.approx(0.89)
     assert array.gate_bias == pytest.approx(1.498) and array.drain_bias == pytest.approx(3.248)
     assert blocks.noise_v2_hz == pytest.approx(4e-18, rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["model_ac_array_rf.txt", "model_ac_load_rf.txt",
-                                  "model_ac_load_dc.txt"])
+@pytest.mark.parametrize("name", ["model_ac_array.txt", "model_ac_load.txt",
+                                  "model_ac_bias.txt", "model_ac_array_gate.txt"])
 def test_missing_response_file_raises(tmp_path, name):
     write_blocks(tmp_path)
     (tmp_path / name).unlink()
@@ -349,7 +364,7 @@ def test_missing_response_file_raises(tmp_path, name):
 
 def test_garbled_load_response_raises(tmp_path):
     write_blocks(tmp_path)
-    path = tmp_path / "model_ac_load_rf.txt"
+    path = tmp_path / "model_ac_load.txt"
     lines = path.read_text().splitlines()
     lines[2] = lines[2].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -359,7 +374,7 @@ def test_garbled_load_response_raises(tmp_path):
 
 def test_load_response_without_the_load_node_raises(tmp_path):
     write_blocks(tmp_path)
-    path = tmp_path / "model_ac_load_dc.txt"
+    path = tmp_path / "model_ac_load.txt"
     path.write_text(path.read_text().replace("v(load)", "v(lode)"))
     with pytest.raises(ModelError, match="'v\\(load\\)' not found"):
         model.read_blocks(tmp_path, *tables())
@@ -367,14 +382,23 @@ def test_load_response_without_the_load_node_raises(tmp_path):
 
 def test_response_at_the_wrong_frequencies_raises(tmp_path):
     write_blocks(tmp_path)
-    columns = {name: np.ones(3, dtype=complex) for name in NODES}
-    write_ac(tmp_path / "model_ac_driver_rf.txt", [850e6, 1600e6, 2550e6], columns)
-    with pytest.raises(ModelError, match="not f0 to 3 f0"):
+    count = len(FREQUENCIES)
+    columns = {name: np.ones(count, dtype=complex) for name in NODES}
+    # 1 kHz in place of 100 Hz, then the harmonics without the offset
+    for frequencies in ([1e3] + FREQUENCIES[1:], [100.0] + [850e6 * n for n in range(1, count)]):
+        write_ac(tmp_path / "model_ac_driver.txt", frequencies, columns)
+        with pytest.raises(ModelError, match=f"not 100 Hz, then f0 to {count - 1} f0"):
+            model.read_blocks(tmp_path, *tables())
+    write_ac(tmp_path / "model_ac_driver.txt", FREQUENCIES[:-1],
+             {name: np.ones(count - 1, dtype=complex) for name in NODES})
+    with pytest.raises(ModelError, match=f"expected {count} frequencies"):
         model.read_blocks(tmp_path, *tables())
 
 
 @pytest.mark.parametrize("name, text, message", [
     ("model_op.txt", OP_TEXT.replace("drain 3.25\n", ""), "missing drain"),
+    ("model_op.txt", OP_TEXT.replace("ibias 1.21\n", ""), "missing ibias"),
+    ("model_op.txt", OP_TEXT.replace("ibias 1.21", "ibias 0.508"), "bias draws .* A at its bias"),
     ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate x"), "not a number"),
     ("model_op.txt", OP_TEXT.replace("gate 1.5", "gate 0.5"), "array draws .* A at its bias"),
     ("model_op.txt", OP_TEXT + "src 0.1\n", "given twice"),
@@ -382,7 +406,7 @@ def test_response_at_the_wrong_frequencies_raises(tmp_path):
     ("model_op.txt", OP_TEXT.replace("supply_current 0.007", "supply_current -0.007"),
      "absorbs power"),
     ("model_noise.txt", " frequency onoise_spectrum\n 8.5e8 -1e-9\n", "not positive"),
-    ("model_ac_source_dc.txt", "", "empty file"),
+    ("model_ac_source.txt", "", "empty file"),
 ])
 def test_garbled_block_files_raise(tmp_path, name, text, message):
     write_blocks(tmp_path)
@@ -402,6 +426,21 @@ def test_replica_table_is_the_same_at_every_drain():
     assert float(table(1.0, 1.0)) == pytest.approx(1e-4, rel=1e-9)
 
 
+def test_bias_table_is_the_diode_current_against_ibias():
+    table = model.read_bias_table(CASES / "model_bias.txt")
+    # the case holds 1 mA/V^2 (V - 0.5 V)^2 as the current of the source of vgs
+    assert float(table(1.0, 0.0)) == pytest.approx(0.25e-3, rel=1e-9)
+    assert float(table(1.0, 5.0)) == pytest.approx(0.25e-3, rel=1e-9)
+    assert float(table(1.5, 0.0)) == pytest.approx(1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [("model_bias_garbled.txt", "rise strictly"),
+                                           ("model_bias_missing.txt", "no such wrdata file")])
+def test_bad_bias_table_raises(name, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_bias_table(CASES / name)
+
+
 def test_replica_table_that_falls_back_raises():
     with pytest.raises(ModelError, match="rise strictly"):
         model.read_replica_table(CASES / "model_replica_garbled.txt")
@@ -414,8 +453,8 @@ def check_sweep(schedule, limit_w, gain=100.0, samples_per_cycle=32):
     f0 = schedule.f0
     count = int(round(schedule.stop() * f0 * samples_per_cycle)) + 1
     time = np.arange(count) / (f0 * samples_per_cycle)
-    level = np.clip(np.ceil((time * f0 - schedule.lead_cycles) / schedule.level_cycles) - 1,
-                    0, schedule.levels - 1).astype(int)
+    starts = [schedule.level_start(index) for index in range(1, schedule.levels)]
+    level = np.searchsorted(starts, time, side="right")
     available = 1e-3 * 10 ** (np.array(schedule.levels_dbm)[level] / 10)
     pout = gain * available / (1 + gain * available / limit_w)
     omega = 2 * math.pi * f0 * time
@@ -458,6 +497,15 @@ def test_transistor_p1db_outside_the_levels_raises(centre, message):
     schedule = CheckSchedule(850e6, model.check_levels(centre), 3.3, 1.8)
     with pytest.raises(ModelError, match=message):
         model.transistor_p1db(schedule, check_sweep(schedule, 20e-3))
+
+
+def test_first_check_level_is_held_longer():
+    schedule = CheckSchedule(850e6, (-30.0, -12.0, -11.0, -10.0), 3.3, 1.8)
+    cycles = [round((schedule.level_end(level) - schedule.level_start(level)) * 850e6)
+              for level in range(schedule.levels)]
+    assert cycles == [80, 120, 80, 80]
+    assert round(schedule.level_start(0) * 850e6) == 20
+    assert round(schedule.stop() * 850e6) == 20 + 80 + 120 + 80 + 80
 
 
 def test_drive_expression_steps_at_each_level():
@@ -521,7 +569,8 @@ def test_block_files_with_body_sweeps_shift_the_gate_bias(tmp_path):
     write_blocks(tmp_path)
     body = (np.linspace(0.0, 3.0, 31), np.full(31, 0.003))
     blocks = model.read_blocks(tmp_path, *tables(), body, body)
-    _, array, replica = blocks.embedding.devices
+    _, array, replica, diode = blocks.embedding.devices
+    assert diode.body == 0
     # square law at 1.498 V: g_m = 2 K 0.498, and v_bs = 0.01 - 0.002 at the bias
     eta = 0.003 / (2 * K_SQUARE * 0.498)
     assert array.body == pytest.approx(eta, rel=1e-4)
@@ -643,3 +692,119 @@ def test_load_point_follows_the_load_resistance():
     assert point.pout_dbm == pytest.approx(10 * math.log10(expected / 1e-3), abs=0.01)
     centre = model.load_point(blocks, Mismatch(0.0, 0.0), -30.0)
     assert point.pout_dbm > centre.pout_dbm + 2
+
+
+# charges
+
+def test_charge_tables_hold_the_junction_charge():
+    gate, drain = model.read_array_charges(CASES / "model_array_charge.txt")
+    # the case holds Q_g = 1 pF v_gs, Q_d = -0.2 pF v_gs + 0.1 pF v_ds and
+    # C_j = 0.05 pF (1 + v_ds), whose charge to 2 V is 0.2 pC
+    assert float(gate(1.0, 2.0)) == pytest.approx(1e-12, rel=1e-6)
+    assert float(drain(1.0, 2.0)) == pytest.approx(-0.2e-12 + 0.2e-12 + 0.2e-12, rel=1e-6)
+    assert float(drain(0.0, 0.0)) == pytest.approx(0.0, abs=1e-18)
+    device = model.Device("array", table_of(square_law), 1.5, 2.0, charges=(gate, drain))
+    (charge, slope_gs, slope_ds), (_, drain_gs, drain_ds) = device.charge_bias
+    assert charge == pytest.approx(1.5e-12, rel=1e-6)
+    assert slope_gs == pytest.approx(1e-12, rel=1e-4) and slope_ds == pytest.approx(0, abs=1e-16)
+    assert drain_gs == pytest.approx(-0.2e-12, rel=1e-4)
+    assert drain_ds == pytest.approx(0.1e-12 + 0.05e-12 * 3, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("model_array_charge_negative.txt", "junction capacitance is negative"),
+    ("model_array_charge_short.txt", "do not fill a grid"),
+    ("model_array_charge_missing.txt", "no such wrdata file"),
+])
+def test_bad_charge_tables_raise(name, message):
+    with pytest.raises(ModelError, match=message):
+        model.read_array_charges(CASES / name)
+
+
+def test_array_fingers_are_read_from_the_output_cell():
+    fingers = model.array_fingers(CASES / "model_fingers.spice")
+    assert fingers == [("x0", False), ("x1", True), ("x26", True)]
+    with pytest.raises(ModelError, match="no fingers of jtp_out"):
+        model.array_fingers(CASES / "model_fingers_none.spice")
+
+
+def test_finger_lines_take_the_drain_junction_of_each_finger():
+    saves, sums = model.finger_lines([("x0", False), ("x1", True)])
+    device = "@m.xout.x0.msky130_fd_pr__nfet_g5v0d10v5"
+    assert f"save {device}[qg] {device}[qd] {device}[capbs]" in saves.splitlines()
+    assert "@m.xout.x1.msky130_fd_pr__nfet_g5v0d10v5[capbd]" in saves
+    assert f"let qdrain = qdrain + {device}[qd]" in sums.splitlines()
+    assert sums.count("let qgate = qgate + ") == 2
+    assert sums.splitlines()[0] == "let qgate = 0 * v(drain)"
+
+
+def charged_device(gate_curvature, drain_curvature, resistance=50.0):
+    """A channel of constant current whose charges are a (v_gs - 1 V)^2, biased at 1 V.
+
+    The gate is driven straight. The gate's charge current flows into `resistance` at
+    row 2 and the drain's at row 1.
+    """
+    vgs = np.linspace(0.0, 2.0, 401)
+    vds = np.linspace(0.0, 8.0, 9)
+
+    def charge(curvature):
+        return DeviceTable(vgs, vds, curvature * (vgs[:, None] - 1.0) ** 2 * np.ones((1, len(vds))))
+
+    constant = DeviceTable(vgs, vds, np.full((len(vgs), len(vds)), 1e-3))
+    device = model.Device("array", constant, 1.0, 3.0,
+                          charges=(charge(gate_curvature), charge(drain_curvature)))
+    drive = np.zeros((4, 3), dtype=complex)
+    current = np.zeros((4, 3, 1), dtype=complex)
+    gate = np.zeros((4, 3, 1), dtype=complex)
+    drive[1, 0] = 1.0
+    current[1:, 1, 0] = -resistance
+    gate[1:, 2, 0] = -resistance
+    return model.Embedding((device,), drive, current, gate=gate)
+
+
+def test_charge_excess_draws_the_second_harmonic():
+    # Q = a v^2 with v = A cos gives a A^2 / 2 at 2 f0, and the current j 2 w0 Q
+    # into R reads -j 2 w0 R a A^2 / 2 there
+    swing, resistance = 0.3, 50.0
+    gate_curvature, drain_curvature = 1e-12, 0.4e-12
+    embedding = charged_device(gate_curvature, drain_curvature, resistance)
+    solution = model.harmonic_solution(embedding, swing)
+    omega = 2 * math.pi * model.F0
+    for row, curvature in ((2, gate_curvature), (1, drain_curvature)):
+        expected = -2j * omega * resistance * curvature * swing ** 2 / 2
+        assert solution.voltages[2, row] == pytest.approx(expected, rel=1e-3)
+        assert abs(solution.voltages[1, row]) < 1e-6 and abs(solution.voltages[0, row]) < 1e-9
+
+
+def test_charges_without_gate_responses_raise():
+    embedding = charged_device(1e-12, 1e-12)
+    bare = model.Embedding(embedding.devices, embedding.drive, embedding.current)
+    with pytest.raises(ModelError, match="no gate responses"):
+        model.harmonic_solution(bare, 0.1)
+
+
+def test_gate_response_of_the_wrong_shape_raises():
+    with pytest.raises(ModelError, match="gate response has shape"):
+        model.Embedding((None,), np.zeros((4, 3)), np.zeros((4, 3, 1)), gate=np.zeros((4, 3, 2)))
+
+
+def test_load_update_reaches_the_gate_responses():
+    blocks = divider()
+    embedding = blocks.embedding
+    gated = replace(blocks, embedding=replace(embedding, gate=embedding.current.copy()))
+    loaded = model.with_load(gated, Mismatch(0.5, 90.0)).embedding
+    assert loaded.gate == pytest.approx(loaded.current, rel=1e-12)
+    assert not np.allclose(loaded.gate, embedding.current)
+
+
+def test_block_files_give_the_gate_responses(tmp_path):
+    expected = write_blocks(tmp_path)
+    gate, drain = model.read_array_charges(CASES / "model_array_charge.txt")
+    blocks = model.read_blocks(tmp_path, *tables(), driver_charges=(gate, drain),
+                               array_charges=(gate, drain))
+    embedding = blocks.embedding
+    assert embedding.gate[:, :, 0] == pytest.approx(expected["driver_gate"], rel=1e-9)
+    assert embedding.gate[:, :, 1] == pytest.approx(expected["array_gate"], rel=1e-9)
+    assert not np.any(embedding.gate[:, :, 2:])
+    driver, array, replica, diode = embedding.devices
+    assert driver.charges and array.charges and not replica.charges and not diode.charges

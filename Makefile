@@ -8,7 +8,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 POWER_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt
 POWER_LOW_DIR := build/signoff/jiatrimpa.sim.power/spec/power/tt_low_1
 
-.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep ruggedness-ramps schematic flow records loadpull loadpull-report pytest signoff test clean
+.PHONY: all venv rtl tables procedure power loadline layout crossings drive-sweep ruggedness-ramps schematic flow records loadpull loadpull-report loadpull-model pytest signoff test clean
 
 all: rtl tables
 
@@ -138,8 +138,15 @@ loadpull: venv rtl layout
 
 loadpull-report: venv
 	$(PYTHON) -m jiatrimpa.loadpull report build/loadpull/runs --power build/loadpull/power \
-	  --run-file build/loadpull/run.txt --commit $$(git describe --always --dirty) \
-	  --out doc/loadpull.md --png doc/loadpull.png
+	  --run-file build/loadpull/run.txt --blocks-file build/loadpull/blocks.txt \
+	  --commit $$(git describe --always --dirty) --out doc/loadpull.md --png doc/loadpull.png
+
+# the model's block runs again on the recorded transistor runs, after a change of the model
+loadpull-model: venv
+	printf 'commit %s\ndate %s\n' $$(git describe --always --dirty) $$(date -u +%F) > build/loadpull/blocks.txt.new
+	$(PYTHON) -m jiatrimpa.loadpull blocks build/loadpull/runs
+	mv build/loadpull/blocks.txt.new build/loadpull/blocks.txt
+	$(MAKE) loadpull-report
 
 pytest: venv rtl
 	$(PYTHON) -m pytest -q

@@ -944,14 +944,40 @@ def read_run_file(path):
     return values["commit"], values["date"]
 
 
-def made_by_text(run_file, folder, commit):
+def made_by_text(run_file, folder, commit, blocks_file=None):
     run_commit, run_date = read_run_file(run_file)
     text = (f"The figures come from one `make loadpull` run on commit {run_commit}, {run_date} "
             f"(transistor runs in {folder}).")
-    if commit != run_commit:
+    if blocks_file is not None and Path(blocks_file).is_file():
+        blocks_commit, blocks_date = read_run_file(blocks_file)
+        text += (f" The model's block runs were made again on commit {blocks_commit}, {blocks_date}, "
+                 f"in the same run folders and from their netlists (`make loadpull-model`), and the "
+                 f"report was generated on commit {commit}.")
+    elif commit != run_commit:
         text += (f" The report, with the model's columns from the run's block runs, was generated "
                  f"on commit {commit}.")
     return text
+
+
+def remeasure_blocks(runs, model, workers=2):
+    """The model's block runs again in each run folder, from its own header, netlist and code."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for key, run in runs.items():
+            header, netlist = run.folder / "header.spice", run.folder / "cells.spice"
+            for path in (header, netlist):
+                if not path.is_file():
+                    raise LoadPullError(f"{path}: missing, so the blocks can't be measured again")
+            folder = run.folder / MODEL_FOLDER
+            folder.mkdir(exist_ok=True)
+            jobs[key] = pool.submit(model.measure_blocks, header, netlist, run.code, folder, low=run.low)
+        for key, job in jobs.items():
+            try:
+                job.result()
+            except model.ModelError as error:
+                raise LoadPullError(f"{run_title(runs[key])}: {error}") from None
 
 
 def main(argv=None):
@@ -962,6 +988,8 @@ def main(argv=None):
     drives.add_argument("power", help="the power bench's --out folder")
     drives.add_argument("--out", required=True, help="drive file to write")
     drives.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
+    blocks = commands.add_parser("blocks", help="the model's block runs again in the recorded run folders")
+    blocks.add_argument("runs", help="the load-pull bench's --out folder")
     report = commands.add_parser("report", help="doc/loadpull.md and its chart from the four runs")
     report.add_argument("runs", help="the load-pull bench's --out folder")
     report.add_argument("--power", required=True, help="the power bench's --out folder of the same run")
@@ -969,6 +997,7 @@ def main(argv=None):
     report.add_argument("--commit", required=True, help="commit of the model code")
     report.add_argument("--out", required=True, help="markdown file to write")
     report.add_argument("--png", required=True, help="chart to write")
+    report.add_argument("--blocks-file", help="file with the commit and date of block runs made again")
     arguments = parser.parse_args(argv)
 
     try:
@@ -979,10 +1008,13 @@ def main(argv=None):
         from jiatrimpa import model
 
         runs = find_records(arguments.runs)
+        if arguments.command == "blocks":
+            remeasure_blocks(runs, model)
+            return 0
         models = {key: model_from_folder(model, run) for key, run in runs.items()}
         sweeps = {key: power_sweep(arguments.power, *key) for key in runs}
         centre = centre_rows(runs, sweeps)
-        made_by = made_by_text(arguments.run_file, arguments.runs, arguments.commit)
+        made_by = made_by_text(arguments.run_file, arguments.runs, arguments.commit, arguments.blocks_file)
         write_markdown(runs, models, centre, arguments.out, made_by)
         plot_chart(runs, arguments.png)
     except LoadPullError as error:

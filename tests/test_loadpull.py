@@ -465,6 +465,26 @@ def test_made_by_names_both_commits():
     assert later.endswith("was generated on commit 9f8e7d6.")
 
 
+def test_made_by_names_block_runs_made_again(tmp_path):
+    blocks = tmp_path / "blocks.txt"
+    blocks.write_text("commit 5d6e7f8\ndate 2026-12-25\n")
+    text = loadpull.made_by_text(CASES / "loadpull_run.txt", "build/loadpull/runs", "9f8e7d6", blocks)
+    assert "made again on commit 5d6e7f8, 2026-12-25" in text
+    assert text.endswith("generated on commit 9f8e7d6.")
+    # no file: the run's own block runs
+    assert "made again" not in loadpull.made_by_text(
+        CASES / "loadpull_run.txt", "build/loadpull/runs", "9f8e7d6", tmp_path / "absent.txt")
+    blocks.write_text("commit 5d6e7f8\n")
+    with pytest.raises(loadpull.LoadPullError):
+        loadpull.made_by_text(CASES / "loadpull_run.txt", "build/loadpull/runs", "9f8e7d6", blocks)
+
+
+def test_blocks_again_need_the_run_netlists(runs):
+    from jiatrimpa import model
+    with pytest.raises(loadpull.LoadPullError, match="missing"):
+        loadpull.remeasure_blocks(loadpull.find_records(runs), model)
+
+
 def test_unsolved_points(runs, tmp_path):
     found = loadpull.find_records(runs)
     run = found[("tt", 1)]

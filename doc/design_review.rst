@@ -457,3 +457,56 @@ the four corners; these are the findings beyond that. B1 to B3 are open.
        for N = 0, 7, 16, 27 and 31, the driver's current read from
        bias_27.txt after the step at 4 us.
 
+
+Ruggedness, the model's error of one sign and the start-up current
+------------------------------------------------------------------
+
+G4 to G6 came from the review of the corner work, the model and the logic,
+and were closed with the ruggedness and load-pull work. The CI figures are
+from the clean-clone ``.ci/run`` of commit CI_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G4
+     - The model's 1 dB point lay above the transistors' at every corner of
+       CI (0.40 to 0.71 dB), never below.
+     - serious
+     - The transistor check integrates by trapezoids (gear at 40 steps a
+       cycle damped the network, 0.08 to 0.18 dB). The model gained the body
+       effect of the array and the replica (0.26 to 0.69 dB of the error),
+       the driver's bias diode as a fourth channel, the charges of the
+       driver and the array, and five harmonics (doc/failures.md, "Model's
+       1 dB point above the transistors'"). The model covers the low
+       setting too.
+     - model_p1db and model_low_p1db at every corner (MODEL_CI); the
+       model bench at the four corners in both settings on commit c5ff1a9
+       gave 0.12 to 0.21 dB.
+   * - G5
+     - Ruggedness was not verified: no bench drove the amplifier into a
+       mismatched antenna or watched the drain in the first cycles of a
+       burst.
+     - serious
+     - A ruggedness bench of bursts into a 3:1 mismatch at eight phases, 3
+       dB past saturation, with a 3-cycle drive ramp, the shortest that
+       holds the drain (the step is printed beside it), and ``make
+       loadpull`` with the model beside the transistors (doc/loadpull.md).
+     - ruggedness_drain_peak and ruggedness_ringdown at ff_cold
+       (RUGGED_CI); stretch rows at tt and in the low setting; the planted
+       detuned trap is caught by ruggedness_drain_peak (faults stage).
+   * - G6
+     - When en rose, or vdd18 came up in 10 ns with en high, the array drew
+       several times its Iq for a few hundred ns.
+     - minor
+     - The reference's start-up overshoot on pbias reached the replica
+       through the DAC. The gate and replica pull-downs now hold for 0.36
+       to 0.72 us after en rises (jtp_rep).
+     - startup_inrush, at most 3 times Iq at every start (INRUSH_CI); the
+       planted fault that wires the pull-downs back to the inverted enable
+       is caught (faults stage).

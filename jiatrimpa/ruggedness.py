@@ -23,8 +23,8 @@ MAGNITUDE = 0.5
 DRIVE_DBM = {0: -3.3, 1: 1.1}
 
 # Shortest drive ramp with which the row holds at ff_cold. Ramps of 1, 2, 3,
-# 4, 5 and 7 cycles read 7.44, 7.57, 7.36, 7.32, 7.27 and 7.27 V and the step
-# 8.02 V (make ruggedness-ramps), so every ramp from 3 cycles on holds.
+# 4, 5 and 7 cycles read 7.56, 7.55, 7.44, 7.42, 7.35 and 7.27 V and the step
+# 8.07 V (make ruggedness-ramps).
 RAMP_CYCLES = 3
 
 # The gate's self-bias walks for about 80 cycles after the drive starts: the

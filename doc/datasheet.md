@@ -191,12 +191,11 @@ burst lasts 100 cycles (120 in the low setting) and is judged only once its
 drain peak has stopped rising.
 
 The drive envelope must rise over at least 3 carrier cycles (3.5 ns). With
-a hard step the network's envelope ringing lifts the second cycle by up to
-0.8 V over the settled swing, and the drain reaches 8.02 V at 90 degrees.
-Linear ramps of 1, 2, 3, 4, 5 and 7 cycles gave 7.44, 7.57, 7.36, 7.32, 7.27
-and 7.27 V (`make ruggedness-ramps`), so 3 cycles is the shortest ramp from
-which every longer one holds the drain under 7.5 V. A 2-cycle ramp ends on
-the ring's worst phase and does not.
+a hard step the network's envelope ringing lifts the second cycle well over
+the settled swing, and the drain reaches STEP_PEAK V. Linear ramps of 1, 2,
+3, 4, 5 and 7 cycles gave 7.56, 7.55, 7.44, 7.42, 7.35 and 7.27 V
+(`make ruggedness-ramps`), so 3 cycles is the shortest ramp that holds the
+drain under 7.5 V.
 
 | Phase of Gamma | Load (ohm) | Pout (dBm) | Drain peak, 3-cycle ramp (V) | Settled (V) | Drain peak, step (V) |
 |---|---|---|---|---|---|

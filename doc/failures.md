@@ -612,15 +612,13 @@ that deck too. The ruggedness deck keeps it.
 ## Ruggedness: the first cycles of a burst
 
 Into a 3:1 mismatch at ff_cold, driven 3 dB past saturation, the settled
-drain stays at 7.27 V or less at every phase, but a drive that steps on
-overshoots in its second cycle to 8.02 V at 90 degrees. The tuned network
-rings at the envelope for about 15 cycles. A linear ramp of the drive
-envelope was swept at ff_cold, high setting, eight phases a run: 1, 2, 3, 4,
-5 and 7 cycles gave 7.44, 7.57, 7.36, 7.32, 7.27 and 7.27 V (`make
-ruggedness-ramps`, 100-cycle bursts). The overshoot
-does not fall monotonically with the ramp, because a 2-cycle ramp ends on
-the ring's worst phase. Every ramp from 3 cycles (3.5 ns) held the row, so
-the bench uses 3 cycles and prints the step beside it.
+drain stays at 7.25 V or less at every phase, but a drive that steps on
+overshoots in its second cycle to 8.07 V. The tuned network rings at the
+envelope for about 15 cycles. A linear ramp of the drive envelope was swept
+at ff_cold, high setting, eight phases a run: 1, 2, 3, 4, 5 and 7 cycles
+gave 7.56, 7.55, 7.44, 7.42, 7.35 and 7.27 V (`make ruggedness-ramps`,
+100-cycle bursts), so the bench uses 3 cycles (3.5 ns), the shortest that
+holds the row, and prints the step beside it.
 
 The first bursts lasted 40 cycles. The gate's self-bias walks for about 80
 cycles after the drive starts, and the drain peak still rose 11 mV (high
@@ -631,18 +629,29 @@ windows. A falling peak does not fail, because the highest value of the slot
 already holds it. The step is run in short bursts of its own and judged
 only on its first 10 cycles.
 
+The deck first used gear integration with the step control free below
+0.5 ns, which took about 33 points a cycle in the bursts. It read the
+drain 80 mV low and the output 0.1 to 0.3 dB low against trapezoidal steps
+of 1/40 cycle, because gear damps the Q = 10 network (the first ramp sweep
+made that way gave a 2-cycle ramp 7.57 V and a 3-cycle one 7.36 V). The
+deck now integrates by trapezoids and keeps the step short with a 6 f0 sine
+that runs only through the bursts and the ring-down windows, so it takes
+about 46 points a cycle there and long steps in between. That agreed with
+fixed 1/40-cycle steps within 3 mV and 0.01 dB at every phase for 127
+against 196 CPU seconds (ff_cold, high setting).
+
 ## Ruggedness faults
 
-The drain-peak row is planted with the application circuit's trap
-capacitor at 0.39 pF in place of 0.49 pF, which took the drain to 7.78 V
-at ff_cold. At 0.049 pF the drain passed 9.5 V but was still rising when
-its burst ended, so that slip stops the bench rather than failing the row,
-and the detuned trap is used. The input termination drawn 0.35 x 500 um (about 69 kohm) took
-the drain to 7.74 V too. For the ring-down row three slips were tried (the
-driver's bypass damping opened, the input termination opened and the
-replica's RF bypass cut to 2 x 2 um), and none rang by more than 2e-5 mV
-200 ns after a burst, so that row has no planted case and stands in
-signoff/pending.
+The drain-peak row is planted with the application circuit's trap capacitor
+at 0.39 pF in place of 0.49 pF, which took the drain to 7.88 V at ff_cold.
+At 0.049 pF the drain passed 9.5 V but was still rising when its burst
+ended, so that slip stops the bench rather than failing the row, and the
+detuned trap is used. The input termination drawn 0.35 x 500 um (about 69
+kohm) took the drain to 7.74 V too (gear integration). For the ring-down
+row three slips were tried (the driver's bypass damping opened, the input
+termination opened and the replica's RF bypass cut to 2 x 2 um), and none
+rang by more than 2e-5 mV 200 ns after a burst, so that row has no planted
+case and stands in signoff/pending.
 
 ## Array inrush at enable
 

@@ -1,10 +1,10 @@
 # Load pull
 
-The amplifier is a class-AB stage on SKY130 that delivers +10 dBm at 850 MHz into 50 ohm from 3.3 V, in a high and a low power setting. Here its 50 ohm load at the board's output is replaced by a mismatch: a resistor in series with an inductor or a capacitor, set to give each reflection coefficient at f0 as an impedance tuner would. The grid holds the centre and eight phases on each of the rings at abs(Gamma) of 1/6, 1/3 and 1/2 (VSWR 1.4, 2 and 3). The harmonics see what the same two elements give there, which is not the fixed harmonic load of a tuner with harmonic control. The figures come from one `make loadpull` run on commit 6246e14, 2026-12-24 (transistor runs in build/loadpull/runs). The model's block runs were made again on commit bfeb088, 2026-12-24, in the same run folders and from their netlists (`make loadpull-model`), and the report was generated on commit bfeb088-dirty.
+The amplifier is a class-AB stage on SKY130 that delivers +10 dBm at 850 MHz into 50 ohm from 3.3 V, in a high and a low power setting. Here its 50 ohm load at the board's output is replaced by a mismatch: a resistor in series with an inductor or a capacitor, set to give each reflection coefficient at f0 as an impedance tuner would. The grid holds the centre and eight phases on each of the rings at abs(Gamma) of 1/6, 1/3 and 1/2 (VSWR 1.4, 2 and 3). The harmonics see what the same two elements give there, which is not the fixed harmonic load of a tuner with harmonic control. The figures come from one `make loadpull` run on commit 6246e14, 2026-12-24 (transistor runs in build/loadpull/runs). The model's block runs were made again on commit bfeb088, 2026-12-24, in the same run folders and from their netlists (`make loadpull-model`), and the report was generated on commit 4bb21db.
 
 Each corner and setting is driven at two levels of available power: the level that takes the stage to 3 dB compression into 50 ohm (power bench, same corner and setting) and 3 dB more. Every load is one transient from the operating point at the trimmed code, in its own folder with one ngspice thread. The first drive is on from the start and holds for a lead and a level, then the second drive holds for a level. Each level is judged on two 10-cycle windows a bias time constant apart, as in the power bench, and a level whose output moved by more than 0.05 dB between them fails the run, as does one whose load takes more power than the rails and the input give. Pout is Re(V I*)/2 at f0 into the mismatch, drain efficiency is Pout over the 3.3 V rail's DC power, and PAE is Pout less the input power over both rails' DC power. The drain peak is the highest drain voltage from the first window to the level's end, and H2 is the power into the load at 2 f0 against Pout. The transients use trapezoidal integration with at most 1/40 of a cycle a step, as the power bench's sweep does. Only tt and ff_cold were run, and the slow corners have no load pull.
 
-Each load's transient took 12 to 21 CPU seconds of ngspice analysis (16 s on average). The four load-pull runs took 29 CPU minutes in all, with the trim searches and the model's block runs. The model gives the same 100 loads at both drives in 59.3 CPU seconds from the recorded block runs.
+Each load's transient took 12 to 21 CPU seconds of ngspice analysis (16 s on average). The four load-pull runs took 29 CPU minutes in all, with the trim searches and the model's block runs. The model gives the same 100 loads at both drives in 58.3 CPU seconds from the recorded block runs.
 
 ## Centre against the power bench
 

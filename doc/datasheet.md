@@ -202,9 +202,30 @@ drain under 7.5 V.
 RUGGEDNESS_TABLE
 
 The drain's ringing 200 ns after each burst stays below 1e-4 mV at every
-phase, corner and setting, which is the simulator's floor. At tt the drain
+phase at tt and ff_cold in both settings, which is the simulator's floor. At tt the drain
 peaks at TT_PEAK V (step TT_STEP V), and in the low setting, driven at
 +1.1 dBm, at LOW_FF_PEAK V at ff_cold and LOW_TT_PEAK V at tt.
+
+### Load pull
+
+`make loadpull` runs the amplifier into the centre and eight phases at
+|Gamma| of 1/6, 1/3 and 1/2 at tt and ff_cold in both settings, at the drive
+that saturates it into 50 ohm and 3 dB more (doc/loadpull.md, with every
+point's output power, drain efficiency, PAE, drain peak and H2). At tt in
+the high setting the output moves between 10.68 and 11.69 dBm over the 1/6
+circle, against 11.40 dBm into 50 ohm, and falls most toward low resistance
+(8.15 dBm at 19 + j18 ohm on the 3:1 circle). The most output lies toward
+60 - j15 ohm. Over all loads and both drives the drain peak stays at or
+below 7.22 V at ff_cold in the high setting and 6.89 V in the low one. The
+model, given the same loads, stays within 0.23 dB of the transistors' output
+power at every point up to |Gamma| = 1/3 (`make loadpull-model` on the
+recorded transistor runs).
+
+![load pull: output power, drain efficiency and drain peak](loadpull.png)
+
+The transistor runs were made before the start-up hold was added to jtp_rep.
+That change moves no RF figure (power and sparam benches at tt in both
+settings, identical to four digits).
 
 ## Serial trim interface
 
@@ -286,7 +307,9 @@ responses at DC and f0 to 5 f0. Its 1 dB point lies 0.12 to 0.21 dB above
 the transistors' at the four corners in both settings (model bench,
 `signoff sim` at commit c5ff1a9, one run a corner and setting).
 doc/failures.md gives the forms that were tried and each mechanism's share.
-AM-AM and AM-PM at three corners are in doc/records.md:
+AM-AM and AM-PM at three corners are in doc/records.md, written by `make
+records` with the model as it stood before the body effect, the bias diode
+and the charges were added. It was not run again for this version.
 
 ![AM-AM and AM-PM](am_pm.png)
 

@@ -463,7 +463,7 @@ Ruggedness, the model's error of one sign and the start-up current
 
 G4 to G6 came from the review of the corner work, the model and the logic,
 and were closed with the ruggedness and load-pull work. The CI figures are
-from the clean-clone ``.ci/run`` of commit CI_COMMIT.
+from the clean-clone ``.ci/run`` of commit b6a83fd (its spec stage; the low-setting trim target was moved after it).
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +485,7 @@ from the clean-clone ``.ci/run`` of commit CI_COMMIT.
        driver and the array, and five harmonics (doc/failures.md, "Model's
        1 dB point above the transistors'"). The model covers the low
        setting too.
-     - model_p1db and model_low_p1db at every corner (MODEL_CI); the
+     - model_p1db and model_low_p1db at every corner (0.12 to 0.21 dB in that CI run); the
        model bench at the four corners in both settings on commit c5ff1a9
        gave 0.12 to 0.21 dB.
    * - G5
@@ -498,8 +498,9 @@ from the clean-clone ``.ci/run`` of commit CI_COMMIT.
        holds the drain (the step is printed beside it), and ``make
        loadpull`` with the model beside the transistors (doc/loadpull.md).
      - ruggedness_drain_peak and ruggedness_ringdown at ff_cold
-       (RUGGED_CI); stretch rows at tt and in the low setting; the planted
-       detuned trap is caught by ruggedness_drain_peak (faults stage).
+       (7.44 V and 1.2e-5 mV in that CI run; the step 8.08 V); stretch rows at tt and in the low setting; the planted
+       detuned trap was caught by ruggedness_drain_peak in that run's
+       faults stage.
    * - G6
      - When en rose, or vdd18 came up in 10 ns with en high, the array drew
        several times its Iq for a few hundred ns.
@@ -507,6 +508,6 @@ from the clean-clone ``.ci/run`` of commit CI_COMMIT.
      - The reference's start-up overshoot on pbias reached the replica
        through the DAC. The gate and replica pull-downs now hold for 0.36
        to 0.72 us after en rises (jtp_rep).
-     - startup_inrush, at most 3 times Iq at every start (INRUSH_CI); the
+     - startup_inrush, at most 3 times Iq at every start (met at every corner in that CI run); the
        planted fault that wires the pull-downs back to the inverted enable
-       is caught (faults stage).
+       was caught in that run's faults stage.

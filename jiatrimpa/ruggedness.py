@@ -119,17 +119,20 @@ class Schedule:
         return self.switch_off(len(self.loads) - 1)
 
 
-def schedule_for(low, ramp_s=RAMP_CYCLES / F0, magnitude=MAGNITUDE):
+def check_setting(low):
     if low not in DRIVE_DBM:
         raise RuggednessError(f"setting {low!r} is neither 0 (high) nor 1 (low)")
+
+
+def schedule_for(low, ramp_s=RAMP_CYCLES / F0, magnitude=MAGNITUDE):
+    check_setting(low)
     return Schedule(tuple(mismatch.ring(magnitude)), DRIVE_DBM[low], ramp_s,
                     drive_cycles=DRIVE_CYCLES[low])
 
 
 def step_schedule_for(low, magnitude=MAGNITUDE):
     """Short bursts with no ramp, for the first cycles of a step."""
-    if low not in DRIVE_DBM:
-        raise RuggednessError(f"setting {low!r} is neither 0 (high) nor 1 (low)")
+    check_setting(low)
     return Schedule(tuple(mismatch.ring(magnitude)), DRIVE_DBM[low], 0.0,
                     drive_cycles=STEP_DRIVE_CYCLES, ringdown_delay_s=STEP_OFF_CYCLES / F0)
 
@@ -199,10 +202,12 @@ class Burst:
     ringdown_mv: float        # drain ringing in the window after the delay
 
 
+def between(time, start, stop):
+    return (time >= start - EDGE_TOLERANCE) & (time <= stop + EDGE_TOLERANCE)
+
+
 def section(waves, start, stop):
-    time = waves["time"]
-    inside = (time >= start - EDGE_TOLERANCE) & (time <= stop + EDGE_TOLERANCE)
-    return inside
+    return between(waves["time"], start, stop)
 
 
 def peak(time, values):
@@ -227,12 +232,12 @@ def peak(time, values):
 
 
 def points_per_cycle(time, start, stop, f0):
-    inside = (time >= start - EDGE_TOLERANCE) & (time <= stop + EDGE_TOLERANCE)
+    inside = between(time, start, stop)
     return inside.sum() / ((stop - start) * f0)
 
 
 def cycle_mean(time, values, start, stop):
-    inside = (time >= start - EDGE_TOLERANCE) & (time <= stop + EDGE_TOLERANCE)
+    inside = between(time, start, stop)
     if inside.sum() < 3:
         raise RuggednessError(f"the cycle {start:.6g} s to {stop:.6g} s holds under three points")
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
@@ -246,7 +251,7 @@ def ringing(time, values, start, stop, f0=F0):
     alone. A least-squares line would lean into the ringing and read a sine
     about 5 % high over 10 cycles.
     """
-    inside = (time >= start - EDGE_TOLERANCE) & (time <= stop + EDGE_TOLERANCE)
+    inside = between(time, start, stop)
     cycle = 1 / f0
     if stop - start < 2 * cycle:
         raise RuggednessError("the ring-down window is shorter than two cycles")
@@ -273,6 +278,19 @@ def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
 
 
+def check_density(time, begin, end, f0, index, label):
+    density = points_per_cycle(time, begin, end, f0)
+    if density < MIN_POINTS_PER_CYCLE:
+        raise RuggednessError(
+            f"burst {index}: {density:.1f} points a cycle in the {label}, under {MIN_POINTS_PER_CYCLE}"
+        )
+
+
+def check_drive_on(waves, begin, end, index, label):
+    if np.min(waves["v(envelope)"][section(waves, begin, end)]) < 0.999:
+        raise RuggednessError(f"burst {index}: the drive envelope is not on through the {label}")
+
+
 def measure_burst(schedule, waves, index):
     f0 = schedule.f0
     time, drain = waves["time"], waves["v(drain)"]
@@ -280,20 +298,11 @@ def measure_burst(schedule, waves, index):
     window_start, window_stop = schedule.window(index)
     cycle = 1 / f0
 
-    for label, begin, end in (("drive", start, stop), ("ring-down window", window_start, window_stop)):
-        density = points_per_cycle(time, begin, end, f0)
-        if density < MIN_POINTS_PER_CYCLE:
-            raise RuggednessError(
-                f"burst {index}: the {label} holds {density:.1f} points a cycle, "
-                f"under {MIN_POINTS_PER_CYCLE}"
-            )
-
-    envelope = waves["v(envelope)"]
-    on = section(waves, start + schedule.ramp_s + cycle / 4, stop - cycle / 4)
-    if np.min(envelope[on]) < 0.999:
-        raise RuggednessError(f"burst {index}: the drive envelope is not on through the burst")
+    check_density(time, start, stop, f0, index, "drive")
+    check_density(time, window_start, window_stop, f0, index, "ring-down window")
+    check_drive_on(waves, start + schedule.ramp_s + cycle / 4, stop - cycle / 4, index, "burst")
     after = section(waves, window_start - cycle, window_stop)
-    if np.max(np.abs(envelope[after])) > 1e-9:
+    if np.max(np.abs(waves["v(envelope)"][after])) > 1e-9:
         raise RuggednessError(f"burst {index}: the drive is not off in the ring-down window")
 
     slot = section(waves, start, schedule.switch_off(index))
@@ -354,19 +363,12 @@ def analyse(schedule, waves):
 def start_peaks(schedule, waves):
     """Drain peak over the first cycles of each burst, with no settling asked."""
     check_run(schedule, waves)
-    time, drain, envelope = waves["time"], waves["v(drain)"], waves["v(envelope)"]
+    time, drain = waves["time"], waves["v(drain)"]
     peaks = []
     for index in range(len(schedule.loads)):
         begin, end = schedule.first_cycles(index)
-        density = points_per_cycle(time, begin, end, schedule.f0)
-        if density < MIN_POINTS_PER_CYCLE:
-            raise RuggednessError(
-                f"burst {index}: the first cycles hold {density:.1f} points a cycle, "
-                f"under {MIN_POINTS_PER_CYCLE}"
-            )
-        on = section(waves, begin + schedule.ramp_s + 0.25 / schedule.f0, end)
-        if np.min(envelope[on]) < 0.999:
-            raise RuggednessError(f"burst {index}: the drive envelope is not on through the first cycles")
+        check_density(time, begin, end, schedule.f0, index, "first cycles")
+        check_drive_on(waves, begin + schedule.ramp_s + 0.25 / schedule.f0, end, index, "first cycles")
         first = section(waves, begin, end)
         peaks.append(peak(time[first], drain[first]))
     return peaks

@@ -389,12 +389,15 @@ def test_centre_rows(runs):
     assert "past the sweep" in text
 
 
+def markdown(found, models, out):
+    loadpull.write_markdown(found, models, [], out, "Made by `make loadpull`.")
+    return out.read_text()
+
+
 def test_report(runs, tmp_path):
     found = loadpull.find_records(runs)
     models = models_for(found, {"tt": 0.0, "ff_cold": 3.0})
-    out = tmp_path / "loadpull.md"
-    loadpull.write_markdown(found, models, [], out, "Made by `make loadpull`.")
-    text = out.read_text()
+    text = markdown(found, models, tmp_path / "loadpull.md")
     assert "the model misses 1 dB of the transistors' Pout or finds no solution at 7 of the 17 loads" in text
     assert "the model misses 1 dB of the transistors' Pout or finds no solution at 17 of the 17 loads" in text
     assert text.count("| 0.500 | 315 |") == 8
@@ -502,9 +505,7 @@ def test_unsolved_points(runs, tmp_path):
 
     models = {key: loadpull.model_from_folder(StandIn(), other) for key, other in found.items()}
     models[("tt", 1)] = result
-    out = tmp_path / "unsolved.md"
-    loadpull.write_markdown(found, models, [], out, "Made by `make loadpull`.")
-    text = out.read_text()
+    text = markdown(found, models, tmp_path / "unsolved.md")
     assert "0.333@90 (no solution)" in text
     assert "At tt, low setting the model also finds no solution at abs(Gamma) = 1/2 at 0.500@0 (-5.00 dBm)." in text
     assert text.count("| no solution | - |") == 2

@@ -103,6 +103,15 @@ over its settled Iq, at most 3) came after that run. The startup bench gives
 at each corner on commit 3ff86a4), against 4.54, 2.72, 4.35 and 7.72 before
 the pull-downs were held (doc/failures.md, "Array inrush at enable").
 
+The clean-clone CI of commit 7f42b3c (29 min 43 s and 158 CPU minutes on 8
+cores, SIGNOFF OPEN for the three fault misses of signoff/pending,
+jtp_out SIGNOFF PASS) ran the rows added since: ruggedness_drain_peak
+7.44 V at ff_cold into a 3:1 mismatch with a 3-cycle drive ramp (8.08 V
+with a step, printed), ruggedness_ringdown 1.2e-5 mV, startup_inrush 1.006
+at worst, model_p1db and model_low_p1db 0.12 to 0.21 dB, and low_iq_trim
+7.31 % at worst with the low target at 1.554 mA. The tables above are not
+regenerated from that run.
+
 ### Low setting
 
 Selected by the register's low bit (`low=1` on the power and sparam
